@@ -1,0 +1,199 @@
+# ----------------------------------------------------------------------------
+# harness.py   Filter testbench shared by the command benches
+# ----------------------------------------------------------------------------
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+
+from kirq import measure, trim                    # noqa: E402
+from kirq.ngspice import Session, SpiceError      # noqa: E402
+
+BITS          = 5
+SOURCE_OHMS   = 100.0
+LOGIC_OHMS    = 1.0e3
+SWEEP         = "ac lin 201 4e6 9e6"
+TRIM_SWEEP    = "ac lin 3 6.4e6 8.4e6"
+EDGE_AT       = 10e-9
+EDGE          = 0.2e-9
+
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+BENCH = """
+* supplies
+Vdda   vdda 0 {vdd}
+Vssa   vssa 0 0
+
+* mixer, holding its common mode at the vcm pin, two tones in series
+Emix   mixcm 0 vcm 0 1
+Vip    sip   mixcm dc 0 ac 0.5 0   sin(0 0 6e6)
+Vin    sin   mixcm dc 0 ac 0.5 180 sin(0 0 6e6)
+Vqp    sqp   mixcm dc 0 ac 0.5 -90 sin(0 0 6e6)
+Vqn    sqn   mixcm dc 0 ac 0.5 90  sin(0 0 6e6)
+Vip2   sip2  sip   dc 0 sin(0 0 6.8e6)
+Vin2   sin2  sin   dc 0 sin(0 0 6.8e6)
+Vqp2   sqp2  sqp   dc 0 sin(0 0 6.8e6)
+Vqn2   sqn2  sqn   dc 0 sin(0 0 6.8e6)
+Rip    sip2  in_ip {ohms}
+Rin    sin2  in_in {ohms}
+Rqp    sqp2  in_qp {ohms}
+Rqn    sqn2  in_qn {ohms}
+
+* test tone generator
+Vtp    stp   mixcm dc 0 ac 0 sin(0 0 6.4e6)
+Vtn    stn   mixcm dc 0 ac 0 sin(0 0 6.4e6)
+Vtp2   stp2  stp   dc 0 sin(0 0 8.4e6)
+Vtn2   stn2  stn   dc 0 sin(0 0 8.4e6)
+Rtp    stp2  tst_p {ohms}
+Rtn    stn2  tst_n {ohms}
+
+* trim logic outputs on vccd, 0.2 ns edges
+Vcode4 scode4 0 dc 0 pwl(0 0 1 0)
+Vcode3 scode3 0 dc 0 pwl(0 0 1 0)
+Vcode2 scode2 0 dc 0 pwl(0 0 1 0)
+Vcode1 scode1 0 dc 0 pwl(0 0 1 0)
+Vcode0 scode0 0 dc 0 pwl(0 0 1 0)
+Vcal   scal   0 dc 0 pwl(0 0 1 0)
+Rcode4 scode4 code4 {logic}
+Rcode3 scode3 code3 {logic}
+Rcode2 scode2 code2 {logic}
+Rcode1 scode1 code1 {logic}
+Rcode0 scode0 code0 {logic}
+Rcal   scal   cal_en {logic}
+
+* ADC driver, 10 pF and 20 kOhm per side
+Vadc   adccm 0 {{vdd/2}}
+Cip    out_ip 0 10p
+Cin    out_in 0 10p
+Cqp    out_qp 0 10p
+Cqn    out_qn 0 10p
+Rlip   out_ip adccm 20k
+Rlin   out_in adccm 20k
+Rlqp   out_qp adccm 20k
+Rlqn   out_qn adccm 20k
+
+Xf in_ip in_in in_qp in_qn out_ip out_in out_qp out_qn tst_p tst_n vcm
++ code4 code3 code2 code1 code0 cal_en vdda vssa kirqtrimfilter
+"""
+
+
+def deck(extra=()):
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise SystemExit("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner and the cells")
+    lines = ["* kirqtrimfilter testbench",
+             f".include {header}",
+             f".include {netlist}",
+             f".include {ROOT / 'spice' / 'integrator.spice'}",
+             f".include {ROOT / 'spice' / 'kirqtrimfilter.spice'}"]
+    lines += BENCH.format(vdd="{vdd}", ohms=SOURCE_OHMS, logic=LOGIC_OHMS).splitlines()
+    lines += list(extra)
+    lines += [".end"]
+    return lines
+
+
+# ----------------------------------------------------------------------------
+# Filter under test
+# ----------------------------------------------------------------------------
+class Bench:
+    def __init__(self, extra=()):
+        self.vccd = float(os.environ.get("SIGNOFF_VCCD", "1.8"))
+        self.vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+        self.session = Session()
+        self.session.load(deck(extra))
+
+    def run(self, command):
+        self.session.command(command)
+
+    def vector(self, name):
+        return self.session.vector(name)
+
+    def level(self, source, value, step_to=None):
+        self.run(f"alter {source} dc = {value}")
+        after = value if step_to is None else step_to
+        self.run(f"alter @{source}[pwl] = [ 0 {value} {EDGE_AT} {value} "
+                 f"{EDGE_AT + EDGE} {after} 1 {after} ]")
+
+    def bit_level(self, code, bit):
+        return self.vccd if (code >> bit) & 1 else 0.0
+
+    # the code in force from t = 0, or stepping to a new one early in a transient
+    def write_code(self, code, step_to=None):
+        for bit in range(BITS):
+            after = None if step_to is None else self.bit_level(step_to, bit)
+            self.level(f"vcode{bit}", self.bit_level(code, bit), after)
+
+    def read_code(self):
+        self.run("op")
+        code = 0
+        for bit in range(BITS):
+            if float(self.vector(f"v(xf.t{bit})")[0]) > self.vdd / 2:
+                code |= 1 << bit
+        return code
+
+    def set_trim_mode(self, on):
+        self.level("vcal", self.vccd if on else 0.0)
+
+    def set_drive(self, wanted=0.0, image=0.0, test=0.0, supply=0.0):
+        quadrature = -90 if image == 0.0 else 90
+        level = wanted or image
+        self.run(f"alter @vip[acmag] = {level / 2}")
+        self.run(f"alter @vin[acmag] = {level / 2}")
+        self.run(f"alter @vqp[acmag] = {level / 2}")
+        self.run(f"alter @vqn[acmag] = {level / 2}")
+        self.run(f"alter @vqp[acphase] = {quadrature}")
+        self.run(f"alter @vqn[acphase] = {quadrature + 180}")
+        self.run(f"alter @vtp[acmag] = {test / 2}")
+        self.run(f"alter @vtn[acmag] = {test / 2}")
+        self.run("alter @vtn[acphase] = 180")
+        self.run(f"alter @vdda[acmag] = {supply}")
+
+    def sweep(self, command=SWEEP):
+        self.run(command)
+        frequency = np.real(self.vector("frequency"))
+        out_i = self.vector("v(out_ip)") - self.vector("v(out_in)")
+        out_q = self.vector("v(out_qp)") - self.vector("v(out_qn)")
+        return frequency, out_i, out_q
+
+    # noise writes its spectrum first, then the integrated noise
+    def spectrum_plot(self):
+        current = self.session.plot()
+        if not current.startswith("noise"):
+            raise SpiceError(f"no noise plot, current plot is {current}")
+        return f"noise{int(current[len('noise'):]) - 1}"
+
+    # AC levels of the two trim tones at the test pins
+    def ac_trim_ratio(self, code):
+        # ngspice gives a single point for "ac lin 2", so the sweep holds a middle one
+        frequency, out_i, _ = self.sweep(TRIM_SWEEP)
+        frequency, levels = frequency[::2], np.abs(out_i[::2])
+        if not np.allclose(frequency, measure.TRIM_TONES, rtol=1e-9):
+            raise SpiceError(f"trim sweep gave {frequency}")
+        return float(20 * np.log10(levels[0] / levels[1]))
+
+    def trim_ac(self):
+        self.set_trim_mode(True)
+        self.set_drive(test=1.0)
+        result = trim.search(self.ac_trim_ratio, self.write_code, self.read_code)
+        self.write_code(result.code)
+        if self.read_code() != result.code:
+            raise trim.TrimError("final code not applied")
+        self.set_trim_mode(False)
+        self.set_drive()
+        return result
+
+
+def report(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def fail(message):
+    print(f"error: {message}", file=sys.stderr)
+    raise SystemExit(1)

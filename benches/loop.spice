@@ -1,0 +1,153 @@
+* kirqtrimfilter loop gain of each op-amp in place, codes 0 and 31
+
+* ----------------------------------------------------------------------------
+* loop.spice   Loop gain of each op-amp in its integrator
+* ----------------------------------------------------------------------------
+
+* The loop is opened with Tian's two injections at each op-amp output. The
+* series voltage is injected as its Norton current across the 1 Ohm output
+* wire, so the filter keeps its own netlist.
+
+.include $ROOT/spice/integrator.spice
+.include $ROOT/spice/kirqtrimfilter.spice
+
+* ----------------------------------------------------------------------------
+* Filter, source and load as in the receiver
+* ----------------------------------------------------------------------------
+
+Vdda   vdda 0 {vdd}
+Vssa   vssa 0 0
+Emix   mixcm 0 vcm 0 1
+Rip    mixcm in_ip 100
+Rin    mixcm in_in 100
+Rqp    mixcm in_qp 100
+Rqn    mixcm in_qn 100
+Rtp    mixcm tst_p 100
+Rtn    mixcm tst_n 100
+
+Vvccd  vccd   0 {vccd}
+Vcode4 scode4 0 0
+Vcode3 scode3 0 0
+Vcode2 scode2 0 0
+Vcode1 scode1 0 0
+Vcode0 scode0 0 0
+Vcal   scal   0 0
+Rcode4 scode4 code4 1k
+Rcode3 scode3 code3 1k
+Rcode2 scode2 code2 1k
+Rcode1 scode1 code1 1k
+Rcode0 scode0 code0 1k
+Rcal   scal   cal_en 1k
+
+Vadc   adccm 0 {vdd/2}
+Cip    out_ip 0 10p
+Cin    out_in 0 10p
+Cqp    out_qp 0 10p
+Cqn    out_qn 0 10p
+Rlip   out_ip adccm 20k
+Rlin   out_in adccm 20k
+Rlqp   out_qp adccm 20k
+Rlqn   out_qn adccm 20k
+
+Xf in_ip in_in in_qp in_qn out_ip out_in out_qp out_qn tst_p tst_n vcm
++ code4 code3 code2 code1 code0 cal_en vdda vssa kirqtrimfilter
+
+* ----------------------------------------------------------------------------
+* Injection sources, all off until used
+* ----------------------------------------------------------------------------
+
+Ivp1i xf.xi1i.amp_p xf.o1ip dc 0 ac 0
+Ivn1i xf.xi1i.amp_n xf.o1in dc 0 ac 0
+Iip1i 0 xf.o1ip dc 0 ac 0
+Iin1i 0 xf.o1in dc 0 ac 0
+Ivp2i xf.xi2i.amp_p xf.o2ip dc 0 ac 0
+Ivn2i xf.xi2i.amp_n xf.o2in dc 0 ac 0
+Iip2i 0 xf.o2ip dc 0 ac 0
+Iin2i 0 xf.o2in dc 0 ac 0
+Ivp3i xf.xi3i.amp_p xf.o3ip dc 0 ac 0
+Ivn3i xf.xi3i.amp_n xf.o3in dc 0 ac 0
+Iip3i 0 xf.o3ip dc 0 ac 0
+Iin3i 0 xf.o3in dc 0 ac 0
+Ivp1q xf.xi1q.amp_p xf.o1qp dc 0 ac 0
+Ivn1q xf.xi1q.amp_n xf.o1qn dc 0 ac 0
+Iip1q 0 xf.o1qp dc 0 ac 0
+Iin1q 0 xf.o1qn dc 0 ac 0
+Ivp2q xf.xi2q.amp_p xf.o2qp dc 0 ac 0
+Ivn2q xf.xi2q.amp_n xf.o2qn dc 0 ac 0
+Iip2q 0 xf.o2qp dc 0 ac 0
+Iin2q 0 xf.o2qn dc 0 ac 0
+Ivp3q xf.xi3q.amp_p xf.o3qp dc 0 ac 0
+Ivn3q xf.xi3q.amp_n xf.o3qn dc 0 ac 0
+Iip3q 0 xf.o3qp dc 0 ac 0
+Iin3q 0 xf.o3qn dc 0 ac 0
+
+.control
+set num_threads=1
+set tailmin = 10
+
+foreach code 0 31
+  * tail headroom of every first stage
+  op
+  if $code > 0
+    let level = v(vccd)
+    alter vcode4 dc = $&level
+    alter vcode3 dc = $&level
+    alter vcode2 dc = $&level
+    alter vcode1 dc = $&level
+    alter vcode0 dc = $&level
+    op
+  end
+  foreach k 1i 2i 3i 1q 2q 3q
+    let margin = @m.xf.xi{$k}.xamp.xm0.msky130_fd_pr__nfet_01v8[vds] - @m.xf.xi{$k}.xamp.xm0.msky130_fd_pr__nfet_01v8[vdsat]
+    if margin < $tailmin
+      set tailmin = $&margin
+    end
+  end
+
+  foreach k 1i 2i 3i 1q 2q 3q
+    * half of the unit injection on each side, opposite for the differential loop
+    foreach sign -0.5 0.5
+      alter ivp{$k} ac = 0.5
+      alter ivn{$k} ac = $sign
+      ac dec 30 1e6 5e9
+      if $sign < 0
+        let vb = (v(xf.o{$k}p) - v(xf.o{$k}n)) / 2
+      else
+        let vb = (v(xf.o{$k}p) + v(xf.o{$k}n)) / 2
+      end
+      let tv = -(vb - 0.5) / vb
+      set vplot = $curplot
+      alter ivp{$k} ac = 0
+      alter ivn{$k} ac = 0
+      alter iip{$k} ac = 0.5
+      alter iin{$k} ac = $sign
+      ac dec 30 1e6 5e9
+      if $sign < 0
+        let ir = (v(xf.xi{$k}.amp_p) - v(xf.o{$k}p) - v(xf.xi{$k}.amp_n) + v(xf.o{$k}n)) / 2
+      else
+        let ir = (v(xf.xi{$k}.amp_p) - v(xf.o{$k}p) + v(xf.xi{$k}.amp_n) - v(xf.o{$k}n)) / 2
+      end
+      alter iip{$k} ac = 0
+      alter iin{$k} ac = 0
+      let tvi = {$vplot}.tv
+      let ix = 0.5 + ir
+      let loop = (tvi * ir - ix) / (tvi * ix + ir + 2 * ix)
+      let loopdb = db(loop)
+      let loopph = 180 / pi * ph(loop)
+      meas ac crossing when loopdb=0 fall=last
+      meas ac phase find loopph at=crossing
+      let pm = 180 - abs(phase)
+      if $sign < 0
+        echo "pm_deg = $&pm"
+      else
+        echo "cm_pm_deg = $&pm"
+      end
+    end
+  end
+end
+
+let tailmv = $tailmin * 1000
+echo "tail_margin_mv = $&tailmv"
+.endc
+
+.end

@@ -1,0 +1,105 @@
+* kirqtrimfilter start-up from 0 V, codes 0 and 31
+
+* ----------------------------------------------------------------------------
+* startup.spice   Supply ramp with every node at 0 V
+* ----------------------------------------------------------------------------
+
+* settle_us runs from vdda at 90% until the bias core current is within 5% of
+* its forced-on value and the twelve op-amp outputs together lie within
+* 90 mV of theirs, so a filter latched with its outputs low never passes.
+
+.include $ROOT/spice/integrator.spice
+.include $ROOT/spice/kirqtrimfilter.spice
+
+.param ramp = 1u
+
+Vdda   vdda 0 dc {vdd}  pwl(0 0 {ramp} {vdd})
+Vccd   vccd 0 dc {vccd} pwl(0 0 {ramp} {vccd})
+Vssa   vssa 0 0
+
+* mixer and test generator hold the vcm pin's level
+Emix   mixcm 0 vcm 0 1
+Rip    mixcm in_ip 100
+Rin    mixcm in_in 100
+Rqp    mixcm in_qp 100
+Rqn    mixcm in_qn 100
+Rtp    mixcm tst_p 100
+Rtn    mixcm tst_n 100
+
+* code bits follow vccd through the logic's output resistance
+Ecode  scode 0 vccd 0 1
+Vcal   scal  0 0
+Rcode4 scode code4 1k
+Rcode3 scode code3 1k
+Rcode2 scode code2 1k
+Rcode1 scode code1 1k
+Rcode0 scode code0 1k
+Rcal   scal  cal_en 1k
+
+Vadc   adccm 0 {vdd/2}
+Cip    out_ip 0 10p
+Cin    out_in 0 10p
+Cqp    out_qp 0 10p
+Cqn    out_qn 0 10p
+Rlip   out_ip adccm 20k
+Rlin   out_in adccm 20k
+Rlqp   out_qp adccm 20k
+Rlqn   out_qn adccm 20k
+
+Xf in_ip in_in in_qp in_qn out_ip out_in out_qp out_qn tst_p tst_n vcm
++ code4 code3 code2 code1 code0 cal_en vdda vssa kirqtrimfilter
+
+.control
+set num_threads=1
+save v(vdda) v(xf.xbiast.rs) v(xf.xbiasf.rs) v(xf.o1ip) v(xf.o1in) v(xf.o2ip) v(xf.o2in) v(xf.o3ip) v(xf.o3in) v(xf.o1qp) v(xf.o1qn) v(xf.o2qp) v(xf.o2qn) v(xf.o3qp) v(xf.o3qn)
+
+foreach gain 0 1
+  alter ecode gain = $gain
+
+  * forced on: the operating point at full supply
+  op
+  let xbiast = v(xf.xbiast.rs)
+  let xbiasf = v(xf.xbiasf.rs)
+  let o1ip = v(xf.o1ip)
+  let o1in = v(xf.o1in)
+  let o2ip = v(xf.o2ip)
+  let o2in = v(xf.o2in)
+  let o3ip = v(xf.o3ip)
+  let o3in = v(xf.o3in)
+  let o1qp = v(xf.o1qp)
+  let o1qn = v(xf.o1qn)
+  let o2qp = v(xf.o2qp)
+  let o2qn = v(xf.o2qn)
+  let o3qp = v(xf.o3qp)
+  let o3qn = v(xf.o3qn)
+  set opplot = $curplot
+
+  * ramp from zero
+  tran 2n 15u 0 10n uic
+  let outputs = abs(v(xf.o1ip) - {$opplot}.o1ip) + abs(v(xf.o1in) - {$opplot}.o1in)
+  let outputs = outputs + abs(v(xf.o2ip) - {$opplot}.o2ip) + abs(v(xf.o2in) - {$opplot}.o2in)
+  let outputs = outputs + abs(v(xf.o3ip) - {$opplot}.o3ip) + abs(v(xf.o3in) - {$opplot}.o3in)
+  let outputs = outputs + abs(v(xf.o1qp) - {$opplot}.o1qp) + abs(v(xf.o1qn) - {$opplot}.o1qn)
+  let outputs = outputs + abs(v(xf.o2qp) - {$opplot}.o2qp) + abs(v(xf.o2qn) - {$opplot}.o2qn)
+  let outputs = outputs + abs(v(xf.o3qp) - {$opplot}.o3qp) + abs(v(xf.o3qn) - {$opplot}.o3qn)
+  let outputs_err = outputs / 0.09
+  let supply90 = 0.9 * v(vdda)[length(v(vdda)) - 1]
+  meas tran t90 when v(vdda)=$&supply90 cross=1
+
+  * settled when both the core and the outputs are inside their bands
+  foreach node xbiast xbiasf
+    let core = v(xf.{$node}.rs)
+    let error = abs(core / {$opplot}.{$node} - 1) / 0.05
+    let worst = (error + outputs_err + abs(error - outputs_err)) / 2
+    if worst[length(worst) - 1] > 1
+      let settle = 15
+    else
+      meas tran tlast when worst=1 cross=last
+      let settle = (tlast - t90) * 1e6
+    end
+    echo "settle_us = $&settle"
+  end
+end
+.endc
+
+.end

@@ -1,0 +1,172 @@
+# ----------------------------------------------------------------------------
+# measure.py   Filter figures from simulator vectors
+# ----------------------------------------------------------------------------
+import numpy as np
+
+PASSBAND      = (5.4e6, 7.4e6)
+CENTRE        = 6.4e6
+TRIM_TONES    = (6.4e6, 8.4e6)
+BENCH_TONES   = (6.0e6, 6.8e6)
+MINIMUM_SIZE  = 3
+CYCLE_SLACK   = 1e-3
+CYCLE_POINTS  = 8
+
+
+# ----------------------------------------------------------------------------
+# Input checks
+# ----------------------------------------------------------------------------
+def _vector(name, values, size=None):
+    if values is None:
+        raise ValueError(f"{name} is missing")
+    array = np.asarray(values)
+    if array.ndim != 1 or array.size == 0:
+        raise ValueError(f"{name} must be a non-empty 1-D array")
+    if not np.issubdtype(array.dtype, np.number):
+        raise ValueError(f"{name} is not numeric")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} holds NaN or infinite values")
+    if size is not None and array.size != size:
+        raise ValueError(f"{name} has {array.size} points, expected {size}")
+    return array
+
+
+def _axis(name, values):
+    axis = _vector(name, values).astype(float)
+    if axis.size < MINIMUM_SIZE:
+        raise ValueError(f"{name} has {axis.size} points, needs {MINIMUM_SIZE}")
+    if np.any(np.diff(axis) <= 0):
+        raise ValueError(f"{name} is not strictly increasing")
+    return axis
+
+
+def _decibels(name, values, size):
+    array = _vector(name, values, size)
+    if np.iscomplexobj(array):
+        magnitude = np.abs(array)
+        if np.any(magnitude == 0):
+            raise ValueError(f"{name} has zero gain, no dB value")
+        return 20 * np.log10(magnitude)
+    return array.astype(float)
+
+
+def _band(frequency, band):
+    low, high = band
+    if not low < high:
+        raise ValueError(f"band {band} is empty")
+    if low < frequency[0] or high > frequency[-1]:
+        raise ValueError(f"band {band} lies outside the sweep "
+                         f"{frequency[0]:g} to {frequency[-1]:g} Hz")
+
+
+def _in_band(frequency, values, band):
+    """Values inside the band, with both edges interpolated."""
+    _band(frequency, band)
+    inside = (frequency > band[0]) & (frequency < band[1])
+    edges = np.interp(band, frequency, values)
+    return np.concatenate([edges, values[inside]])
+
+
+# ----------------------------------------------------------------------------
+# Frequency sweeps
+# ----------------------------------------------------------------------------
+def centre_frequency(frequency, wanted_db):
+    frequency = _axis("frequency", frequency)
+    gain = _decibels("wanted_db", wanted_db, frequency.size)
+    peak = int(np.argmax(gain))
+    level = gain[peak] - 3.0
+
+    below = np.nonzero(gain[:peak] < level)[0]
+    if below.size == 0:
+        raise ValueError("no -3 dB crossing below the peak")
+    low = below[-1]
+    lower = np.interp(level, gain[low:low + 2], frequency[low:low + 2])
+
+    above = np.nonzero(gain[peak:] < level)[0]
+    if above.size == 0:
+        raise ValueError("no -3 dB crossing above the peak")
+    high = peak + above[0]
+    upper = np.interp(level, gain[high - 1:high + 1][::-1],
+                      frequency[high - 1:high + 1][::-1])
+    return float((lower + upper) / 2)
+
+
+def ripple_db(frequency, wanted_db, band=PASSBAND):
+    frequency = _axis("frequency", frequency)
+    gain = _in_band(frequency, _decibels("wanted_db", wanted_db, frequency.size), band)
+    return float(gain.max() - gain.min())
+
+
+def _worst_margin(frequency, upper, lower, band):
+    return float(_in_band(frequency, upper - lower, band).min())
+
+
+def image_rejection_db(frequency, wanted_i_db, image_i_db, wanted_q_db,
+                       image_q_db, band=PASSBAND):
+    frequency = _axis("frequency", frequency)
+    size = frequency.size
+    out_i = _worst_margin(frequency, _decibels("wanted_i_db", wanted_i_db, size),
+                          _decibels("image_i_db", image_i_db, size), band)
+    out_q = _worst_margin(frequency, _decibels("wanted_q_db", wanted_q_db, size),
+                          _decibels("image_q_db", image_q_db, size), band)
+    return min(out_i, out_q)
+
+
+def supply_rejection_db(frequency, wanted_db, supply_db, band=PASSBAND):
+    frequency = _axis("frequency", frequency)
+    size = frequency.size
+    return _worst_margin(frequency, _decibels("wanted_db", wanted_db, size),
+                         _decibels("supply_db", supply_db, size), band)
+
+
+def input_noise_nv(frequency, onoise_v_per_rthz, wanted_db, at=CENTRE):
+    frequency = _axis("frequency", frequency)
+    noise = _vector("onoise_v_per_rthz", onoise_v_per_rthz, frequency.size)
+    if np.iscomplexobj(noise) or np.any(noise < 0):
+        raise ValueError("onoise_v_per_rthz must be a real, positive density")
+    gain = _decibels("wanted_db", wanted_db, frequency.size)
+    if not frequency[0] <= at <= frequency[-1]:
+        raise ValueError(f"{at:g} Hz lies outside the sweep")
+    output = np.interp(at, frequency, noise)
+    return float(output / 10 ** (np.interp(at, frequency, gain) / 20) * 1e9)
+
+
+# ----------------------------------------------------------------------------
+# Transient tones
+# ----------------------------------------------------------------------------
+def tone_amplitude(time, voltage, frequency, t_start, t_stop):
+    time = _axis("time", time)
+    voltage = _vector("voltage", voltage, time.size).astype(float)
+    if not time[0] <= t_start < t_stop <= time[-1]:
+        raise ValueError(f"window {t_start:g} to {t_stop:g} s lies outside the run")
+
+    cycles = (t_stop - t_start) * frequency
+    if abs(cycles - round(cycles)) > CYCLE_SLACK or round(cycles) < 1:
+        raise ValueError(f"window holds {cycles:.4f} cycles of {frequency:g} Hz, "
+                         "not a whole number")
+
+    inside = (time > t_start) & (time < t_stop)
+    window = np.concatenate([[t_start], time[inside], [t_stop]])
+    signal = np.interp(window, time, voltage)
+    if window.size - 1 < CYCLE_POINTS * cycles:
+        raise ValueError(f"window has {window.size} points for {cycles:.0f} cycles, "
+                         f"needs {CYCLE_POINTS} per cycle")
+
+    span = t_stop - t_start
+    signal = signal - np.trapezoid(signal, window) / span
+    projection = np.trapezoid(signal * np.exp(-2j * np.pi * frequency * window), window)
+    return float(2 * abs(projection) / span)
+
+
+def tone_ratio_db(time, voltage, t_start, t_stop, tones=TRIM_TONES):
+    first, second = (tone_amplitude(time, voltage, tone, t_start, t_stop) for tone in tones)
+    if second == 0:
+        raise ValueError(f"no {tones[1]:g} Hz tone in the output")
+    return float(20 * np.log10(first / second))
+
+
+def trim_ratio_db(time, out_i, t_start, t_stop):
+    return tone_ratio_db(time, out_i, t_start, t_stop, TRIM_TONES)
+
+
+def tone_image_rejection_db(time, out_i, t_start, t_stop):
+    return tone_ratio_db(time, out_i, t_start, t_stop, BENCH_TONES)

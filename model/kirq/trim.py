@@ -1,0 +1,49 @@
+# ----------------------------------------------------------------------------
+# trim.py   Start-up search for the capacitor trim code
+# ----------------------------------------------------------------------------
+from dataclasses import dataclass, field
+
+from kirq.ladder import LAST_CODE, TARGET_RATIO_DB
+
+FIRST_PROBE = 16
+STEPS       = (8, 4, 2, 1)
+
+
+class TrimError(RuntimeError):
+    pass
+
+
+@dataclass
+class TrimResult:
+    code: int
+    ratios: dict = field(default_factory=dict)
+    order: list = field(default_factory=list)
+
+
+def search(probe, write, read_back, target_db=TARGET_RATIO_DB):
+    result = TrimResult(code=FIRST_PROBE)
+
+    def measure(code):
+        write(code)
+        applied = read_back()
+        if applied != code:
+            raise TrimError(f"trim code {code} written, {applied} read back")
+        result.ratios[code] = float(probe(code))
+        result.order.append(code)
+        return result.ratios[code]
+
+    # Binary search
+    code = FIRST_PROBE
+    below = measure(code) < target_db
+    for step in STEPS:
+        code = code + step if below else code - step
+        below = measure(code) < target_db
+
+    # Neighbour across the crossing
+    neighbour = min(max(code + 1 if below else code - 1, 0), LAST_CODE)
+    if neighbour not in result.ratios:
+        measure(neighbour)
+
+    candidates = sorted({code, neighbour})
+    result.code = min(candidates, key=lambda c: abs(result.ratios[c] - target_db))
+    return result

@@ -1,0 +1,138 @@
+* ----------------------------------------------------------------------------
+* kirqtrimfilter.spice   Complex band-pass filter, analog top level
+* ----------------------------------------------------------------------------
+
+* Each integrator output is differential (okcp - okcn). A term with a positive
+* sign enters a summing node from the source's n side, a negative one from its
+* p side. The cross resistors carry -VQ into the I channel and +VI into the Q
+* channel, which passes a drive whose Q input lags its I input.
+
+.subckt kirqtrimfilter in_ip in_in in_qp in_qn out_ip out_in out_qp out_qn
++ tst_p tst_n vcm code4 code3 code2 code1 code0 cal_en vdda vssa
+
+* ----------------------------------------------------------------------------
+* Integrators
+* ----------------------------------------------------------------------------
+
+Xi1i s1ip s1in o1ip o1in vcm ibt1 ibf1 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa integrator cnom=5.09p lrc=0.922 ; Rc 125 Ohm
+Xi2i s2ip s2in o2ip o2in vcm ibt2 ibf2 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa integrator cnom=3.51p lrc=1.91  ; Rc 181 Ohm
+Xi3i s3ip s3in o3ip o3in vcm ibt3 ibf3 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa integrator cnom=5.13p lrc=0.905 ; Rc 124 Ohm
+Xi1q s1qp s1qn o1qp o1qn vcm ibt4 ibf4 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa integrator cnom=5.09p lrc=0.922
+Xi2q s2qp s2qn o2qp o2qn vcm ibt5 ibf5 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa integrator cnom=3.51p lrc=1.91
+Xi3q s3qp s3qn o3qp o3qn vcm ibt6 ibf6 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa integrator cnom=5.13p lrc=0.905
+
+* ----------------------------------------------------------------------------
+* I1 and Q1: 2 Vin - V1 - V2 and the cross term
+* ----------------------------------------------------------------------------
+
+* 20.0 kOhm is one w = 1.41 um segment of 85.6 um, 40.0 kOhm two in series
+XRini_p  in_in s1ip vssa sky130_fd_pr__res_high_po w=1.41 l=85.6             ; Rin 20.0 kOhm
+XRini_n  in_ip s1in vssa sky130_fd_pr__res_high_po w=1.41 l=85.6
+XRinq_p  in_qn s1qp vssa sky130_fd_pr__res_high_po w=1.41 l=85.6
+XRinq_n  in_qp s1qn vssa sky130_fd_pr__res_high_po w=1.41 l=85.6
+
+XR11i_pa o1ip  m11ip vssa sky130_fd_pr__res_high_po w=1.41 l=85.6            ; termination 40.0 kOhm
+XR11i_pb m11ip s1ip  vssa sky130_fd_pr__res_high_po w=1.41 l=85.6
+XR11i_na o1in  m11in vssa sky130_fd_pr__res_high_po w=1.41 l=85.6
+XR11i_nb m11in s1in  vssa sky130_fd_pr__res_high_po w=1.41 l=85.6
+XR11q_pa o1qp  m11qp vssa sky130_fd_pr__res_high_po w=1.41 l=85.6
+XR11q_pb m11qp s1qp  vssa sky130_fd_pr__res_high_po w=1.41 l=85.6
+XR11q_na o1qn  m11qn vssa sky130_fd_pr__res_high_po w=1.41 l=85.6
+XR11q_nb m11qn s1qn  vssa sky130_fd_pr__res_high_po w=1.41 l=85.6
+
+XR21i_pa o2ip  m21ip vssa sky130_fd_pr__res_high_po w=1.41 l=85.6            ; ladder 40.0 kOhm
+XR21i_pb m21ip s1ip  vssa sky130_fd_pr__res_high_po w=1.41 l=85.6
+XR21i_na o2in  m21in vssa sky130_fd_pr__res_high_po w=1.41 l=85.6
+XR21i_nb m21in s1in  vssa sky130_fd_pr__res_high_po w=1.41 l=85.6
+XR21q_pa o2qp  m21qp vssa sky130_fd_pr__res_high_po w=1.41 l=85.6
+XR21q_pb m21qp s1qp  vssa sky130_fd_pr__res_high_po w=1.41 l=85.6
+XR21q_na o2qn  m21qn vssa sky130_fd_pr__res_high_po w=1.41 l=85.6
+XR21q_nb m21qn s1qn  vssa sky130_fd_pr__res_high_po w=1.41 l=85.6
+
+XRx1i_p  o1qp  s1ip vssa sky130_fd_pr__res_high_po w=1.41 l=19.2             ; Rx1 4.70 kOhm, -V1q
+XRx1i_n  o1qn  s1in vssa sky130_fd_pr__res_high_po w=1.41 l=19.2
+XRx1q_p  o1in  s1qp vssa sky130_fd_pr__res_high_po w=1.41 l=19.2             ; +V1i
+XRx1q_n  o1ip  s1qn vssa sky130_fd_pr__res_high_po w=1.41 l=19.2
+
+* ----------------------------------------------------------------------------
+* I2 and Q2: V1 - V3 and the cross term
+* ----------------------------------------------------------------------------
+
+XR12i_pa o1in  m12ip vssa sky130_fd_pr__res_high_po w=1.41 l=85.6            ; ladder 40.0 kOhm, +V1
+XR12i_pb m12ip s2ip  vssa sky130_fd_pr__res_high_po w=1.41 l=85.6
+XR12i_na o1ip  m12in vssa sky130_fd_pr__res_high_po w=1.41 l=85.6
+XR12i_nb m12in s2in  vssa sky130_fd_pr__res_high_po w=1.41 l=85.6
+XR12q_pa o1qn  m12qp vssa sky130_fd_pr__res_high_po w=1.41 l=85.6
+XR12q_pb m12qp s2qp  vssa sky130_fd_pr__res_high_po w=1.41 l=85.6
+XR12q_na o1qp  m12qn vssa sky130_fd_pr__res_high_po w=1.41 l=85.6
+XR12q_nb m12qn s2qn  vssa sky130_fd_pr__res_high_po w=1.41 l=85.6
+
+XR32i_pa o3ip  m32ip vssa sky130_fd_pr__res_high_po w=1.41 l=85.6            ; ladder 40.0 kOhm, -V3
+XR32i_pb m32ip s2ip  vssa sky130_fd_pr__res_high_po w=1.41 l=85.6
+XR32i_na o3in  m32in vssa sky130_fd_pr__res_high_po w=1.41 l=85.6
+XR32i_nb m32in s2in  vssa sky130_fd_pr__res_high_po w=1.41 l=85.6
+XR32q_pa o3qp  m32qp vssa sky130_fd_pr__res_high_po w=1.41 l=85.6
+XR32q_pb m32qp s2qp  vssa sky130_fd_pr__res_high_po w=1.41 l=85.6
+XR32q_na o3qn  m32qn vssa sky130_fd_pr__res_high_po w=1.41 l=85.6
+XR32q_nb m32qn s2qn  vssa sky130_fd_pr__res_high_po w=1.41 l=85.6
+
+XRx2i_p  o2qp  s2ip vssa sky130_fd_pr__res_high_po w=1.41 l=28.5             ; Rx2 6.84 kOhm, -V2q
+XRx2i_n  o2qn  s2in vssa sky130_fd_pr__res_high_po w=1.41 l=28.5
+XRx2q_p  o2in  s2qp vssa sky130_fd_pr__res_high_po w=1.41 l=28.5             ; +V2i
+XRx2q_n  o2ip  s2qn vssa sky130_fd_pr__res_high_po w=1.41 l=28.5
+
+* ----------------------------------------------------------------------------
+* I3 and Q3: V2 - V3 and the cross term
+* ----------------------------------------------------------------------------
+
+XR23i_pa o2in  m23ip vssa sky130_fd_pr__res_high_po w=1.41 l=85.6            ; ladder 40.0 kOhm, +V2
+XR23i_pb m23ip s3ip  vssa sky130_fd_pr__res_high_po w=1.41 l=85.6
+XR23i_na o2ip  m23in vssa sky130_fd_pr__res_high_po w=1.41 l=85.6
+XR23i_nb m23in s3in  vssa sky130_fd_pr__res_high_po w=1.41 l=85.6
+XR23q_pa o2qn  m23qp vssa sky130_fd_pr__res_high_po w=1.41 l=85.6
+XR23q_pb m23qp s3qp  vssa sky130_fd_pr__res_high_po w=1.41 l=85.6
+XR23q_na o2qp  m23qn vssa sky130_fd_pr__res_high_po w=1.41 l=85.6
+XR23q_nb m23qn s3qn  vssa sky130_fd_pr__res_high_po w=1.41 l=85.6
+
+XR33i_pa o3ip  m33ip vssa sky130_fd_pr__res_high_po w=1.41 l=85.6            ; termination 40.0 kOhm
+XR33i_pb m33ip s3ip  vssa sky130_fd_pr__res_high_po w=1.41 l=85.6
+XR33i_na o3in  m33in vssa sky130_fd_pr__res_high_po w=1.41 l=85.6
+XR33i_nb m33in s3in  vssa sky130_fd_pr__res_high_po w=1.41 l=85.6
+XR33q_pa o3qp  m33qp vssa sky130_fd_pr__res_high_po w=1.41 l=85.6
+XR33q_pb m33qp s3qp  vssa sky130_fd_pr__res_high_po w=1.41 l=85.6
+XR33q_na o3qn  m33qn vssa sky130_fd_pr__res_high_po w=1.41 l=85.6
+XR33q_nb m33qn s3qn  vssa sky130_fd_pr__res_high_po w=1.41 l=85.6
+
+XRx3i_p  o3qp  s3ip vssa sky130_fd_pr__res_high_po w=1.41 l=19.2             ; Rx3 4.70 kOhm, -V3q
+XRx3i_n  o3qn  s3in vssa sky130_fd_pr__res_high_po w=1.41 l=19.2
+XRx3q_p  o3in  s3qp vssa sky130_fd_pr__res_high_po w=1.41 l=19.2             ; +V3i
+XRx3q_n  o3ip  s3qn vssa sky130_fd_pr__res_high_po w=1.41 l=19.2
+
+* ----------------------------------------------------------------------------
+* Outputs
+* ----------------------------------------------------------------------------
+
+* Riso keeps the 10 pF of the ADC driver out of the I3 loops
+XRisoip  o3ip  out_ip vssa sky130_fd_pr__res_high_po w=5.73 l=3.13            ; 250 Ohm, pole at 64 MHz
+XRisoin  o3in  out_in vssa sky130_fd_pr__res_high_po w=5.73 l=3.13
+XRisoqp  o3qp  out_qp vssa sky130_fd_pr__res_high_po w=5.73 l=3.13
+XRisoqn  o3qn  out_qn vssa sky130_fd_pr__res_high_po w=5.73 l=3.13
+
+* ----------------------------------------------------------------------------
+* Test tones, bias, reference and code drivers
+* ----------------------------------------------------------------------------
+
+Xtst   tst_n tst_p s1ip s1in en enb vdda vssa test_switch
+
+Xbiast ibt1 ibt2 ibt3 ibt4 ibt5 ibt6 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa bias_tuned
+Xbiasf ibf1 ibf2 ibf3 ibf4 ibf5 ibf6 vdda vssa bias_fixed
+Xvcm   vcm vdda vssa vcm_gen
+
+Xdrv4  code4  t4 tb4 vdda vssa trim_driver
+Xdrv3  code3  t3 tb3 vdda vssa trim_driver
+Xdrv2  code2  t2 tb2 vdda vssa trim_driver
+Xdrv1  code1  t1 tb1 vdda vssa trim_driver
+Xdrv0  code0  t0 tb0 vdda vssa trim_driver
+Xdrvc  cal_en en enb vdda vssa trim_driver
+
+.ends kirqtrimfilter
