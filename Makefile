@@ -7,7 +7,7 @@ CONFIG  := signoff/kirqtrimfilter.toml
 CORNERS := tt slow_cold fast_hot
 BLOCKS  := $(basename $(notdir $(wildcard benches/blocks/*_tb.spice)))
 
-.PHONY: all setup trim test pytest signoff blocks models clean
+.PHONY: all setup trim test pytest signoff blocks models crossings retrim plots results clean
 
 all: trim
 
@@ -15,10 +15,11 @@ setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # trim at the typical corner, printing the code and the filter figures
-trim:
+trim: setup
 	signoff sim $(CONFIG) trim --corner tt
 
-test: pytest signoff
+test: setup
+	$(MAKE) pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q
@@ -41,6 +42,25 @@ blocks: models
 	  echo "== $$bench"; \
 	  ngspice -b benches/blocks/$$bench.spice 2>&1 | grep -E '^[a-z_0-9]+ += ' || exit 1; \
 	done
+
+# ----------------------------------------------------------------------------
+# Runs recorded in doc/, outside sign-off
+# ----------------------------------------------------------------------------
+
+crossings: setup
+	$(PYTHON) benches/crossings.py > build/crossings.csv
+	{ echo "# written by benches/crossings.py (make crossings)"; cat build/crossings.csv; } > doc/crossings.csv
+
+retrim: setup
+	$(PYTHON) benches/retrim.py > build/retrim.csv
+	{ echo "# written by benches/retrim.py (make retrim)"; cat build/retrim.csv; } > doc/retrim.csv
+
+plots: setup
+	$(PYTHON) doc/plots.py
+
+# README results table from the last sign-off run
+results:
+	$(PYTHON) doc/results.py
 
 clean:
 	rm -rf build

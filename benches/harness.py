@@ -19,6 +19,8 @@ LOGIC_OHMS    = 1.0e3
 SWEEP         = "ac lin 201 4e6 9e6"
 TRIM_SWEEP    = "ac lin 3 6.4e6 8.4e6"
 EDGE_AT       = 10e-9
+HEALTHY_SPAN  = 0.2
+OUTPUTS       = [f"o{stage}{channel}{side}" for stage in "123" for channel in "iq" for side in "pn"]
 EDGE          = 0.2e-9
 
 
@@ -26,6 +28,10 @@ EDGE          = 0.2e-9
 # Deck
 # ----------------------------------------------------------------------------
 BENCH = """
+* Source stepping finds the operating point several times faster than gmin
+* stepping here; the operating point is checked after every code write.
+.options gminsteps=0
+
 * supplies
 Vdda   vdda 0 {vdd}
 Vssa   vssa 0 0
@@ -83,9 +89,9 @@ Xf in_ip in_in in_qp in_qn out_ip out_in out_qp out_qn tst_p tst_n vcm
 """
 
 
-def deck(extra=()):
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
+def deck(extra=(), header=None, netlist=None):
+    header = header or os.environ.get("SIGNOFF_HEADER")
+    netlist = netlist or os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise SystemExit("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner and the cells")
     lines = ["* kirqtrimfilter testbench",
@@ -103,11 +109,11 @@ def deck(extra=()):
 # Filter under test
 # ----------------------------------------------------------------------------
 class Bench:
-    def __init__(self, extra=()):
-        self.vccd = float(os.environ.get("SIGNOFF_VCCD", "1.8"))
-        self.vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    def __init__(self, extra=(), header=None, netlist=None, vdd=None):
+        self.vdd = vdd or float(os.environ.get("SIGNOFF_VDD", "1.8"))
+        self.vccd = vdd or float(os.environ.get("SIGNOFF_VCCD", "1.8"))
         self.session = Session()
-        self.session.load(deck(extra))
+        self.session.load(deck(extra, header, netlist))
 
     def run(self, command):
         self.session.command(command)
@@ -132,11 +138,19 @@ class Bench:
 
     def read_code(self):
         self.run("op")
+        self.check_outputs()
         code = 0
         for bit in range(BITS):
             if float(self.vector(f"v(xf.t{bit})")[0]) > self.vdd / 2:
                 code |= 1 << bit
         return code
+
+    # a filter resting away from vcm is a failed operating point, not a result
+    def check_outputs(self):
+        for node in OUTPUTS:
+            level = float(np.real(self.vector(f"v(xf.{node})"))[0])
+            if abs(level - self.vdd / 2) > HEALTHY_SPAN:
+                raise SpiceError(f"operating point has {node} at {level:.3f} V")
 
     def set_trim_mode(self, on):
         self.level("vcal", self.vccd if on else 0.0)
@@ -188,6 +202,38 @@ class Bench:
         self.set_trim_mode(False)
         self.set_drive()
         return result
+
+
+# ----------------------------------------------------------------------------
+# Filter figures at the applied code
+# ----------------------------------------------------------------------------
+def db(gain):
+    return 20 * np.log10(np.abs(gain))
+
+
+def response_figures(bench):
+    bench.set_drive(wanted=1.0)
+    frequency, wanted_i, wanted_q = bench.sweep()
+    bench.set_drive(image=1.0)
+    _, image_i, image_q = bench.sweep()
+
+    # differential output per volt of vdda
+    bench.set_drive(supply=1.0)
+    _, supply_i, _ = bench.sweep()
+    bench.set_drive()
+
+    wanted_db = db(wanted_i)
+    return {
+        "fc_mhz": measure.centre_frequency(frequency, wanted_db) / 1e6,
+        "ripple_db": measure.ripple_db(frequency, wanted_db),
+        "irr_db": measure.image_rejection_db(frequency, wanted_db, db(image_i),
+                                             db(wanted_q), db(image_q)),
+        "psrr_db": measure.supply_rejection_db(frequency, wanted_db, db(supply_i)),
+        "gain_db": float(np.interp(measure.CENTRE, frequency, wanted_db)),
+        "frequency": frequency,
+        "wanted_db": wanted_db,
+        "image_db": db(image_i),
+    }
 
 
 def report(name, value):

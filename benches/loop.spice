@@ -8,6 +8,10 @@
 * series voltage is injected as its Norton current across the 1 Ohm output
 * wire, so the filter keeps its own netlist.
 
+* Source stepping finds the operating point several times faster than gmin
+* stepping here.
+.options gminsteps=0
+
 .include $ROOT/spice/integrator.spice
 .include $ROOT/spice/kirqtrimfilter.spice
 

@@ -8,6 +8,10 @@
 * its forced-on value and the twelve op-amp outputs together lie within
 * 90 mV of theirs, so a filter latched with its outputs low never passes.
 
+* Source stepping finds the operating point several times faster than gmin
+* stepping here.
+.options gminsteps=0
+
 .include $ROOT/spice/integrator.spice
 .include $ROOT/spice/kirqtrimfilter.spice
 

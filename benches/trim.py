@@ -3,13 +3,10 @@
 # ----------------------------------------------------------------------------
 import numpy as np
 
-from harness import Bench, SpiceError, fail, measure, report, trim
+from harness import Bench, SpiceError, fail, measure, report, response_figures, trim
 
-NOISE = "noise v(out_ip,out_in) vip lin 3 6.3e6 6.5e6"
-
-
-def db(gain):
-    return 20 * np.log10(np.abs(gain))
+NOISE   = "noise v(out_ip,out_in) vip lin 3 6.3e6 6.5e6"
+FIGURES = ("fc_mhz", "ripple_db", "irr_db", "psrr_db", "gain_db")
 
 
 def main():
@@ -17,32 +14,18 @@ def main():
     result = bench.trim_ac()
     report("code", result.code)
 
-    # wanted and image drives
-    bench.set_drive(wanted=1.0)
-    frequency, wanted_i, wanted_q = bench.sweep()
-    bench.set_drive(image=1.0)
-    _, image_i, image_q = bench.sweep()
+    figures = response_figures(bench)
+    for name in FIGURES:
+        report(name, figures[name])
 
-    # differential output per volt of vdda
-    bench.set_drive(supply=1.0)
-    _, supply_i, _ = bench.sweep()
-
-    wanted_db = db(wanted_i)
-    report("fc_mhz", measure.centre_frequency(frequency, wanted_db) / 1e6)
-    report("ripple_db", measure.ripple_db(frequency, wanted_db))
-    report("irr_db", measure.image_rejection_db(frequency, wanted_db, db(image_i),
-                                                db(wanted_q), db(image_q)))
-    report("psrr_db", measure.supply_rejection_db(frequency, wanted_db, db(supply_i)))
-    report("gain_db", float(np.interp(measure.CENTRE, frequency, wanted_db)))
-
-    # the input source carries the wanted drive's I half, so onoise is what counts
+    # vip carries the I half of the wanted drive, so only onoise is used
     bench.set_drive(wanted=1.0)
     bench.run(NOISE)
     bench.run(f"setplot {bench.spectrum_plot()}")
-    noise_frequency = np.real(bench.vector("frequency"))
+    frequency = np.real(bench.vector("frequency"))
     onoise = np.abs(bench.vector("onoise_spectrum"))
-    report("noise_nv", measure.input_noise_nv(noise_frequency, onoise,
-                                              np.interp(noise_frequency, frequency, wanted_db)))
+    gain_db = np.interp(frequency, figures["frequency"], figures["wanted_db"])
+    report("noise_nv", measure.input_noise_nv(frequency, onoise, gain_db))
 
 
 if __name__ == "__main__":

@@ -9,7 +9,7 @@
 * ----------------------------------------------------------------------------
 
 * tuned current, 10 uA at N = 10
-XMbt   ibt  ibt  vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58        ; 10 uA reference diode
+XMbt   ibt  ibt  vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58      ; 10 uA reference diode
 
 * fixed current, 20 uA
 XMbf   ibf  ibf  vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58        ; 20 uA reference diode
@@ -18,25 +18,25 @@ XMbf   ibf  ibf  vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 
 * First stage
 * ----------------------------------------------------------------------------
 
-XM0    tail ibt  vssa vssa sky130_fd_pr__nfet_01v8 w=60 l=1 nf=12 ad=8.70 as=10.2 pd=63.5 ps=74.1      ; 15x, 150 uA tail
-XM1    xn   inp  tail vssa sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 nf=6 ad=4.35 as=5.80 pd=31.7 ps=42.3 ; 2.50 uA/um, as the bias core
-XM2    xp   inn  tail vssa sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 nf=6 ad=4.35 as=5.80 pd=31.7 ps=42.3 ; matched to XM1
-XM3    xn   cmfb vdda vdda sky130_fd_pr__pfet_01v8_lvt w=37.5 l=1 nf=6 ad=5.44 as=7.25 pd=39.2 ps=52.3 ; 1.875x the CMFB diode, 75 uA
-XM4    xp   cmfb vdda vdda sky130_fd_pr__pfet_01v8_lvt w=37.5 l=1 nf=6 ad=5.44 as=7.25 pd=39.2 ps=52.3 ; matched to XM3
+XM0    tail ibt  vssa vssa sky130_fd_pr__nfet_01v8 w=64 l=0.5 nf=16 ad=9.28 as=10.4 pd=68.6 ps=77.2    ; 16x, 160 uA, L for tail headroom at 1.62 V
+XM1    xn   inp  tail vssa sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=8 ad=4.64 as=5.80 pd=34.3 ps=42.9 ; 4 um fingers at 2.50 uA/um, as the bias core
+XM2    xp   inn  tail vssa sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=8 ad=4.64 as=5.80 pd=34.3 ps=42.9 ; matched to XM1
+XM3    xn   cmfb vdda vdda sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 nf=20 ad=14.5 as=15.2 pd=106 ps=111 ; 2x the CMFB diode, 80 uA, saturated at ff and 125 C
+XM4    xp   cmfb vdda vdda sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 nf=20 ad=14.5 as=15.2 pd=106 ps=111 ; matched to XM3
 
 * ----------------------------------------------------------------------------
 * Second stage and compensation
 * ----------------------------------------------------------------------------
 
-XM5    outp xn   vdda vdda sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=32 ad=23.2 as=24.7 pd=169 ps=180     ; 450 uA, gm2 near 5 mS, L for ro
-XM6    outn xp   vdda vdda sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=32 ad=23.2 as=24.7 pd=169 ps=180     ; matched to XM5
+XM5    outp xn   vdda vdda sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 nf=16 ad=9.28 as=10.4 pd=68.6 ps=77.2 ; 450 uA, narrow for source-gate room over XM3
+XM6    outn xp   vdda vdda sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 nf=16 ad=9.28 as=10.4 pd=68.6 ps=77.2 ; matched to XM5
 XM7    outp ibf  vssa vssa sky130_fd_pr__nfet_01v8 w=90 l=1 nf=18 ad=13.1 as=14.5 pd=95.2 ps=106       ; 22.5x, 450 uA sink
 XM8    outn ibf  vssa vssa sky130_fd_pr__nfet_01v8 w=90 l=1 nf=18 ad=13.1 as=14.5 pd=95.2 ps=106       ; matched to XM7
 
 XRzp   xn   zp   vssa sky130_fd_pr__res_high_po w=1.41 l=1.00                                      ; nulling resistor near 1/gm2
 XRzn   xp   zn   vssa sky130_fd_pr__res_high_po w=1.41 l=1.00
-XCcp   outp zp   sky130_fd_pr__cap_mim_m3_1 w=17.0 l=17.0                                           ; Cc, sets wt with gm1
-XCcn   outn zn   sky130_fd_pr__cap_mim_m3_1 w=17.0 l=17.0
+XCcp   outp zp   sky130_fd_pr__cap_mim_m3_1 w=16.8 l=16.8                                           ; Cc 0.57 pF, wt near 250 MHz in place
+XCcn   outn zn   sky130_fd_pr__cap_mim_m3_1 w=16.8 l=16.8
 
 * ----------------------------------------------------------------------------
 * Common-mode feedback
@@ -49,11 +49,11 @@ XCcn   outn zn   sky130_fd_pr__cap_mim_m3_1 w=17.0 l=17.0
 * scales with the tail at every code and the pair stays balanced. The diode
 * carries half the load current to keep its pole, which the load gates set,
 * above the common-mode crossover.
-XMct   ctail ibt vssa vssa sky130_fd_pr__nfet_01v8 w=32 l=1 nf=8 ad=4.64 as=5.80 pd=34.3 ps=42.9      ; 8x, 80 uA
+XMct   ctail ibt vssa vssa sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=8 ad=4.64 as=5.80 pd=34.3 ps=42.9    ; 8x, 80 uA
 XMc1   cref vcm  ctail vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; reference side
 XMc2   cmfb ncm  ctail vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; sense side
-XMcr   cref cref vdda vdda sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=4 ad=2.90 as=4.35 pd=21.2 ps=31.7  ; balances XMcm
-XMcm   cmfb cmfb vdda vdda sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=4 ad=2.90 as=4.35 pd=21.2 ps=31.7  ; 40 uA, its pole well above the CM crossover
+XMcr   cref cref vdda vdda sky130_fd_pr__pfet_01v8_lvt w=50 l=0.5 nf=10 ad=7.25 as=8.70 pd=52.9 ps=63.5 ; balances XMcm
+XMcm   cmfb cmfb vdda vdda sky130_fd_pr__pfet_01v8_lvt w=50 l=0.5 nf=10 ad=7.25 as=8.70 pd=52.9 ps=63.5 ; 40 uA, short L keeps its pole high
 
 * ----------------------------------------------------------------------------
 * Start-up

@@ -2,7 +2,8 @@
 # ----------------------------------------------------------------------------
 # header.sh   Model header for the block testbenches at one corner
 # ----------------------------------------------------------------------------
-# Usage: header.sh tt|slow_cold|fast_hot [seed]
+# Usage: header.sh tt|slow_cold|fast_hot|PROCESS:PASSIVES:TEMP:VDD [seed]
+# PASSIVES is low, nom or high for res and cap together, as in ss:high:125:1.62.
 # A seed turns on the kit's mismatch draws.
 set -eu
 corner=${1:?corner}
@@ -13,6 +14,16 @@ case $corner in
   tt)        fet=tt; rc=res_typical__cap_typical; res=nom;     cap=nom;     vdd=1.8;  temp=27 ;;
   slow_cold) fet=ss; rc=res_high__cap_high;       res=high;    cap=high;    vdd=1.62; temp=-40 ;;
   fast_hot)  fet=ff; rc=res_low__cap_low;         res=low;     cap=low;     vdd=1.98; temp=125 ;;
+  *:*:*:*)
+    IFS=: read -r fet passives temp vdd <<EOF_SPEC
+$corner
+EOF_SPEC
+    case $fet in tt|ss|ff|sf|fs) ;; *) echo "header.sh: unknown process $fet" >&2; exit 2 ;; esac
+    case $passives in
+      low|high) res=$passives; cap=$passives; rc=res_${passives}__cap_${passives} ;;
+      nom)      res=nom; cap=nom; rc=res_typical__cap_typical ;;
+      *) echo "header.sh: passives must be low, nom or high" >&2; exit 2 ;;
+    esac ;;
   *) echo "header.sh: unknown corner $corner" >&2; exit 2 ;;
 esac
 

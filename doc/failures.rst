@@ -1,0 +1,133 @@
+===============
+Design failures
+===============
+
+Each failure met while designing the filter is kept here with its cause and
+its fix, in the order it was met.
+
+1. Op-amp
+=========
+
+1.1 Latch at 0.58 V output common mode
+--------------------------------------
+
+The first op-amp took 80% of its first-stage load current from a mirror of the
+tuned bias and only the rest from the CMFB. In the open-loop bench, whose
+inputs follow the outputs through 1 GOhm, it settled with both outputs at
+0.58 V. The tail was in triode at that input level, so the pair sank less than
+the fixed loads sourced, and the first-stage outputs held the second stage
+off. The loads now take all their current from the CMFB, whose amplifier runs
+from the tuned current so that it scales with the tail at every code. A dead
+CMFB then leaves the loads off, and the kick path pulls the first-stage
+outputs low.
+
+1.2 Second-stage PMOS too slow to turn on
+-----------------------------------------
+
+With sky130_fd_pr__pfet_01v8 at L = 0.3 um the second stage needed a
+source-gate voltage of 1.07 V at 450 uA, which left the first-stage outputs at
+0.73 V and the input pair with 0.25 V of drain-source voltage at 1.8 V. The
+threshold of that device is about 0.96 V at this length. The second stage and
+every PMOS of the op-amp are now sky130_fd_pr__pfet_01v8_lvt.
+
+1.3 DC gain of 48 dB
+--------------------
+
+At L = 0.15 um the second-stage PMOS had 590 uS of output conductance against
+the 0.5 mS of the filter load, so the stage gave a gain of four. The second
+stage is now at L = 0.35 um and the open-loop gain is about 49 dB with a 2 kOhm
+load. The input pair (L = 0.5 um, set by the bias core) limits the first
+stage, and a cascode does not fit at 1.62 V.
+
+1.4 Common-mode loop not opened by the loop bench
+-------------------------------------------------
+
+The common-mode sense resistors were inside the op-amp, so the injection at
+the op-amp output left the CMFB loop closed and the bench read the weak loop
+through the filter network instead (-56 dB at 1 MHz). The sense resistors and
+capacitors moved to the integrator, after the output wire, and the op-amp took
+a port for the sensed node.
+
+1.5 Common-mode phase margin of 3 to 26 deg
+-------------------------------------------
+
+The CMFB diode drove the gates of both first-stage loads (75 um by 2 um each),
+which put a pole near 7 MHz under the common-mode crossover of about 30 MHz.
+The loads are now 40 um by 1 um, the CMFB diode carries half of the load
+current, and the sense capacitors are 100 fF. The common-mode margin is about
+51 deg at N = 31 and 60 deg at N = 0 at tt.
+
+1.6 Ripple of 1.24 dB at tt
+---------------------------
+
+With Cc of 0.71 pF the loop crossover in place was lower than the 250 MHz that
+Rc was drawn for, because the resistive load of the filter lowers the second
+stage's gain near crossover. Rc then cancelled too little of the integrator's
+excess phase and the upper band edge peaked. Raising Rc by 20% gave 0.61 dB,
+and reducing Cc to 0.59 pF instead gave 0.60 dB with Rc as drawn, which was
+kept.
+
+1.7 Input pair in another model bin than the bias core
+------------------------------------------------------
+
+The input pair was 6 fingers of 5 um, while the bias core's gm device is a
+4 um finger. The kit bins its models by finger width, so gm1 would not track
+the core over corners. The pair is now 8 fingers of 4 um at the same current
+density, the tail mirror 16 times the reference and Cc 0.62 pF.
+
+1.8 First-stage loads in triode at ff and 125 C
+-----------------------------------------------
+
+The trim and loop benches run at the crossings of the ranges showed ff, res
+and cap high, 125 C and code 0 with 5.6 dB of ripple and the centre 6% low. The
+source-gate voltage of the LVT second stage was only 0.22 V there, because its
+threshold is lowest at ff and 125 C, and that voltage is all the drain-source
+room of the first-stage loads. The loads (40 um by 1 um at 116 uA) needed
+0.42 V, so they sat in triode and the first stage gave a gain of seven. The
+loads are now 100 um by 0.5 um with the CMFB diode scaled alike, and the
+second stage is 64 um wide, which raises its source-gate voltage. The same
+crossing then gives 1.0 dB of ripple.
+
+1.9 Tail headroom at ss, -40 C and 1.62 V
+-----------------------------------------
+
+The same crossings gave 42 mV of tail margin at ss, res and cap low, -40 C and
+1.62 V. The tail mirror moved from L = 1 um to L = 0.5 um at the same width,
+which gives 64 mV.
+
+2. Bias
+=======
+
+2.1 Start-up detector on the wrong node
+---------------------------------------
+
+The first start-up circuit of the constant-gm bias watched vbn. At slow_cold
+vbn charged up while the cascodes were still off, the detector released the
+kick and the core stayed dead. The detector now watches the cascode bias vbnc.
+
+2.2 Mismatch of the tuned bias
+------------------------------
+
+With K = 4 the threshold mismatch of the core devices gave 9.8% sigma of gm
+times Rs over 20 samples at tt. K = 16 brings it to 3.5%.
+
+3. Switches
+===========
+
+3.1 Test switch leakage against on-resistance
+---------------------------------------------
+
+A single transmission gate sized for 200 Ohm at slow_cold leaked about 10 nA
+into the summing node at fast_hot. The test switch is now two gates in series
+with a small pull-up on the middle node, which leaves 0.5 nA of junction
+leakage.
+
+4. Benches
+==========
+
+4.1 Trim sweep with a single point
+----------------------------------
+
+ngspice returns a single frequency for ``ac lin 2``, so the first trim bench
+read one tone as both. The trim sweep now asks for three points and uses the
+outer two.
