@@ -16,7 +16,7 @@ setup:
 
 # trim at the typical corner, printing the code and the filter figures
 trim: setup
-	signoff sim $(CONFIG) trim --corner tt
+	signoff sim $(CONFIG) trim --corner tt --samples 0
 
 test: setup
 	$(MAKE) pytest signoff
@@ -49,11 +49,13 @@ blocks: models
 
 crossings: setup
 	$(PYTHON) benches/crossings.py > build/crossings.csv
-	{ echo "# written by benches/crossings.py (make crossings)"; cat build/crossings.csv; } > doc/crossings.csv
+	$(PYTHON) doc/csvtable.py build/crossings.csv "benches/crossings.py (make crossings)" \
+	  "Worst figures at each crossing, from make crossings" > doc/crossings.rst
 
 retrim: setup
 	$(PYTHON) benches/retrim.py > build/retrim.csv
-	{ echo "# written by benches/retrim.py (make retrim)"; cat build/retrim.csv; } > doc/retrim.csv
+	$(PYTHON) doc/csvtable.py build/retrim.csv "benches/retrim.py (make retrim)" \
+	  "Code held across temperature, from make retrim" > doc/retrim.rst
 
 plots: setup
 	$(PYTHON) doc/plots.py

@@ -88,6 +88,9 @@ Iin3q 0 xf.o3qn dc 0 ac 0
 .control
 set num_threads=1
 set tailmin = 10
+save v(xf.o1ip) v(xf.o1in) v(xf.o2ip) v(xf.o2in) v(xf.o3ip) v(xf.o3in) v(xf.o1qp) v(xf.o1qn) v(xf.o2qp) v(xf.o2qn) v(xf.o3qp) v(xf.o3qn) v(vccd)
+save v(xf.xi1i.amp_p) v(xf.xi1i.amp_n) v(xf.xi2i.amp_p) v(xf.xi2i.amp_n) v(xf.xi3i.amp_p) v(xf.xi3i.amp_n)
+save v(xf.xi1q.amp_p) v(xf.xi1q.amp_n) v(xf.xi2q.amp_p) v(xf.xi2q.amp_n) v(xf.xi3q.amp_p) v(xf.xi3q.amp_n)
 
 foreach code 0 31
   * tail headroom of every first stage

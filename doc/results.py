@@ -28,10 +28,13 @@ def rows():
 def bench_seconds():
     seconds = defaultdict(float)
     runs = defaultdict(int)
-    for folder in sorted((RUN / "spec").glob("*/*")):
+    folders = [(folder.parent.name, folder) for folder in (RUN / "spec").glob("*/*")]
+    folders += [(f"fault {folder.parts[-5]}", folder)
+                for folder in (RUN / "faults").glob("*/run/spec/*/*")]
+    for name, folder in sorted(folders):
         times = [path.stat().st_mtime for path in folder.iterdir()]
-        seconds[folder.parent.name] += max(times) - min(times)
-        runs[folder.parent.name] += 1
+        seconds[name] += max(times) - min(times)
+        runs[name] += 1
     return seconds, runs
 
 

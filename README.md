@@ -32,6 +32,41 @@ The blocks are listed in the following table, one hand-written SPICE subcircuit 
 Every row below is taken after the start-up trim, on transistors with the schematic op-amp. The table was written by `doc/results.py` from the sign-off run named under it. A row is met only where signoff says so, and only SIGNOFF PASS signs the design off.
 
 <!-- results -->
+Rows of `signoff run signoff/kirqtrimfilter.toml` at commit d35fef2, 2026-12-21, verdict SIGNOFF OPEN:
+
+| Row | Limit | Worst | Unit | Corner | Status |
+|---|---|---|---|---|---|
+| Centre frequency after trim | at least 6.208, at most 6.592 | 6.4631 | MHz | slow_cold | met on the schematic |
+| Passband ripple, 5.4 to 7.4 MHz, after trim | at most 1.5 | 0.91426 | dB | fast_hot | met on the schematic |
+| Image rejection over the passband, after trim | at least 30 | 60.978 | dB | slow_cold | met on the schematic |
+| Image rejection over the passband, mismatch samples | at least 30 | 47.046 | dB | tt sample 15 | met on the schematic |
+| Differential supply rejection over the passband, after trim | at least 35 | 175.47 | dB | tt | met on the schematic |
+| Differential supply rejection over the passband, mismatch samples | at least 35 | 41.206 | dB | tt sample 6 | met on the schematic |
+| Supply current after trim | at most 12 | 7.4234 | mA | tt | met on the schematic |
+| Input-referred noise density at 6.4 MHz, from .noise | at most 30 | 117.88 | nV/rtHz | fast_hot | missed on the schematic (stretch) |
+| Wanted against image tone after start-up trim, typical corner | at least 30 | 65.418 | dB | tt | met on the schematic |
+| Wanted against image tone after start-up trim | at least 30 | 65.294 | dB | slow_cold | met on the schematic |
+| Differential loop phase margin of each op-amp in its integrator, codes 0 and 31 | at least 55 | 114.91 | deg | fast_hot | met on the schematic |
+| Common-mode loop phase margin of each op-amp in its integrator, codes 0 and 31 | at least 45 | 68.076 | deg | fast_hot | met on the schematic |
+| Start-up time of each constant-gm bias, codes 0 and 31 | at most 10 | 0.79393 | us | slow_cold | met on the schematic |
+| Model against transistor passband gain, 5.4 to 7.4 MHz | at most 0.5 | - | dB | - | not measured |
+| Self-checking bench of the trim logic against its model | at most 0 | - |  | - | not measured |
+| Unknown outputs after reset, in Icarus | at most 0 | - |  | - | not measured |
+| Worst setup slack of the trim logic, slow and fast | at least 0 | - | ns | - | not measured |
+| Worst hold slack of the trim logic, slow and fast | at least 0 | - | ns | - | not measured |
+| Routing and DRC violations of the trim logic | at most 0 | - |  | - | not measured |
+
+Time of each bench in the same run, summed over its runs (one thread each):
+
+| Bench | Runs | Minutes |
+|---|---|---|
+| fault cross_sign_i2 | 1 | 1.9 |
+| idle | 1 | 0.4 |
+| loop | 3 | 5.3 |
+| startup | 3 | 1.7 |
+| tone | 3 | 7.9 |
+| trim | 23 | 11.8 |
+| all | 34 | 28.9 |
 <!-- end results -->
 
 The stretch row for input noise is out of reach by analysis with 20 kOhm input resistors (about 72 nV/rtHz from the resistors alone) and stays printed as unmet. The rows of the model, the trim logic and its flow are not built yet and stand in `signoff/pending`, with the layout of the op-amp and the planted faults that wait for those parts.
