@@ -2,17 +2,25 @@
 # Makefile   Simulation, tests and sign-off of kirqtrimfilter
 # ----------------------------------------------------------------------------
 
-PYTHON  ?= python3
+VENV    := build/venv
+PYTHON  := $(VENV)/bin/python
 CONFIG  := signoff/kirqtrimfilter.toml
 CORNERS := tt slow_cold fast_hot
 BLOCKS  := $(basename $(notdir $(wildcard benches/blocks/*_tb.spice)))
+
+# the command benches that signoff starts find this python3 first
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all setup trim test pytest signoff blocks models crossings retrim plots results clean
 
 all: trim
 
-setup:
+setup: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # trim at the typical corner, printing the code and the filter figures
 trim: setup
