@@ -159,6 +159,12 @@ supply.
 
 .. include:: crossings.rst
 
+Every crossing meets the rows on these benches except ff, res and cap high,
+125 C and 1.98 V, whose centre is 6.207 MHz against the 6.208 MHz limit. Its RC
+product lies beyond the end of the code range, so the trim stops at code 0,
+and the ff corner lowers the centre by about 1% more than tt does there. The
+case is open in ``signoff/pending``.
+
 5.2 Noise
 ---------
 

@@ -33,7 +33,7 @@ XM6    outn xp   vdda vdda sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 nf=16 ad=9.28
 XM7    outp ibf  vssa vssa sky130_fd_pr__nfet_01v8 w=90 l=1 nf=18 ad=13.1 as=14.5 pd=95.2 ps=106       ; 22.5x, 450 uA sink
 XM8    outn ibf  vssa vssa sky130_fd_pr__nfet_01v8 w=90 l=1 nf=18 ad=13.1 as=14.5 pd=95.2 ps=106       ; matched to XM7
 
-XRzp   xn   zp   vssa sky130_fd_pr__res_high_po w=1.41 l=1.00                                      ; nulling resistor near 1/gm2
+XRzp   xn   zp   vssa sky130_fd_pr__res_high_po w=1.41 l=1.00                                      ; nulling resistor, about 500 Ohm
 XRzn   xp   zn   vssa sky130_fd_pr__res_high_po w=1.41 l=1.00
 XCcp   outp zp   sky130_fd_pr__cap_mim_m3_1 w=16.8 l=16.8                                           ; Cc 0.57 pF, wt near 250 MHz in place
 XCcn   outn zn   sky130_fd_pr__cap_mim_m3_1 w=16.8 l=16.8
@@ -62,7 +62,7 @@ XMcm   cmfb cmfb vdda vdda sky130_fd_pr__pfet_01v8_lvt w=50 l=0.5 nf=10 ad=7.25 
 * Outputs stuck low leave the input pair off and the CMFB without current.
 * The kick devices pull both first-stage outputs down until ncm rises.
 XMsd   kick ncm  vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58     ; output CM detector
-XMsp   kick cref vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42     ; 0.1 uA pull-up
+XMsp   kick cref vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42     ; about 20 nA pull-up
 XMkn   xn   kick vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58    ; overpowers the loads
 XMkp   xp   kick vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

@@ -32,7 +32,7 @@ The blocks are listed in the following table, one hand-written SPICE subcircuit 
 Every row below is taken after the start-up trim, on transistors with the schematic op-amp. The table was written by `doc/results.py` from the sign-off run named under it. A row is met only where signoff says so, and only SIGNOFF PASS signs the design off.
 
 <!-- results -->
-Rows of `signoff run signoff/kirqtrimfilter.toml` at commit d35fef2, 2026-12-21, verdict SIGNOFF OPEN:
+Rows of `signoff run signoff/kirqtrimfilter.toml` at commit 16f9c7f, 2026-12-21, verdict SIGNOFF OPEN:
 
 | Row | Limit | Worst | Unit | Corner | Status |
 |---|---|---|---|---|---|
@@ -60,16 +60,16 @@ Time of each bench in the same run, summed over its runs (one thread each):
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| fault cross_sign_i2 | 1 | 1.9 |
+| fault cross_sign_i2 | 1 | 1.8 |
 | idle | 1 | 0.4 |
-| loop | 3 | 5.3 |
-| startup | 3 | 1.7 |
-| tone | 3 | 7.9 |
-| trim | 23 | 11.8 |
-| all | 34 | 28.9 |
+| loop | 3 | 5.5 |
+| startup | 3 | 1.8 |
+| tone | 3 | 8.7 |
+| trim | 23 | 12.7 |
+| all | 34 | 30.8 |
 <!-- end results -->
 
-The stretch row for input noise is out of reach by analysis with 20 kOhm input resistors (about 72 nV/rtHz from the resistors alone) and stays printed as unmet. The rows of the model, the trim logic and its flow are not built yet and stand in `signoff/pending`, with the layout of the op-amp and the planted faults that wait for those parts.
+The stretch row for input noise is out of reach by analysis with 20 kOhm input resistors (about 72 nV/rtHz from the resistors alone) and stays printed as unmet. The rows of the model, the trim logic and its flow are not built yet and stand in `signoff/pending`, with the layout of the op-amp and the planted faults that wait for those parts. One crossing of the ranges outside the sign-off corners (ff, res and cap high, 125 C, 1.98 V) trims to code 0 and misses the centre-frequency limit by 1 kHz in `make crossings`, and it is listed there as well.
 
 ## 3. Use
 
