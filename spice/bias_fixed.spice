@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* bias_fixed.spice   Constant-gm bias for second stages and CMFB
+* bias_fixed.spice   Constant-gm bias for the op-amp second stages
 * ----------------------------------------------------------------------------
 
 .subckt bias_fixed ib1 ib2 ib3 ib4 ib5 ib6 vdda vssa
