@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # crossings.py   Trim and loop benches at the crossings of the ranges
 # ----------------------------------------------------------------------------
+import os
 import re
 import subprocess
 import sys
@@ -27,12 +28,10 @@ def loop(spec, model, cells):
 
 
 def trim(spec, model, cells):
-    code = ("import sys; sys.path.insert(0, 'benches'); import harness, trim;"
-            "trim.main()")
-    environment = {"SIGNOFF_HEADER": str(model), "SIGNOFF_NETLIST": str(cells),
+    environment = {**os.environ, "SIGNOFF_HEADER": str(model), "SIGNOFF_NETLIST": str(cells),
                    "SIGNOFF_VDD": str(supply(spec)), "SIGNOFF_VCCD": str(supply(spec))}
-    run = subprocess.run([sys.executable, "-c", code], cwd=ROOT, capture_output=True,
-                         text=True, env={**environment, "PATH": "/usr/bin:/bin:/usr/local/bin"})
+    run = subprocess.run([sys.executable, str(ROOT / "benches" / "trim.py")], cwd=ROOT,
+                         capture_output=True, text=True, env=environment)
     figures = FIGURE.findall(run.stdout)
     if run.returncode or not figures:
         raise RuntimeError(f"trim bench failed at {spec}: {run.stderr[-400:]}")

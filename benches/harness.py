@@ -73,19 +73,6 @@ Rcode1 scode1 code1 {logic}
 Rcode0 scode0 code0 {logic}
 Rcal   scal   cal_en {logic}
 
-* ADC driver, 10 pF and 20 kOhm per side
-Vadc   adccm 0 {{vdd/2}}
-Cip    out_ip 0 10p
-Cin    out_in 0 10p
-Cqp    out_qp 0 10p
-Cqn    out_qn 0 10p
-Rlip   out_ip adccm 20k
-Rlin   out_in adccm 20k
-Rlqp   out_qp adccm 20k
-Rlqn   out_qn adccm 20k
-
-Xf in_ip in_in in_qp in_qn out_ip out_in out_qp out_qn tst_p tst_n vcm
-+ code4 code3 code2 code1 code0 cal_en vdda vssa kirqtrimfilter
 """
 
 
@@ -98,7 +85,8 @@ def deck(extra=(), header=None, netlist=None):
              f".include {header}",
              f".include {netlist}",
              f".include {ROOT / 'spice' / 'integrator.spice'}",
-             f".include {ROOT / 'spice' / 'kirqtrimfilter.spice'}"]
+             f".include {ROOT / 'spice' / 'kirqtrimfilter.spice'}",
+             f".include {ROOT / 'benches' / 'filter_load.spice'}"]
     lines += BENCH.format(vdd="{vdd}", ohms=SOURCE_OHMS, logic=LOGIC_OHMS).splitlines()
     lines += list(extra)
     lines += [".end"]

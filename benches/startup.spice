@@ -40,18 +40,7 @@ Rcode1 scode code1 1k
 Rcode0 scode code0 1k
 Rcal   scal  cal_en 1k
 
-Vadc   adccm 0 {vdd/2}
-Cip    out_ip 0 10p
-Cin    out_in 0 10p
-Cqp    out_qp 0 10p
-Cqn    out_qn 0 10p
-Rlip   out_ip adccm 20k
-Rlin   out_in adccm 20k
-Rlqp   out_qp adccm 20k
-Rlqn   out_qn adccm 20k
-
-Xf in_ip in_in in_qp in_qn out_ip out_in out_qp out_qn tst_p tst_n vcm
-+ code4 code3 code2 code1 code0 cal_en vdda vssa kirqtrimfilter
+.include $ROOT/benches/filter_load.spice
 
 .control
 set num_threads=1
