@@ -118,6 +118,15 @@ def supply_rejection_db(frequency, wanted_db, supply_db, band=PASSBAND):
                          _decibels("supply_db", supply_db, size), band)
 
 
+def gain_error_db(frequency, model_db, transistor_db, band=PASSBAND):
+    """Largest difference of two passband gains, in either direction."""
+    frequency = _axis("frequency", frequency)
+    size = frequency.size
+    difference = (_decibels("model_db", model_db, size)
+                  - _decibels("transistor_db", transistor_db, size))
+    return float(np.abs(_in_band(frequency, difference, band)).max())
+
+
 def input_noise_nv(frequency, onoise_v_per_rthz, wanted_db, at=CENTRE):
     frequency = _axis("frequency", frequency)
     noise = _vector("onoise_v_per_rthz", onoise_v_per_rthz, frequency.size)

@@ -1,0 +1,135 @@
+* ----------------------------------------------------------------------------
+* model_blocks.spice   Block testbenches that feed the error model
+* ----------------------------------------------------------------------------
+
+* Every block sits at its filter operating point, fed by the real biases and
+* code drivers. Each testbench has its own AC source, and the error model
+* reads each one alone (the others are set to zero in turn).
+
+* ----------------------------------------------------------------------------
+* Supplies, code and references
+* ----------------------------------------------------------------------------
+Vdda   vdda  0 {vdd}
+Vssa   vssa  0 0
+Vcode4 code4 0 dc 0
+Vcode3 code3 0 dc 0
+Vcode2 code2 0 dc 0
+Vcode1 code1 0 dc 0
+Vcode0 code0 0 dc 0
+
+Xdrv4  code4 t4 tb4 vdda vssa trim_driver
+Xdrv3  code3 t3 tb3 vdda vssa trim_driver
+Xdrv2  code2 t2 tb2 vdda vssa trim_driver
+Xdrv1  code1 t1 tb1 vdda vssa trim_driver
+Xdrv0  code0 t0 tb0 vdda vssa trim_driver
+
+Xbiast ibt1 ibt2 ibt3 ibt4 ibt5 ibt6 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa bias_tuned
+Xbiasf ibf1 ibf2 ibf3 ibf4 ibf5 ibf6 vdda vssa bias_fixed
+Xvcm   vcm vdda vssa vcm_gen
+
+* loads and sources return to a buffered copy of vcm, as the mixer does
+Eref   ref 0 vcm 0 1
+
+* two pairs of bias outputs feed no op-amp here
+Rsp5t  ibt5 vssa 10k
+Rsp5f  ibf5 vssa 10k
+Rsp6t  ibt6 vssa 10k
+Rsp6f  ibf6 vssa 10k
+
+* ----------------------------------------------------------------------------
+* Integrators in place
+* ----------------------------------------------------------------------------
+* Each output carries its filter load: the 40 kOhm that closes the DC loop,
+* and the other ladder and cross resistors, which end at summing nodes and
+* so at the buffered vcm. The op-amp gain is v(oK) over the summing-node voltage.
+
+.subckt model_segment a b vssa
+XRa a m vssa sky130_fd_pr__res_high_po w={wseg} l={lseg}
+XRb m b vssa sky130_fd_pr__res_high_po w={wseg} l={lseg}
+.ends model_segment
+
+.subckt model_stage src_p src_n o_p o_n vcm ref ibt ibf t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa
++ cnom=1p lrc=1 lx=1
+Xint   s_p s_n o_p o_n vcm ibt ibf t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa integrator cnom={cnom} lrc={lrc}
+XRinp  src_p s_p vssa model_segment
+XRinn  src_n s_n vssa model_segment
+XRfbp  o_p   s_p vssa model_segment
+XRfbn  o_n   s_n vssa model_segment
+XRldp  o_p   ref vssa model_segment
+XRldn  o_n   ref vssa model_segment
+XRxp   o_p   ref vssa sky130_fd_pr__res_high_po w=1.41 l={lx}
+XRxn   o_n   ref vssa sky130_fd_pr__res_high_po w=1.41 l={lx}
+.ends model_stage
+
+Vs1p   src1p ref dc 0 ac 0.5
+Vs1n   src1n ref dc 0 ac 0.5 180
+Vs2p   src2p ref dc 0 ac 0.5
+Vs2n   src2n ref dc 0 ac 0.5 180
+Vs3p   src3p ref dc 0 ac 0.5
+Vs3n   src3n ref dc 0 ac 0.5 180
+
+Xst1   src1p src1n o1p o1n vcm ref ibt1 ibf1 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa model_stage cnom={cnom1} lrc={lrc1} lx={lx1}
+Xst2   src2p src2n o2p o2n vcm ref ibt2 ibf2 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa model_stage cnom={cnom2} lrc={lrc2} lx={lx2}
+Xst3   src3p src3n o3p o3n vcm ref ibt3 ibf3 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa model_stage cnom={cnom3} lrc={lrc3} lx={lx3}
+
+* I3 also drives the outputs through Riso into the ADC driver
+XRisp  o3p  l3p vssa sky130_fd_pr__res_high_po w={wiso} l={liso}
+XRisn  o3n  l3n vssa sky130_fd_pr__res_high_po w={wiso} l={liso}
+Cl3p   l3p  0 10p
+Cl3n   l3n  0 10p
+Rl3p   l3p  ref 20k
+Rl3n   l3n  ref 20k
+
+* ----------------------------------------------------------------------------
+* Op-amp noise and input admittance, open loop with the I1 load
+* ----------------------------------------------------------------------------
+* Noise is referred to Vnzp alone, which the op-amp sees as a differential
+* input. The banks' summing side sits at the buffered vcm, as the virtual
+* ground does, and both inputs are driven in antiphase for the admittance.
+Vnzp   nzp ref dc 0 ac 0
+Vnzn   nzn ref dc 0 ac 0 180
+Xnz    nzn nzp nzop nzon nzcm vcm ibt4 ibf4 vdda vssa opamp
+XRnzcp nzop nzcm vssa sky130_fd_pr__res_high_po w=0.35 l=38.0
+XRnzcn nzon nzcm vssa sky130_fd_pr__res_high_po w=0.35 l=38.0
+XCnzcp nzop nzcm sky130_fd_pr__cap_mim_m3_1 w=7.00 l=7.00
+XCnzcn nzon nzcm sky130_fd_pr__cap_mim_m3_1 w=7.00 l=7.00
+XRnzp  nzop nzpl vssa sky130_fd_pr__res_high_po w={wrc} l={lrc1}
+XRnzn  nzon nznl vssa sky130_fd_pr__res_high_po w={wrc} l={lrc1}
+Xnzbp  nzpl ref t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa capbank cnom={cnom1}
+Xnzbn  nznl ref t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa capbank cnom={cnom1}
+XRnlp  nzop ref vssa model_segment
+XRnln  nzon ref vssa model_segment
+
+* ----------------------------------------------------------------------------
+* Capacitor banks
+* ----------------------------------------------------------------------------
+* The plate is held at AC ground, so i(Vpl) is the transfer admittance.
+Vvg1   vg1  0 dc {vdd/2} ac 0
+Vpl1   pl1  0 dc {vdd/2}
+Xcb1   pl1  vg1 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa capbank cnom={cnom1}
+Vvg2   vg2  0 dc {vdd/2} ac 0
+Vpl2   pl2  0 dc {vdd/2}
+Xcb2   pl2  vg2 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa capbank cnom={cnom2}
+Vvg3   vg3  0 dc {vdd/2} ac 0
+Vpl3   pl3  0 dc {vdd/2}
+Xcb3   pl3  vg3 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa capbank cnom={cnom3}
+
+* ----------------------------------------------------------------------------
+* Resistors at the common-mode level
+* ----------------------------------------------------------------------------
+* 100 mV across each one, centred on vdd/2
+.subckt model_resistor vssa w=1 l=1
+Va  a 0 {vdd/2 + 0.05}
+Vb  b 0 {vdd/2 - 0.05}
+XR  a b vssa sky130_fd_pr__res_high_po w={w} l={l}
+.ends model_resistor
+
+Xrseg  vssa model_resistor w={wseg} l={lseg}
+Xrtst  vssa model_resistor w={wtst} l={ltst}
+Xrx1   vssa model_resistor w={wseg} l={lx1}
+Xrx2   vssa model_resistor w={wseg} l={lx2}
+Xrx3   vssa model_resistor w={wseg} l={lx3}
+Xriso  vssa model_resistor w={wiso} l={liso}
+Xrc1   vssa model_resistor w={wrc} l={lrc1}
+Xrc2   vssa model_resistor w={wrc} l={lrc2}
+Xrc3   vssa model_resistor w={wrc} l={lrc3}

@@ -1,0 +1,205 @@
+# ----------------------------------------------------------------------------
+# test_model.py   Error and noise model against known answers
+# ----------------------------------------------------------------------------
+from dataclasses import replace
+
+import numpy as np
+import pytest
+
+from kirq import ladder, measure, model, trim
+
+PROTOTYPE_BAND = (5.2e6, 7.6e6)
+SWEEP          = np.linspace(4e6, 9e6, 501)
+CENTRE_CODE    = 14
+IDEAL_OPAMP    = model.Opamp(a0=1e12, wt=1e18, p2=1e18)
+KELVIN         = 300.15
+
+
+def ideal_stages(scale=1.0):
+    return tuple(model.Stage(capacitance=value * scale, switch_resistance=0.0,
+                             zero_resistance=1e-9, opamp=IDEAL_OPAMP)
+                 for value in ladder.CAPACITANCE)
+
+
+def ideal_blocks(stages=None):
+    resistance = {"input": ladder.INPUT_RESISTANCE, "ladder": ladder.RESISTANCE,
+                  "test": ladder.TEST_RESISTANCE}
+    for stage, value in enumerate(ladder.CROSS_RESISTANCE, start=1):
+        resistance[f"cross{stage}"] = value
+    return model.Blocks(resistance=resistance,
+                        stages=stages or {ladder.NOMINAL_CODE: ideal_stages()},
+                        temperature=KELVIN - model.KELVIN, isolation=1e-9,
+                        load_resistance=1e15, load_capacitance=0.0)
+
+
+def db(value):
+    return 20 * np.log10(np.abs(value))
+
+
+# ----------------------------------------------------------------------------
+# Prototype
+# ----------------------------------------------------------------------------
+def test_ideal_blocks_give_the_prototype():
+    wanted = db(model.Filter(ideal_blocks(), ladder.NOMINAL_CODE).wanted(SWEEP)[0])
+    assert wanted.max() == pytest.approx(0.0, abs=0.01)
+    assert measure.ripple_db(SWEEP, wanted, PROTOTYPE_BAND) == pytest.approx(0.5, abs=0.01)
+    edges = np.interp(PROTOTYPE_BAND, SWEEP, wanted)
+    assert edges == pytest.approx([-0.5, -0.5], abs=0.02)
+    assert measure.centre_frequency(SWEEP, wanted) == pytest.approx(6.4e6, rel=2e-3)
+
+
+def test_ideal_blocks_reject_the_image():
+    filter_model = model.Filter(ideal_blocks(), ladder.NOMINAL_CODE)
+    out_i, out_q = filter_model.wanted(SWEEP)
+    image_i, image_q = filter_model.image(SWEEP)
+    rejection = measure.image_rejection_db(SWEEP, db(out_i), db(image_i), db(out_q), db(image_q))
+    assert rejection > 60
+
+
+def test_mixer_imbalance_sets_the_image_rejection():
+    # one percent of gain imbalance leaks half of it into the image: -46 dB
+    die = model.Die(iq_gain=0.01)
+    filter_model = model.Filter(ideal_blocks(), ladder.NOMINAL_CODE, die)
+    leak = db(filter_model.image([6.4e6])[0]) - db(filter_model.wanted([6.4e6])[0])
+    assert leak[0] == pytest.approx(20 * np.log10(0.01 / 2.01), abs=0.3)
+
+
+# ----------------------------------------------------------------------------
+# Integrator and op-amp
+# ----------------------------------------------------------------------------
+WT = 2 * np.pi * 250e6
+C  = 5e-12
+G  = 0.3e-3
+
+
+def single_pole(**settings):
+    return model.Opamp(a0=1e12, wt=WT, p2=1e18, **settings)
+
+
+def test_matched_zero_gives_an_ideal_integrator():
+    frequency = np.linspace(1e6, 10e6, 10)
+    stage = model.Stage(capacitance=C, switch_resistance=0.0,
+                        zero_resistance=1 / (C * WT), opamp=single_pole())
+    ideal = -G / (2j * np.pi * frequency * (C + G / WT))
+    assert model.integrator_gain(stage, G, frequency) == pytest.approx(ideal, rel=1e-6)
+
+
+def test_uncompensated_integrator_lags_by_its_known_excess_phase():
+    frequency = 7.6e6
+    omega = 2 * np.pi * frequency
+    stage = model.Stage(capacitance=C, switch_resistance=0.0, zero_resistance=1e-9,
+                        opamp=single_pole())
+    gain = model.integrator_gain(stage, G, frequency)[0]
+    error = np.degrees(np.angle(gain / (-G / (1j * omega * C))))
+    assert error == pytest.approx(-np.degrees(np.arctan2(omega / WT, 1 + G / (C * WT))), abs=1e-6)
+    assert error == pytest.approx(-1.7, abs=0.05)
+
+
+def test_switch_resistance_adds_to_the_zero():
+    frequency = [6.4e6]
+    opamp = single_pole()
+    split = model.Stage(capacitance=C, switch_resistance=30.0, zero_resistance=120.0, opamp=opamp)
+    joined = model.Stage(capacitance=C, switch_resistance=0.0, zero_resistance=150.0, opamp=opamp)
+    assert model.integrator_gain(split, G, frequency) == pytest.approx(
+        model.integrator_gain(joined, G, frequency), rel=1e-12)
+
+
+def test_excess_phase_of_a_known_pole():
+    opamp = model.Opamp(a0=1e6, wt=WT, p2=2 * np.pi * 100e6)
+    assert opamp.excess_phase_deg(10e6) == pytest.approx(np.degrees(np.arctan(0.1)), abs=1e-9)
+
+
+def test_fit_recovers_a_known_opamp():
+    known = model.Opamp(a0=120.0, wt=2 * np.pi * 220e6, p2=2 * np.pi * 80e6)
+    frequency = np.linspace(5e6, 8e6, 13)
+    gain = 1 / known.inverse_gain(2j * np.pi * frequency)
+    fitted = model.Opamp.fit(frequency, gain)
+    assert [fitted.a0, fitted.wt, fitted.p2] == pytest.approx([known.a0, known.wt, known.p2], rel=1e-6)
+
+
+@pytest.mark.parametrize("gain", [
+    [30 - 5j, np.nan, 20 - 8j],
+    [30 - 5j, 25 - 6j],
+    [30 + 5j, 25 + 6j, 20 + 7j],
+], ids=["nan", "two_points", "phase_lead"])
+def test_fit_refuses_a_garbled_gain(gain):
+    with pytest.raises(ValueError):
+        model.Opamp.fit(np.linspace(5e6, 8e6, len(gain)), np.array(gain))
+
+
+# ----------------------------------------------------------------------------
+# Missing and garbled parameters
+# ----------------------------------------------------------------------------
+def test_missing_resistance_fails():
+    blocks = ideal_blocks()
+    resistance = dict(blocks.resistance)
+    del resistance["cross2"]
+    with pytest.raises(ValueError, match="cross2"):
+        replace(blocks, resistance=resistance)
+
+
+@pytest.mark.parametrize("name, value", [("capacitance", np.nan), ("capacitance", 0.0),
+                                         ("zero_resistance", -1.0),
+                                         ("switch_resistance", np.inf), ("switch_resistance", -1.0)])
+def test_garbled_stage_fails(name, value):
+    with pytest.raises(ValueError, match=name):
+        replace(ideal_stages()[0], **{name: value})
+
+
+def test_garbled_opamp_fails():
+    with pytest.raises(ValueError, match="wt"):
+        model.Opamp(a0=100.0, wt=-1.0, p2=1e9)
+
+
+def test_unsimulated_code_fails():
+    with pytest.raises(ValueError, match="code 3"):
+        model.Filter(ideal_blocks(), 3).wanted([6.4e6])
+
+
+def test_stage_count_is_checked():
+    with pytest.raises(ValueError, match="stages"):
+        ideal_blocks({ladder.NOMINAL_CODE: ideal_stages()[:2]})
+
+
+# ----------------------------------------------------------------------------
+# Noise
+# ----------------------------------------------------------------------------
+def test_input_resistor_noise_is_that_of_the_pair():
+    # both halves of the pair, 4kTR each, in series for the differential input
+    filter_model = model.Filter(ideal_blocks(), ladder.NOMINAL_CODE)
+    sources = filter_model.noise_sources([6.4e6])
+    referred = sources["input_i"] / np.abs(filter_model.wanted([6.4e6])[0]) ** 2
+    expected = 8 * model.BOLTZMANN * KELVIN * ladder.INPUT_RESISTANCE
+    assert referred[0] == pytest.approx(expected, rel=1e-9)
+
+
+def test_output_resistors_make_their_parallel_noise():
+    blocks = replace(ideal_blocks(), isolation=250.0, load_resistance=20e3, load_capacitance=10e-12)
+    sources = model.Filter(blocks, ladder.NOMINAL_CODE).noise_sources([1e3])
+    parallel = 250.0 * 20e3 / 20.25e3
+    total = sources["isolation"] + sources["load"]
+    assert total[0] == pytest.approx(8 * model.BOLTZMANN * KELVIN * parallel, rel=1e-4)
+
+
+def test_opamp_noise_is_referred_through_its_node():
+    # a unit op-amp noise at I1 with every other source silent
+    stages = list(ideal_stages())
+    stages[0] = replace(stages[0], noise=1e-9)
+    filter_model = model.Filter(ideal_blocks({10: tuple(stages)}), 10)
+    sources = filter_model.noise_sources([6.4e6])
+    assert sources["opamp_i1"][0] > 0
+    assert sources["opamp_i2"][0] == 0
+
+
+# ----------------------------------------------------------------------------
+# Trim on the model
+# ----------------------------------------------------------------------------
+def test_search_keeps_the_code_of_the_prototype():
+    # the drawn capacitance is the prototype's at code 14
+    stages = {code: ideal_stages(float(ladder.trim_factor(code) / ladder.trim_factor(CENTRE_CODE)))
+              for code in range(ladder.LAST_CODE + 1)}
+    filter_model = model.Filter(ideal_blocks(stages), trim.FIRST_PROBE)
+    trimmed, result = model.trimmed(filter_model, trim.search)
+    assert result.code == CENTRE_CODE
+    assert trimmed.code == CENTRE_CODE
+    assert abs(result.ratios[CENTRE_CODE] - ladder.TARGET_RATIO_DB) < 0.2
