@@ -19,12 +19,12 @@ def header(spec, folder):
 
 
 # the drawn blocks are simulated extracted, as in sign-off
-def netlist(folder):
+def netlist(folder, root=ROOT):
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "cells.spice"
     parts = []
     for cell in CELLS:
-        source = ROOT / "build" / "layout" / f"{cell}.spice" if cell in DRAWN else ROOT / "spice" / f"{cell}.spice"
+        source = root / "build" / "layout" / f"{cell}.spice" if cell in DRAWN else root / "spice" / f"{cell}.spice"
         if not source.is_file():
             raise SystemExit(f"{source} is missing; run make layout")
         parts.append(source.read_text())
