@@ -11,7 +11,8 @@ BLOCKS  := $(basename $(notdir $(wildcard benches/blocks/*_tb.spice)))
 # the command benches that signoff starts find this python3 first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup trim test pytest signoff rtl layout blocks models crossings retrim swing plots results clean
+.PHONY: all setup trim test pytest signoff rtl logic flow layout blocks models model-records \
+        crossings retrim compensation swing plots results clean
 
 all: trim
 
@@ -47,6 +48,13 @@ rtl: build/rtl/trim_ctrl.vvp
 build/rtl/trim_ctrl.vvp: rtl/trim_ctrl.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ $<
+
+logic:
+	python3 benches/logic.py
+
+# stock OpenROAD flow into build/flow, timed at its slow and fast corners
+flow:
+	python3 benches/flow.py
 
 # ----------------------------------------------------------------------------
 # Layouts from the kit's device generators
@@ -100,6 +108,11 @@ retrim: setup layout
 	$(PYTHON) benches/retrim.py > build/retrim.csv
 	$(PYTHON) doc/csvtable.py build/retrim.csv "benches/retrim.py (make retrim)" \
 	  "Code held across temperature, from make retrim" > doc/retrim.rst
+
+compensation: setup layout
+	$(PYTHON) benches/compensation.py > build/compensation.csv
+	$(PYTHON) doc/csvtable.py build/compensation.csv "benches/compensation.py (make compensation)" \
+	  "Trim with each part of the compensation removed, from make compensation" > doc/compensation.rst
 
 # open capbank branches at code 0 and fast_hot, against the floating bank of FLOATING_BANK
 FLOATING_BANK := 3e3f2b0
