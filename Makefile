@@ -114,6 +114,10 @@ compensation: setup layout
 	$(PYTHON) doc/csvtable.py build/compensation.csv "benches/compensation.py (make compensation)" \
 	  "Trim with each part of the compensation removed, from make compensation" > doc/compensation.rst
 
+# long runs of the error model into doc/model_*.rst, raw results in build/model_records
+model-records: setup layout
+	$(PYTHON) benches/model_records.py
+
 # open capbank branches at code 0 and fast_hot, against the floating bank of FLOATING_BANK
 FLOATING_BANK := 3e3f2b0
 
@@ -124,7 +128,7 @@ swing: setup layout
 plots: setup layout
 	$(PYTHON) doc/plots.py
 
-# README results table from the last sign-off run
+# README results and the datasheet characteristics from the last sign-off run
 results:
 	$(PYTHON) doc/results.py
 

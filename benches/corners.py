@@ -9,10 +9,13 @@ CELLS = ("opamp", "bias_tuned", "bias_fixed", "capbank", "trim_driver", "vcm_gen
 DRAWN = ("opamp", "bias_tuned")
 
 
-def header(spec, folder):
+# a seed turns on the kit's mismatch draws
+def header(spec, folder, seed=None):
     folder.mkdir(parents=True, exist_ok=True)
-    path = folder / f"{spec.replace(':', '_')}.spice"
-    text = subprocess.run(["sh", str(ROOT / "benches" / "blocks" / "header.sh"), spec],
+    name = spec.replace(":", "_") + ("" if seed is None else f"_seed{seed}")
+    path = folder / f"{name}.spice"
+    arguments = [spec] if seed is None else [spec, str(seed)]
+    text = subprocess.run(["sh", str(ROOT / "benches" / "blocks" / "header.sh"), *arguments],
                           check=True, capture_output=True, text=True).stdout
     path.write_text(text)
     return path

@@ -1,0 +1,41 @@
+.. Written by benches/model_records.py (make model-records); do not edit.
+
+.. list-table:: Image rejection (dB) of the nominal die at tt and code 11 against the mixer's gain and phase imbalance, from the error model (make model-records)
+   :header-rows: 1
+
+   * - Gain imbalance (%)
+     - 0 deg
+     - 0.5 deg
+     - 1 deg
+     - 2 deg
+     - 5 deg
+   * - 0
+     - 61.8
+     - 46.0
+     - 40.6
+     - 34.9
+     - 27.1
+   * - 0.5
+     - 49.6
+     - 44.8
+     - 40.2
+     - 34.8
+     - 27.1
+   * - 1
+     - 44.8
+     - 42.6
+     - 39.4
+     - 34.5
+     - 27.0
+   * - 2
+     - 39.4
+     - 38.7
+     - 37.1
+     - 33.6
+     - 26.9
+   * - 5
+     - 32.0
+     - 31.8
+     - 31.5
+     - 30.2
+     - 25.9
