@@ -14,12 +14,16 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 from corners import header, netlist, supply       # noqa: E402
-from harness import Bench, response_figures       # noqa: E402
+from harness import Bench, db, response_figures   # noqa: E402
+from kirq import ladder, model, trim               # noqa: E402
+from model_blocks import BlockBench, corner_model  # noqa: E402
 
 FOLDER  = ROOT / "build" / "plots"
 FIGURES = ROOT / "doc" / "figures"
 CORNERS = (("tt", "tt:nom:27:1.8"), ("slow_cold", "ss:high:-40:1.62"),
            ("fast_hot", "ff:low:125:1.98"))
+CODES   = list(range(0, 32, 3)) + [31]
+DIES    = ROOT / "build" / "model_records" / "dies.csv"
 
 
 def responses():
@@ -75,10 +79,89 @@ def loops():
     figure.savefig(FIGURES / "loop.png")
 
 
+# model and transistors at tt, from the model bench's own blocks and search
+def model_figures():
+    spec = "tt:nom:27:1.8"
+    blocks = BlockBench(header=header(spec, FOLDER), netlist=netlist(FOLDER),
+                        vccd=supply(spec), temperature=27.0)
+    filter_model, result = model.trimmed(corner_model(blocks), trim.search)
+    ratios = {code: filter_model.at(code).tone_ratio_db() for code in CODES}
+    blocks.session.clear()
+
+    bench = Bench(header=header(spec, FOLDER), netlist=netlist(FOLDER), vdd=supply(spec))
+    bench.set_trim_mode(True)
+    bench.set_drive(test=1.0)
+    measured = {}
+    for code in CODES:
+        bench.write_code(code)
+        if bench.read_code() != code:
+            raise SystemExit(f"code {code} not applied")
+        measured[code] = bench.ac_trim_ratio(code)
+    bench.set_trim_mode(False)
+    bench.write_code(result.code)
+    bench.read_code()
+    bench.set_drive(wanted=1.0)
+    frequency, out_i, _ = bench.sweep()
+
+    figure, axis = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    axis.plot(CODES, [measured[code] for code in CODES], "o-", label="transistors")
+    axis.plot(CODES, [ratios[code] for code in CODES], "x--", label="model")
+    axis.axhline(ladder.TARGET_RATIO_DB, color="0.5", linewidth=0.8, label="target")
+    axis.set_xlabel("trim code")
+    axis.set_ylabel("6.4 MHz over 8.4 MHz tone (dB)")
+    axis.set_title("Trim ratio against code, tt")
+    axis.grid(True, color="0.85")
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(FIGURES / "trim_ratio.png")
+
+    modelled = db(filter_model.wanted(frequency)[0])
+    simulated = db(out_i)
+    figure, (gain, error) = plt.subplots(2, 1, figsize=(6.4, 5.0), dpi=100, sharex=True,
+                                         gridspec_kw={"height_ratios": [2, 1]})
+    gain.plot(frequency / 1e6, simulated, label="transistors")
+    gain.plot(frequency / 1e6, modelled, "--", label="model")
+    gain.set_ylim(-25, 2)
+    gain.set_ylabel("out_i per input (dB)")
+    gain.set_title(f"Model against transistors, tt, code {result.code}")
+    gain.legend(fontsize=8)
+    error.plot(frequency / 1e6, modelled - simulated)
+    error.axhspan(-0.5, 0.5, color="0.92")
+    error.set_ylim(-1, 1)
+    error.set_ylabel("model - transistors (dB)")
+    error.set_xlabel("frequency (MHz)")
+    for axis in (gain, error):
+        axis.axvspan(5.4, 7.4, color="0.95")
+        axis.grid(True, color="0.85")
+    figure.tight_layout()
+    figure.savefig(FIGURES / "model.png")
+
+
+# trim residual of the model dies of make model-records
+def residuals():
+    if not DIES.is_file():
+        raise SystemExit(f"{DIES.relative_to(ROOT)} is missing, run make model-records")
+    rows = np.genfromtxt(DIES, delimiter=",", names=True, dtype=None, encoding=None)
+    figure, axis = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    for name, _ in CORNERS:
+        values = rows["residual_db"][rows["corner"] == name]
+        values = values[np.isfinite(values)]
+        axis.hist(values, bins=40, histtype="step", label=f"{name}, {values.size} dies")
+    axis.set_xlabel("kept ratio minus target (dB)")
+    axis.set_ylabel("dies")
+    axis.set_title("Trim residual over model dies")
+    axis.grid(True, color="0.85")
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(FIGURES / "residual.png")
+
+
 def main():
     FIGURES.mkdir(parents=True, exist_ok=True)
     responses()
     loops()
+    model_figures()
+    residuals()
 
 
 if __name__ == "__main__":
