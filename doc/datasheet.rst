@@ -6,7 +6,7 @@ kirqtrimfilter datasheet
 ==============
 
 kirqtrimfilter is a third-order Chebyshev-I active-RC complex band-pass filter
-for the low-IF GNSS receiver, in SKY130 at 1.8 V. It is centred at 6.4 MHz with
+for a low-IF GNSS receiver, in SKY130 at 1.8 V. It is centred at 6.4 MHz with
 2 MHz of bandwidth, passes a quadrature input whose Q lags its I, and rejects
 the image at -6.4 MHz. Each channel is a doubly terminated leapfrog ladder of
 three integrators, and cross resistors shift the 1.2 MHz low-pass prototype up
@@ -17,100 +17,343 @@ The passband is held flat by improved passive Q compensation, as described in
 *A reconfigurable complex band-pass filter with improved passive compensation*
 (Section 3.2). A series resistor Rc with each integrating capacitor places a
 zero at the op-amp's unity-gain frequency wt. A 5-bit code N sets every
-integrating capacitor to C0 (0.75 + 0.025 N) and the resistor of the constant-gm
-bias of the op-amps' first stages to Rs0 (0.75 + 0.025 N), so wt tracks 1/RC
-and the zero stays aligned at every code. A second constant-gm bias with a
-fixed resistor feeds the second stages, so the second pole does not move with
-the code.
+integrating capacitor to C0 (0.75 + 0.025 N) and the resistor of the
+constant-gm bias of the op-amps' first stages to Rs0 (0.75 + 0.025 N), so wt
+tracks 1/RC and the zero stays aligned at every code. A second constant-gm
+bias with a fixed resistor feeds the second stages, so the second pole does
+not move with the code. The code is set at start-up by a search in the
+baseband, which writes it through the trim register trim_ctrl.
 
-2. Ports
-========
+The signal path and the trim blocks are shown below.
 
-The ports of the macro are listed in the following table. The trim logic
-trim_ctrl drives the analog top level's code bus and ``cal_en`` through level
-shifters (trim_driver) on vdda.
+::
+
+   in_i ->[Rin]-> I1I -> I2I -> I3I ->[Riso]-> out_i     trim_ctrl --code[4:0]--> trim_driver --> capbanks, bias_tuned
+   tst  ->[sw]--^  |Rx1   |Rx2   |Rx3                    bias_tuned --> first stages and CMFB
+   in_q ->[Rin]-> I1Q -> I2Q -> I3Q ->[Riso]-> out_q     bias_fixed --> second stages
+                                                         vcm_gen    --> CMFB references, vcm pin
+
+2. Pins
+=======
+
+The pins of the macro are listed in the following table with their ranges.
+The logic pins are referred to vccd and vssd, the analog pins to vdda and
+vssa.
 
 .. list-table::
    :header-rows: 1
-   :widths: 25 12 63
+   :widths: 24 10 22 44
 
-   * - Port
+   * - Pin
      - Direction
+     - Range
      - Description
    * - vdda, vssa
      - supply
-     - 1.8 V analog supply (1.62 to 1.98 V)
-   * - in_ip, in_in, in_qp, in_qn
-     - input
-     - I and Q inputs through 20.0 kOhm, common mode held at vcm by the mixer
-   * - out_ip, out_in, out_qp, out_qn
-     - output
-     - I and Q outputs through 250 Ohm, for 10 pF and 20 kOhm per side
-   * - tst_p, tst_n
-     - input
-     - test tones during trim, into the I channel through 20.0 kOhm
-   * - vcm
-     - output
-     - common-mode reference, vdda/2
+     - 1.62 to 1.98 V
+     - analog supply
    * - vccd, vssd
      - supply
-     - 1.8 V supply of the trim logic (1.62 to 1.98 V)
-   * - clk, rst_n
+     - 1.62 to 1.98 V, either side of vdda
+     - supply of trim_ctrl and of the code inputs of trim_driver
+   * - in_ip, in_in, in_qp, in_qn
      - input
-     - trim logic clock (50 MHz at most) and asynchronous reset, which sets
-       the code to 10
+     - common mode at vcm, 0.6 V peak-to-peak differential at most at each
+       integrator output
+     - I and Q inputs, each through 20.0 kOhm
+   * - out_ip, out_in, out_qp, out_qn
+     - output
+     - common mode at vcm
+     - I and Q outputs through 250 Ohm, for a load of 10 pF and 20 kOhm per side
+   * - tst_p, tst_n
+     - input
+     - common mode at vcm
+     - test tones during trim, into the I1I summing node through 20.0 kOhm while
+       cal_en is high
+   * - vcm
+     - output
+     - vdda/2, no DC load
+     - common-mode reference for the driving mixer
+   * - clk
+     - input
+     - 50 MHz at most
+     - clock of trim_ctrl, which may stop between writes
+   * - rst_n
+     - input
+     - asynchronous assertion, released with the write port's timing
+     - resets the code to 10 and cal_en low
    * - cal_req
      - input
-     - trim mode request, asynchronous to clk
+     - asynchronous to clk
+     - trim mode request, through a two-flop synchroniser
    * - trim_we, trim_wdata[4:0]
      - input
-     - code write, synchronous to clk, taken only while cal_en is high;
-       trim_wdata is held until trim_code reads back the written code
+     - synchronous to clk
+     - code write, taken at a rising clk edge only while cal_en is high
    * - trim_code[4:0], cal_en
      - output
-     - the applied code, and trim mode (cal_req after two clock edges), which
-       closes the test switches
+     - synchronous to clk
+     - the applied code, and trim mode, which closes the test switches
 
-3. Operation
+3. Default conditions
+=====================
+
+Every figure of this datasheet is taken at the corners in the following
+table, after the start-up trim, unless its table says otherwise. The source
+impedance is 100 Ohm on every input, and the load is the one named for the
+outputs in section 2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MOS
+     - Resistors and capacitors
+     - vdda and vccd
+     - Temperature
+   * - tt
+     - tt
+     - typical
+     - 1.80 V
+     - 27 C
+   * - slow_cold
+     - ss
+     - high
+     - 1.62 V
+     - -40 C
+   * - fast_hot
+     - ff
+     - low
+     - 1.98 V
+     - 125 C
+
+The mismatch rows use 20 fixed-seed samples of the kit's mismatch at tt. The
+op-amp and bias_tuned are simulated as extracted from their layouts
+(capacitance only, parallel fingers merged), and the other blocks as
+schematics with estimated wire loads and junction areas.
+
+4. Operation
 ============
 
-3.1 Filter
-----------
+4.1 Normal operation
+--------------------
 
-The passband gain is 0 dB into the specified load, less about 0.3 dB at tt
-from Riso and the op-amps' finite gain (trim bench of the sign-off run). The
-outputs sit at vcm. The supply current is about 7.0 mA at tt and code 11
-(idle bench of the sign-off run).
+With cal_en low the test switches are open and the code register holds its
+value. The passband gain at 6.4 MHz is -0.35 dB at tt into the specified load,
+of which 0.11 dB is the divider of Riso into 20 kOhm. The outputs rest at
+vcm, and the supply current is 7.0 mA at tt and code 11.
 
-3.2 Trim
---------
+4.2 Start-up trim
+-----------------
 
-The trim runs at start-up. The baseband raises ``cal_req`` and waits until
-``cal_en`` reads high, because writes are ignored before. With ``cal_en`` high
-the test switches close, a
-6.4 MHz and an 8.4 MHz tone of equal size are injected at ``tst_p`` and
-``tst_n``, and the ratio of their levels on ``out_i`` is compared with the
-target of 13.8 dB that the linear model gives with the test resistor in place.
-The ratio rises by about 3 dB a code step. The search is a five-step binary
-search from code 16 that keeps the ratio of every code it probes, then probes
-the code across the crossing and keeps the bracketing code nearer the target.
-After every write the code is read back, and a difference fails the trim. A
-trim whose kept code lies more than 2.5 dB from the target also fails, because
-a wrongly ordered code bus reads back correctly (``doc/reversed_bus.rst``).
-The chosen code is written and read back while ``cal_en`` is still high, and
-only then is ``cal_req`` dropped. The filter settles within 5 us of a code
-change.
+The trim runs at start-up, from the baseband, in the steps of the following
+table. It is written in Python as ``model/kirq/trim.py``, and the tone bench
+runs it through trim_ctrl co-simulated in Icarus.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 60 34
+
+   * - Step
+     - Action
+     - Condition
+   * - 1
+     - Raise cal_req and run the clock until cal_en reads high.
+     - two rising edges of clk
+   * - 2
+     - Inject a 6.4 MHz and an 8.4 MHz tone of equal size at tst_p and tst_n.
+     - tones held through steps 3 to 5
+   * - 3
+     - Write each probed code, read trim_code back, wait 5 us and measure the
+       ratio of the two tones on out_i. A read-back that differs fails the trim.
+     - codes 16, then binary steps of 8, 4, 2 and 1
+   * - 4
+     - Probe the code across the crossing if it was not probed, and keep the
+       bracketing code whose ratio lies nearer the 13.8 dB target.
+     - a kept ratio more than 2.5 dB from the target fails the trim
+   * - 5
+     - Write the kept code and read it back while cal_en is still high.
+     - before cal_req falls
+   * - 6
+     - Drop cal_req, stop the tones and run the clock until cal_en reads low.
+     - two rising edges of clk
+
+The ratio rises by about 3 dB a code step near the crossing. Above the
+crossing it peaks about seven codes higher and then falls slowly, but at tt it
+is still 3.8 dB above the target 20 codes above the crossing (figure 3). The
+first probe at code 16 never lies more than 16 codes above the crossing, so
+the search is not misled by the fall. The 2.5 dB limit catches a trim that never reached the capacitors, such as a
+reversed code bus, which reads back correctly (``doc/reversed_bus.rst``).
+
+4.3 Write port timing
+---------------------
+
+The write port of trim_ctrl is timed as in the following table. The input and
+output delays count from the rising edge of clk at the registers, as the
+stock flow measures them once the clock tree is built.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Max
+     - Unit
+   * - clk period
+     - 20.0
+     -
+     - ns
+   * - trim_we, trim_wdata and rst_n release after the rising edge
+     - 1.0
+     - 10.0
+     - ns
+   * - trim_code and cal_en valid after the rising edge, for the baseband's own
+       setup
+     - 0.0
+     - 10.0
+     - ns
+   * - cal_req to cal_en, and cal_req falling to cal_en low
+     - 2
+     - 3
+     - clk cycles
+   * - trim_wdata held after trim_we
+     - until trim_code reads back the written code
+     -
+     -
+
+cal_req is the one asynchronous input. It is bounded to one clock period up
+to the first synchroniser stage and has no hold check. The flow bench of the
+sign-off run closes this timing on the routed trim_ctrl with 7.53 ns of
+setup slack and 0.19 ns of hold slack over its slow and fast corners, with a
+5% derate.
+
+4.4 Retrim rule
+---------------
 
 The code is frozen during reception, so a trim holds only over a limited
-change of temperature. ``make retrim`` trims at -40 C with res and cap low and
-at 125 C with res and cap high, then holds the code across temperature
+change of temperature. ``make retrim`` trims at -40 C with res and cap low
+and at 125 C with res and cap high, then holds the code across temperature
 (tt, 1.8 V). The centre moves by about 0.05% per degree, and the trim leaves a
 residual of up to 1.7% at code 0. The baseband must therefore trim again after
 the die temperature has changed by more than 25 C since the last trim.
 
 .. include:: retrim.rst
 
-4. Design values
+5. Electrical characteristics
+=============================
+
+5.1 Sign-off rows
+-----------------
+
+Every row of the specification is listed in the following table with its
+minimum, typical and maximum. Typical is the value at tt, and minimum and
+maximum are taken over the three corners, or over the 20 samples of a
+mismatch row. Where a bench gives several values at a corner, as the loop
+bench does for each op-amp at both end codes, the corner's value is its worst
+one. The source column says whether a figure comes from the transistors, the
+model, the logic or the flow.
+
+.. include:: characteristics.rst
+
+5.2 Model records
+-----------------
+
+The error and noise model (``model/kirq/model.py``) takes every parameter from
+block testbenches at the corner (``benches/model_blocks.spice``): the in-place
+gain of each integrator's op-amp, fitted as A(s) = a0 / ((1 + s a0/wt)(1 +
+s/p2)), each bank's capacitance and switch resistance, each resistor geometry,
+the summing node's own admittance, and the op-amp's input noise from
+``.noise``. The model bench compares it with the transistor filter at the
+model's own trim code, and the two agree within 0.27 dB over the passband at
+every corner (section 5.1). The records below come from the model alone,
+through ``make model-records``, and are too long for sign-off.
+
+The mismatch of each block was measured from the kit's mismatch draws at tt,
+with many instances of each geometry in one deck, and wt from eight seeds of
+the model's block testbenches. The sigmas are listed in the following tables,
+with the global spread of the passives that the dies at tt draw as well.
+
+.. include:: model_mismatch.rst
+
+Each of 1000 model dies at each corner draws every element's mismatch from
+those sigmas, and at tt also the global spread, and is trimmed by the
+start-up search. The results are summarised in the following table against
+the limits of the specification. Every die trims, and none misses a limit.
+
+.. include:: model_dies.rst
+
+The image rejection of the nominal die at tt against the mixer's own gain and
+phase imbalance is given in the following table. Above 0.5% or 0.5 deg the
+mixer, not the filter, sets the image rejection.
+
+.. include:: model_iq.rst
+
+The code trimmed at 27 C is held across temperature in the following table,
+against a retrim at each temperature. The model's centre drifts by 0.052% per
+degree, close to the 0.050% of the transistor record in section 4.4, and the
+held centre error reaches 1% after a change of 19 C. The 25 C retrim interval
+of section 4.4 keeps the drift within 1.3%. Added to the largest trim
+residual, half a code step or 1.7% at code 0, it just reaches the 3% centre
+limit, and at mid-range codes (1.2% at code 11) it leaves 0.5%.
+
+.. include:: model_retrim.rst
+
+The input-referred noise of the nominal die at its trimmed code is broken
+down by source in the following table. The cross resistors and the op-amps
+dominate, and the totals match the transistors' ``.noise`` figures of
+section 5.1.
+
+.. include:: model_noise.rst
+
+5.3 What the compensation buys
+------------------------------
+
+``make compensation`` reruns the trim bench at the three corners on copies of
+the filter with one part of the compensation taken out, applied as patches to
+the copies (``tests/cases/compensation_*.patch``). The results are in the
+following table, against the filter as built.
+
+.. include:: compensation.rst
+
+With Rc shorted the trim still finds a code within 2.5 dB of its target, but
+the integrators' excess phase lifts the high poles. The response then peaks
+by 11 to 12 dB near 7.7 MHz, and the ripple over 5.4 to 7.4 MHz rises from
+0.70 to 0.92 dB to 2.1 to 4.2 dB. Its centre frequency in the table is the
+mean of two -3 dB points found from that peak, not a shifted passband. With
+the tuned bias held at code 10 the centre is still set by the capacitors, but
+wt no longer follows 1/RC. The ripple then spreads from 0.65 to 1.50 dB over
+the corners, against 0.70 to 0.92 dB as built, and reaches the 1.5 dB limit
+at slow_cold (code 3).
+
+5.4 Noise
+---------
+
+At 6.4 MHz every summing node reaches the output as the input does, so each
+resistor's noise current counts in full. ngspice has no periodic noise
+analysis, so the figures are estimates from ``.noise`` with the code and the
+test switches static. The trim bench measures 88 to 118 nV/rtHz referred to
+the input over the corners, and the model gives 88 to 118 nV/rtHz at the same
+codes (section 5.1). The stretch row of 30 nV/rtHz is out of reach with
+20 kOhm input resistors and is printed as unmet. The model's budget by source
+is in section 5.2.
+
+5.5 Crossings of the ranges
+---------------------------
+
+``make crossings`` runs the trim bench, the loop bench, the op-amp's tail
+testbench and trim_driver's testbench once at each crossing of the ranges
+outside the sign-off corners, with the drawn op-amp and bias. A crossing gives
+the MOS corner, the passive corner for res and cap together, the temperature,
+vdda and, where it differs, vccd.
+
+.. include:: crossings.rst
+
+Every crossing trims within 1.6% of 6.4 MHz. One misses a row: at ff, res and
+cap low, 125 C and 1.62 V the common-mode gain margin is 8.4 dB against the
+10 dB of the project's row. Three attempts are recorded in the design
+failures, and the case is open in ``signoff/pending``.
+
+6. Design values
 ================
 
 The component values of the filter are given in the following table. The
@@ -118,7 +361,9 @@ capacitors are designed smaller than the prototype by Gp/wt, so that the
 integrators with finite wt act as ideal ones with the prototype capacitance,
 and they are drawn a further 3% smaller, with Rs0, so that code 0 still
 reaches the RC-high corners at 125 C. Rc is drawn 20% above 1/(C wt) of the
-schematic op-amp, because the wiring of the drawn op-amp lowers its wt.
+schematic op-amp, because the drawn op-amp's wt in place is 12% lower (224
+against 256 MHz for I1 at tt in the model bench) and its excess phase at
+6.4 MHz is 1.2 deg higher.
 
 .. list-table::
    :header-rows: 1
@@ -158,88 +403,87 @@ stage is an LVT NMOS pair of 8 fingers of 4 um at 80 uA a side, the same
 current density as the gm device of the tuned bias, loaded by PMOS whose
 current is set entirely by the CMFB. The CMFB amplifier runs from the tuned
 current, so the load current scales with the tail at every code, and its pair
-is degenerated by 9.4 kOhm, which lowers the common-mode crossover for 10 dB
-of gain margin. The second stage carries about 450 uA a side from the fixed
-bias. Cc is 0.57 pF with a 740 Ohm nulling resistor, which gives wt of about
-240 MHz into the integrator load at tt (drawn op-amp, op-amp configuration). The common-mode
-sense resistors sit in the integrator, after the output wire. A start-up path
-pulls the first-stage outputs low while the sensed output common mode is below
-about 0.5 V, so the filter cannot rest with its outputs at 0 V.
+is degenerated by 9.4 kOhm for 10 dB of common-mode gain margin. The second
+stage carries about 450 uA a side from the fixed bias. Cc is 0.57 pF with a
+740 Ohm nulling resistor. A start-up path pulls the first-stage outputs low
+while the sensed output common mode is below about 0.5 V, so the filter cannot
+rest with its outputs at 0 V.
 
 The first-stage gm times c(N) varies by -4.5% at N = 0 and +5.6% at N = 31
 at tt. The input pair tracks the tuned bias's gm device exactly (their ratio
 is 8.24 at codes 0, 10 and 31), so the variation is the constant-gm core's
-own, from its devices' departure from the square law. It stays within the 15%
-tolerance of Rc C wt, and it moves the centre by about 0.2% at code 0.
+own. It stays within the 15% tolerance of Rc C wt, and it moves the centre by
+about 0.2% at code 0.
+
+trim_ctrl holds the code in five flip-flops that reset to 10, and cal_en
+follows cal_req through two more. The stock flow places it in 13 cells on a
+50 by 50 um die of sky130_fd_sc_hd.
+
+7. Layout
+=========
 
 The op-amp and the tuned bias are drawn by ``layout/opamp.tcl`` and
-``layout/bias_tuned.tcl`` from the kit's device generators. The input pair is
-a common-centroid quad, and the mirrors and the Rs segments are interdigitated
-with dummies.
+``layout/bias_tuned.tcl`` from the kit's device generators, and both pass DRC
+and LVS in their own sign-off configurations. The input pair is a
+common-centroid quad, and the mirrors and the Rs segments are interdigitated
+with dummies. The drawn op-amp covers 9485 um2 and the tuned bias 13016 um2.
+Every net that a bench probes is labelled in the layout script.
 
 .. figure:: figures/opamp_layout.png
 
-   Layout of the op-amp, from ``doc/layout_png.py``.
+   Figure 1. Layout of the op-amp, from ``doc/layout_png.py``.
 
 .. figure:: figures/bias_tuned_layout.png
 
-   Layout of the tuned bias, from ``doc/layout_png.py``.
+   Figure 2. Layout of the tuned bias, from ``doc/layout_png.py``.
 
-5. Performance
-==============
+8. Typical curves
+=================
 
-The rows of the specification, their worst values and corners are in the
-README, from the sign-off run named there. The figures below come from other
-runs, as named.
+The curves below are drawn by ``make plots`` from fresh runs of the sign-off
+benches and the model bench at the conditions of section 3, and from the die
+records of ``make model-records``.
 
-5.1 Crossings of the ranges
----------------------------
+.. figure:: figures/trim_ratio.png
 
-``make crossings`` runs the trim bench, the loop bench, the op-amp's tail
-testbench and trim_driver's testbench once at each crossing of the ranges
-outside the sign-off corners, with the drawn op-amp and bias. A process code
-gives the MOS corner, the passive corner for res and cap together, the
-temperature, vdda and, where it differs, vccd.
-
-.. include:: crossings.rst
-
-Every crossing trims within 1.6% of 6.4 MHz. One misses a row: at ff, res and
-cap low, 125 C and 1.62 V the common-mode gain margin is 8.4 dB against 10 dB.
-Three attempts are recorded in the design failures, and the case is open in
-``signoff/pending``. The tail margin comes from the schematic op-amp's own
-testbench, since a drawn block has no device parameters to read.
-
-5.2 Noise
----------
-
-At 6.4 MHz every summing node reaches the output as the input does, so each
-resistor's noise current counts in full. The resistors alone give about
-72 nV/rtHz referred to the input, three quarters of it from the cross
-resistors, and the op-amps add more. The trim bench of the sign-off run measures 87
-to 118 nV/rtHz over the corners from ``.noise``. The stretch row of 30 nV/rtHz is out of reach
-with 20 kOhm input resistors and is printed as unmet.
-
-6. Figures
-==========
+   Figure 3. Ratio of the two trim tones against code at tt, on the
+   transistors and on the model.
 
 .. figure:: figures/response.png
 
-   Wanted and image response on out_i after trim at the three corners, from
-   ``make plots``.
+   Figure 4. Wanted and image response on out_i after trim at the three
+   corners.
 
 .. figure:: figures/loop.png
 
-   Differential and common-mode loop gain of the drawn I1 and I3 op-amps in
-   place at tt and code 0, from the loop bench through ``make plots``.
+   Figure 5. Differential and common-mode loop gain of the drawn I1 and I3
+   op-amps in place at tt and code 0, to 5 GHz.
 
-7. Verification status
+.. figure:: figures/model.png
+
+   Figure 6. Model against transistors at tt and the kept code.
+
+.. figure:: figures/residual.png
+
+   Figure 7. Trim residual over the model dies at each corner.
+
+9. Verification status
 ======================
 
-Every row is simulated on transistors with the extracted op-amp and tuned
-bias (capacitance only, fingers merged) and the schematic of every other
-block, with estimated wire loads between blocks and junction areas. The tone
-bench trims through trim_ctrl, co-simulated in Icarus. The drawn blocks pass
-DRC (Magic and KLayout) and LVS in their own configurations. The linear model
-is written and tested but is not yet compared with the transistors in
-sign-off. The trim logic's self-checking bench, its reset test and its flow
-are not written. Items not built are listed in ``signoff/pending``.
+Every row of section 5.1 is simulated on transistors with the extracted
+op-amp and tuned bias and the schematic of every other block, and the tone
+bench trims through trim_ctrl co-simulated in Icarus. The following are not
+verified.
+
+- The integrating capacitors, the resistors, the capacitor banks, the drivers,
+  vcm_gen, the test switches and bias_fixed are not drawn, and the wiring
+  between blocks is an estimate.
+- Noise is an estimate from ``.noise`` with static switches, and the clock's
+  coupling into the filter is not simulated.
+- The logic's timing uses the kit's Liberty at 1.60 and 1.95 V and at -40 and
+  100 C, which fall short of the 1.62 to 1.98 V and -40 to 125 C ranges.
+- The model records hold mismatch and spread as the block testbenches gave
+  them, with wt scaled as 1/(R C) for the global spread, and they are not
+  repeated on the transistors beyond the 20 mismatch samples of sign-off.
+- The crossing at ff, res and cap low, 125 C and 1.62 V misses the project's
+  common-mode gain margin row (section 5.5).

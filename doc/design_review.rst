@@ -6,9 +6,9 @@ The plan was reviewed before design work by reading and hand arithmetic, and a
 second reading of the plan and the specification added four cases (D1 to D4).
 A review of the first transistor filter added L1 to L6, a review of the
 revised plan V1 to V4, and L7 was found while building the co-simulated trim.
+M1 to M7 were found while building the model, the logic bench and the flow.
 Each finding below is kept with its failing case, its severity, the fix taken
-and the bench, row or test that covers it. Where the covering part is not built
-yet, the item stands in ``signoff/pending``.
+and the bench, row or test that covers it.
 
 1. Findings
 ===========
@@ -59,7 +59,8 @@ The findings of both readings are listed in the following table.
      - The search reads the code back after every write and fails the trim on
        a difference.
      - ``tests/test_trim.py`` with a write that is not applied; the logic
-       bench waits for trim_ctrl (pending)
+       bench, whose directed writes in the two cycles after cal_req must be
+       ignored (``logic_bench``)
    * - R6
      - Tail headroom is worst at 1.62 V, 125 C and N = 0, where a constant-gm
        bias raises every overdrive.
@@ -120,7 +121,8 @@ The findings of both readings are listed in the following table.
      - trim_we and trim_wdata are synchronous to clk, and the baseband holds
        trim_wdata until trim_code matches; the flow constrains both inputs.
      - the tone bench, which holds trim_wdata until trim_code matches; the
-       logic bench and the flow's port constraints are pending
+       logic bench (``logic_bench``), and the flow bench's input and output
+       delays (``flow_setup_slack``, ``flow_hold_slack``)
 
    * - L1
      - Above the crossover the loop gains seemed to come back up to -4 to
@@ -212,6 +214,65 @@ The findings of both readings are listed in the following table.
      - Lowered by 3%, with the criterion a centre within 2% at every
        crossing and tt within one code of 10.
      - ``make crossings``
+   * - M1
+     - The model's op-amp, taken as its DC gain with a first-order wt and
+       second pole, missed the s/(a0 p2) term of 1/A. wt came out 2 to 4%
+       low, and the model lay up to 0.85 dB under the transistors at tt.
+     - major
+     - The op-amp is fitted in place to the three terms of 1/A over 5 to
+       8 MHz, with its columns scaled to the band.
+     - model bench (``model_agreement``); ``tests/test_model.py`` with an
+       op-amp of known a0, wt and p2, and garbled gains
+   * - M2
+     - With the op-amp exact, the model still lay 0.98 dB under the
+       transistors near 7.4 MHz at tt. The op-amp's Miller-multiplied input
+       admittance, about 0.8 pF at each summing node, acts through 1/A as a
+       negative conductance and lifts the high poles.
+     - major
+     - The summing node's own admittance comes from the open-loop op-amp and
+       the banks, with the integrator's wire estimate.
+     - model bench (``model_agreement``: 0.13, 0.27 and 0.10 dB)
+   * - M3
+     - A slip in a block that the model takes from its own bench, such as
+       Cc at half its value, moves the model and the transistors together,
+       so the model row cannot catch it.
+     - minor
+     - The planted fault of that kind is aimed at the row that the slip
+       breaks. With Cc at 0.28 pF the model bench's wt of I1 rises from 224
+       to 371 MHz, and the phase margin falls to 43 deg at tt.
+     - planted fault ``miller_cap_half`` (``phase_margin``)
+   * - M4
+     - The trim ratio peaks about seven codes above its crossing and then
+       falls. A first probe far enough above the crossing would read under
+       the target and send the search the wrong way.
+     - minor
+     - None needed. At tt the ratio is still 3.8 dB above the target 20
+       codes above the crossing, and the first probe at code 16 is never more
+       than 16 codes above it.
+     - ``make plots`` (trim ratio against code, datasheet figure 3); the
+       model dies of ``make model-records``, each trimmed by the search
+   * - M5
+     - A full false path from cal_req leaves the synchroniser's first stage
+       with an unconstrained input, so any routing delay would pass.
+     - minor
+     - A one-period bound from cal_req, with no hold check.
+     - flow bench, whose timing sessions report no unconstrained endpoint
+   * - M6
+     - The start-up sequence never writes while cal_en is low, so a slip that
+       takes writes outside trim mode passes it.
+     - major
+     - The logic bench adds directed writes outside trim mode, in the two
+       cycles after cal_req and while cal_req falls, and 4000 random cycles.
+       Such a slip then gives 1951 mismatches.
+     - logic bench (``logic_bench``), and the planted fault
+       ``trim_ctrl_single_stage``
+   * - M7
+     - The kit's Liberty for sky130_fd_sc_hd stops at 1.60 and 1.95 V and at
+       -40 and 100 C, short of the 1.62 to 1.98 V and 125 C ranges.
+     - minor
+     - None in the kit. The flow times ss at -40 C and 1.60 V and ff at -40 C
+       and 1.95 V, and the hold slack of 0.19 ns is left as margin.
+     - flow bench; listed as not verified in the datasheet
 
 2. Found sound
 ==============

@@ -240,6 +240,24 @@ note left over from source stepping at the operating point. Lines after the
 stop are accepted only when they are pause lines, and anything before the
 stop still fails the run.
 
+4.5 Reference operating point in the dead state
+-----------------------------------------------
+
+With the drawn op-amp the start-up bench failed at slow_cold and code 31,
+although the ramp itself started. Its reference operating point, the
+forced-on value of each bias core, had converged to the tuned core's state
+with no current. The bias cores are now held to their own value at the end
+of the 15 us ramp, which must be above 30 mV, and the outputs to vdda/2.
+
+4.6 Co-simulated logic lost in a folder with capitals
+-----------------------------------------------------
+
+In a clone whose path held capitals, Icarus could not open trim_ctrl's
+compiled file, because ngspice lowers the case of a model's strings. The
+trim then failed at two corners and hung at the third. The bench now passes
+the path from the project folder, and it fails with a message if that path
+holds capitals.
+
 5. Trim
 =======
 
@@ -262,15 +280,6 @@ the input pair tracks the core exactly, so the shortfall lies in the
 constant-gm core's own law. The drawn capacitors and Rs0 are now 3% under
 their design values. Every crossing then trims within 1.4% of 6.4 MHz, and
 tt trims to code 11.
-
-4.5 Reference operating point in the dead state
------------------------------------------------
-
-With the drawn op-amp the start-up bench failed at slow_cold and code 31,
-although the ramp itself started. Its reference operating point, the
-forced-on value of each bias core, had converged to the tuned core's state
-with no current. The bias cores are now held to their own value at the end
-of the 15 us ramp, which must be above 30 mV, and the outputs to vdda/2.
 
 6. Layout
 =========
@@ -318,12 +327,73 @@ each side of the differential output sees vdda through different
 capacitance. It still meets its 35 dB limit, with 45.5 dB at fast_hot and
 39.7 dB over the mismatch samples in the sign-off run.
 
+7. Model
+========
 
-4.6 Co-simulated logic lost in a folder with capitals
------------------------------------------------------
+7.1 Block testbench loads on the vcm pin
+----------------------------------------
 
-In a clone whose path held capitals, Icarus could not open trim_ctrl's
-compiled file, because ngspice lowers the case of a model's strings. The
-trim then failed at two corners and hung at the third. The bench now passes
-the path from the project folder, and it fails with a message if that path
-holds capitals.
+The first block testbench of the model returned its load resistors to the
+vcm pin. The 20 uA divider of vcm_gen collapsed to 0.13 V, the op-amps sat
+with their outputs near 0.1 V, and the in-place gain read 3.7. The loads
+and sources now return to a buffered copy of vcm, as the mixer does in the
+filter benches.
+
+7.2 Op-amp fit short by its cross term
+--------------------------------------
+
+The op-amp was first described by its DC gain and a wt and second pole
+fitted to first order, which dropped the s/(a0 p2) term of 1/A. wt came out
+2 to 4% low, and the model sat up to 0.85 dB under the transistors at tt.
+A plain least-squares fit with unscaled columns then returned a zero DC
+conductance, because lstsq drops a column that is 1e15 times smaller than the
+other. The fit now scales its columns to the band and solves the three terms
+of 1/A exactly, and it matches the in-place gain within 0.1% and 0.06 deg
+over 5 to 8 MHz.
+
+7.3 Summing-node admittance left out
+------------------------------------
+
+With the op-amp fitted exactly the model still lay 0.3 to 1.0 dB under the
+transistors near the upper band edge (0.98 dB at tt). The op-amp's input
+admittance, multiplied by the Miller effect, with the banks' and the wire's
+share, is about 0.8 pF at each summing node. Divided by A, it acts as a
+negative conductance of about w^2 C/wt, which raises the Q of the high poles.
+The model now takes it from the open-loop op-amp and the banks, and the gain
+error is 0.13, 0.27 and 0.10 dB at tt, slow_cold and fast_hot.
+
+7.4 Switch resistance below zero at code 0
+------------------------------------------
+
+With every branch open the bank's transfer admittance is that of a T with
+small grounded parasitics, and its series part read -0.03 Ohm. The model
+rejected the stage. It now accepts any switch resistance that leaves Rc plus
+switches positive.
+
+8. Trim logic and flow
+======================
+
+8.1 Random resets dropped in Icarus
+-----------------------------------
+
+The logic testbench first drew its random stimulus with ``$random`` on an
+automatic seed. Icarus 13 then corrupted the other arguments of the same task
+call, and the random reset pulses were lost with no message. The seed is now
+a static variable of the module.
+
+8.2 cal_req left unconstrained
+------------------------------
+
+A full false path from cal_req left the first synchroniser stage with an
+unconstrained input (``check_setup``). cal_req now has a one-period bound
+with no hold check, and the timing sessions of the flow bench report no
+unconstrained endpoint.
+
+8.3 Flow results not rebuilt
+----------------------------
+
+The stock flow's targets do not depend on its configuration or its SDC, so an
+edited constraint reused the results of the last run. ``flow/run.sh``
+removes this design's results before each run. The stock Makefile also reads
+the SDC period as picoseconds for ABC, so the configuration gives
+``ABC_CLOCK_PERIOD_IN_PS`` itself.

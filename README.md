@@ -32,7 +32,7 @@ The op-amp and bias_tuned are drawn by Magic Tcl scripts from the kit's device g
 
 ## 2. Results
 
-Every row below is taken after the start-up trim, on transistors, with the extracted op-amp and bias_tuned and the other blocks schematic (signoff prints such a row as met "on the schematic", because some of its cells are schematic). The tone bench trims through trim_ctrl, co-simulated in Icarus. The table was written by `doc/results.py` from the sign-off run named under it. A row is met only where signoff says so, and only SIGNOFF PASS signs the design off.
+Every filter row below is taken after the start-up trim, on transistors, with the extracted op-amp and bias_tuned and the other blocks schematic (signoff prints such a row as met "on the schematic", because some of its cells are schematic). The model row compares the model with those transistors, the logic rows come from the RTL in Icarus, and the flow rows from the routed trim_ctrl. The tone bench trims through trim_ctrl, co-simulated in Icarus. The table was written by `doc/results.py` from the sign-off run named under it. A row is met only where signoff says so, and only SIGNOFF PASS signs the design off.
 
 <!-- results -->
 Rows of `signoff run signoff/kirqtrimfilter.toml` at commit 120f4a4, 2026-12-22, verdict SIGNOFF OPEN:
@@ -91,9 +91,11 @@ Extraction moves the figures at tt as listed below, from `signoff sim signoff/ki
 | tone.image_rejection_db | 65.0 | 65.8 | +0.8 dB |
 | startup.settle_us, most | 0.26 | 0.26 | 0 us |
 
-The supply rejection falls because the wiring of the two halves of the drawn op-amp is not mirrored. The op-amp's wt in its own testbench falls by about 6%, and Rc is drawn 20% above 1/(C wt) of the schematic op-amp to match.
+The supply rejection falls because the wiring of the two halves of the drawn op-amp is not mirrored. In place, the model bench finds the drawn op-amp's wt 12% under the schematic's at tt (224 against 256 MHz for I1) and its excess phase at 6.4 MHz 1.2 deg higher, and Rc is drawn 20% above 1/(C wt) of the schematic op-amp to cover both.
 
-The stretch row for input noise is out of reach by analysis with 20 kOhm input resistors (about 72 nV/rtHz from the resistors alone) and stays printed as unmet. The rows of the model, the trim logic's own bench and reset test and its flow are not built yet and stand in `signoff/pending`, with the planted faults that wait for those parts. Every crossing of the ranges in `make crossings` (`doc/crossings.rst`) now trims within 1.6% of 6.4 MHz. One of them misses the 10 dB of the common-mode gain-margin row: ff, res and cap low, 125 C and 1.62 V gives 8.4 dB, and it is listed in `signoff/pending` with its three recorded attempts.
+The stretch row for input noise is out of reach by analysis with 20 kOhm input resistors (about 72 nV/rtHz from the resistors alone) and stays printed as unmet. Every crossing of the ranges in `make crossings` (`doc/crossings.rst`) trims within 1.6% of 6.4 MHz. One of them misses the 10 dB of the common-mode gain-margin row: ff, res and cap low, 125 C and 1.62 V gives 8.4 dB, and it is listed in `signoff/pending` with its three recorded attempts.
+
+The model bench trims the error model (`model/kirq/model.py`) with the same search and compares it with the transistor filter's AC at the model's code. Every parameter of the model comes from block testbenches at the corner (`benches/model_blocks.spice`), none from a constant tuned to the filter. The trim logic has a self-checking Icarus bench and a reset test, and it goes through the stock OpenROAD flow (sky130hd) by `flow/run.sh`. The datasheet is `doc/datasheet.rst`.
 
 A reversed code bus between trim_ctrl and the filter reads back correctly, so the trim search fails any trim whose kept code lies more than 2.5 dB from the target ratio (`doc/reversed_bus.rst`).
 
@@ -103,6 +105,8 @@ The planted faults are listed in the following table. Each is a patch in `tests/
 |---|---|---|---|
 | cross_sign_i2 | kirqtrimfilter | the I2 cross resistors take +V2q instead of -V2q | function_typical |
 | kick_detector_on_vssa | kirqtrimfilter | the kick detector's gate on vssa instead of ncm, in the schematic and the layout | bias_startup, at every corner |
+| miller_cap_half | kirqtrimfilter | Cc drawn with the 11.9 um sides of 0.28 pF, in the schematic and the layout; the model bench's wt of I1 rises from 224 to 371 MHz at tt | phase_margin |
+| trim_ctrl_single_stage | kirqtrimfilter | cal_en taken from cal_req through one flop instead of two | logic_bench |
 | bias_xm1_source | bias_tuned | the source of the core's XM1 drawn on rs instead of vssa | LVS |
 
 ## 3. Use
@@ -125,8 +129,22 @@ The project needs these tools, which are not installed by it:
 | Icarus Verilog 13, with ngspice's ivlng.vpi and libvvp.so | trim_ctrl, compiled by `make rtl` and co-simulated by the tone bench through d_cosim |
 | Magic, Netgen and KLayout | the layouts (`make layout`), their extraction, and the DRC and LVS of `signoff/opamp.toml` and `signoff/bias_tuned.toml` |
 | tclsh | `layout/merge.tcl`, which merges the extracted fingers |
+| OpenROAD-flow-scripts under `$FLOW_HOME`, with OpenROAD and Yosys | the stock flow of trim_ctrl on sky130hd, started by `flow/run.sh` from the flow bench |
 
-Runs outside sign-off are make targets: `make blocks` runs each block's own testbench at tt, `make crossings` runs the trim and loop benches, the op-amp's tail testbench and trim_driver's testbench at the crossings of the ranges and at split vccd and vdda, `make retrim` trims at one temperature and holds the code across temperature, `make swing` runs the whole filter at fast_hot and code 0 under full swing and watches the open capbank branches (`doc/swing.rst`), and `make plots` redraws the datasheet figures. `$PYTHON_EXE doc/layout_png.py` draws the layout pictures in `doc/figures` with KLayout.
+Runs outside sign-off are make targets, listed in the following table. Each writes its record into `doc/`, failures included.
+
+| Target | Run |
+|---|---|
+| `make blocks` | each block's own testbench at tt |
+| `make crossings` | the trim and loop benches, the op-amp's tail testbench and trim_driver's testbench at the crossings of the ranges and at split vccd and vdda (`doc/crossings.rst`) |
+| `make retrim` | trim at one temperature, then hold the code across temperature (`doc/retrim.rst`) |
+| `make swing` | the whole filter at fast_hot and code 0 under full swing, watching the open capbank branches (`doc/swing.rst`) |
+| `make compensation` | the trim bench at the three corners with Rc shorted and with the tuned bias held at code 10 (`doc/compensation.rst`) |
+| `make model-records` | the model's long records: mismatch of the blocks, 1000 dies at each corner, image rejection over the mixer's I/Q imbalance, the retrim interval and the noise budget |
+| `make logic`, `make flow` | the logic bench and the flow bench alone |
+| `make plots` | the datasheet figures |
+
+`$PYTHON_EXE doc/layout_png.py` draws the layout pictures in `doc/figures` with KLayout.
 
 ## 4. Folders
 
@@ -135,9 +153,11 @@ Runs outside sign-off are make targets: `make blocks` runs each block's own test
 | spice | one subcircuit a block |
 | layout | Magic Tcl scripts of the drawn blocks, their drawing helper and the finger merge |
 | rtl | the trim logic |
-| benches | sign-off benches (trim, idle, tone as Python commands; loop and startup as decks, with the loop margins taken by `loop_margins.py`), their shared harness and the trim logic's bridges |
+| flow | the stock OpenROAD flow's configuration, constraints and start script for trim_ctrl |
+| benches | sign-off benches (trim, idle, tone, model, logic and flow as Python commands; loop and startup as decks, with the loop margins taken by `loop_margins.py`), their shared harness, the model's block testbenches and the trim logic's bridges |
+| benches/logic | the self-checking testbench and the reset test of trim_ctrl |
 | benches/blocks | a testbench for each leaf block, and the model header they include |
-| model/kirq | the linear filter model, the trim search, the measurements, the libngspice session and its co-simulation driver |
+| model/kirq | the error and noise model, the ideal ladder, the trim search, the measurements, the libngspice session and its co-simulation driver, and the Icarus runner of the logic benches |
 | signoff | the sign-off configurations (the filter, and the drawn op-amp and bias_tuned), the locked limits and the pending list |
 | doc | datasheet, design review, design failures, figures and their generators |
 | tests | pytest tests, test cases (tests/cases), typed-in reference values (tests/fixtures) and planted faults |
