@@ -322,7 +322,7 @@ class Filter:
     # Noise
     # ------------------------------------------------------------------------
     def noise_sources(self, frequency):
-        """Output noise power of out_i by source, V^2/Hz, shape (sources, f).
+        """Output noise power density of out_i in V^2/Hz, by source name.
 
         Each resistor pair injects 8kT/R of differential current into its node,
         and Rc with the switches is a series voltage of 8kT(Rc + Rsw) in the
@@ -333,7 +333,6 @@ class Filter:
         unit = np.linalg.inv(matrix)[:, STAGES - 1, :] * self.divider(s)[:, None]
         sources = {}
 
-        _, _, total = self.conductances()
         for name, _, node, _ in ELEMENTS:
             if name == "test" and not self.trim_mode:
                 continue
