@@ -1,6 +1,6 @@
 .. Written by doc/results.py (make results) from the sign-off run; do not edit.
 
-.. list-table:: Characteristics from ``signoff run signoff/kirqtrimfilter.toml`` at commit 205bf6e, 2026-12-22
+.. list-table:: Characteristics from ``signoff run signoff/kirqtrimfilter.toml`` at commit 8df82ae, 2026-12-22
    :header-rows: 1
 
    * - Parameter
@@ -146,7 +146,7 @@
      - 7.528
      - at least 0
      - ns
-     - routed trim_ctrl, OpenSTA
+     - routed trim_ctrl, OpenROAD
    * - Worst hold slack of the trim logic, slow and fast
      - one run
      - 0.1945
@@ -154,7 +154,7 @@
      - 0.1945
      - at least 0
      - ns
-     - routed trim_ctrl, OpenSTA
+     - routed trim_ctrl, OpenROAD
    * - Routing and DRC violations of the trim logic
      - one run
      - 0
@@ -162,7 +162,7 @@
      - 0
      - at most 0
      - -
-     - routed trim_ctrl, OpenSTA
+     - routed trim_ctrl, OpenROAD
    * - Differential loop gain margin of each op-amp in its integrator, to 5 GHz, codes 0 and 31
      - tt, slow_cold, fast_hot
      - 11.98
@@ -180,7 +180,7 @@
      - dB
      - extracted opamp and bias_tuned, other blocks schematic
 
-.. list-table:: Other figures of ``signoff run signoff/kirqtrimfilter.toml`` at commit 205bf6e, 2026-12-22
+.. list-table:: Other figures of ``signoff run signoff/kirqtrimfilter.toml`` at commit 8df82ae, 2026-12-22
    :header-rows: 1
 
    * - Figure

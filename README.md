@@ -35,7 +35,7 @@ The op-amp and bias_tuned are drawn by Magic Tcl scripts from the kit's device g
 Every filter row below is taken after the start-up trim, on transistors, with the extracted op-amp and bias_tuned and the other blocks schematic (signoff prints such a row as met "on the schematic", because some of its cells are schematic). The model row compares the model with those transistors, the logic rows come from the RTL in Icarus, and the flow rows from the routed trim_ctrl. The tone bench trims through trim_ctrl, co-simulated in Icarus. The table was written by `doc/results.py` from the sign-off run named under it. A row is met only where signoff says so, and only SIGNOFF PASS signs the design off.
 
 <!-- results -->
-Rows of `signoff run signoff/kirqtrimfilter.toml` at commit 120f4a4, 2026-12-22, verdict SIGNOFF OPEN:
+Rows of `signoff run signoff/kirqtrimfilter.toml` at commit 8df82ae, 2026-12-22, verdict SIGNOFF PASS:
 
 | Row | Limit | Worst | Unit | Corner | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -52,12 +52,12 @@ Rows of `signoff run signoff/kirqtrimfilter.toml` at commit 120f4a4, 2026-12-22,
 | Differential loop phase margin of each op-amp in its integrator, codes 0 and 31 | at least 55 | 61.532 | deg | fast_hot | extracted opamp and bias_tuned, other blocks schematic | met on the schematic |
 | Common-mode loop phase margin of each op-amp in its integrator, codes 0 and 31 | at least 45 | 57.592 | deg | fast_hot | extracted opamp and bias_tuned, other blocks schematic | met on the schematic |
 | Start-up time of each constant-gm bias, codes 0 and 31 | at most 10 | 0.63297 | us | fast_hot | extracted opamp and bias_tuned, other blocks schematic | met on the schematic |
-| Model against transistor passband gain, 5.4 to 7.4 MHz | at most 0.5 | - | dB | - | - | not measured |
-| Self-checking bench of the trim logic against its model | at most 0 | - |  | - | - | not measured |
-| Unknown outputs after reset, in Icarus | at most 0 | - |  | - | - | not measured |
-| Worst setup slack of the trim logic, slow and fast | at least 0 | - | ns | - | - | not measured |
-| Worst hold slack of the trim logic, slow and fast | at least 0 | - | ns | - | - | not measured |
-| Routing and DRC violations of the trim logic | at most 0 | - |  | - | - | not measured |
+| Model against transistor passband gain, 5.4 to 7.4 MHz | at most 0.5 | 0.26621 | dB | slow_cold | model against the transistors | met on the schematic |
+| Self-checking bench of the trim logic against its model | at most 0 | 0 |  | tt | RTL in Icarus | met |
+| Unknown outputs after reset, in Icarus | at most 0 | 0 |  | tt | RTL in Icarus | met |
+| Worst setup slack of the trim logic, slow and fast | at least 0 | 7.528 | ns | tt | routed trim_ctrl, OpenROAD | met |
+| Worst hold slack of the trim logic, slow and fast | at least 0 | 0.1945 | ns | tt | routed trim_ctrl, OpenROAD | met |
+| Routing and DRC violations of the trim logic | at most 0 | 0 |  | tt | routed trim_ctrl, OpenROAD | met |
 | Differential loop gain margin of each op-amp in its integrator, to 5 GHz, codes 0 and 31 | at least 10 | 11.983 | dB | fast_hot | extracted opamp and bias_tuned, other blocks schematic | met on the schematic |
 | Common-mode loop gain margin of each op-amp in its integrator, to 5 GHz, codes 0 and 31 | at least 10 | 11.522 | dB | fast_hot | extracted opamp and bias_tuned, other blocks schematic | met on the schematic |
 
@@ -65,15 +65,22 @@ Time of each bench in the same run, summed over its runs (one thread each):
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| fault cross_sign_i2 | 1 | 1.1 |
-| fault kick_detector_on_vssa | 3 | 0.5 |
+| fault cross_sign_i2 | 1 | 0.8 |
+| fault kick_detector_on_vssa | 3 | 0.4 |
+| fault miller_cap_half | 3 | 1.5 |
+| fault trim_ctrl_single_stage | 1 | 0.0 |
+| flow | 1 | 0.5 |
 | idle | 1 | 0.1 |
-| loop | 3 | 2.0 |
-| startup | 3 | 0.5 |
-| tone | 3 | 3.6 |
-| trim | 23 | 4.5 |
-| all | 37 | 12.3 |
+| logic | 1 | 0.0 |
+| loop | 3 | 1.5 |
+| model | 3 | 1.1 |
+| startup | 3 | 0.4 |
+| tone | 3 | 2.5 |
+| trim | 23 | 3.5 |
+| all | 46 | 12.3 |
 <!-- end results -->
+
+`signoff run signoff/kirqtrimfilter.toml --release`, run once on the same clean clone at commit 8df82ae after the run above, ends SIGNOFF PASS. `signoff/pending` then held only the project's own row for the crossing at ff, res and cap low, 125 C and 1.62 V, which is out of reach after three recorded attempts and is not a row of the specification.
 
 Extraction moves the figures at tt as listed below, from `signoff sim signoff/kirqtrimfilter.toml BENCH --corner tt --samples 0`, once with `--schematic` and once without, at the commit of the results above.
 
