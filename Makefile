@@ -12,7 +12,7 @@ BLOCKS  := $(basename $(notdir $(wildcard benches/blocks/*_tb.spice)))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all setup trim test pytest signoff rtl logic flow layout blocks models model-records \
-        crossings retrim compensation swing plots results clean
+        crossings retrim compensation swing trim-laws plots results clean
 
 all: trim
 
@@ -113,6 +113,10 @@ compensation: setup layout
 	$(PYTHON) benches/compensation.py > build/compensation.csv
 	$(PYTHON) doc/csvtable.py build/compensation.csv "benches/compensation.py (make compensation)" \
 	  "Trim with each part of the compensation removed, from make compensation" > doc/compensation.rst
+
+# tone ratio at every code into tests/cases, for the trim search's tests
+trim-laws: setup layout
+	$(PYTHON) benches/trim_laws.py
 
 # long runs of the error model into doc/model_*.rst, raw results in build/model_records
 model-records: setup layout
