@@ -31,7 +31,7 @@ def ripple(gain):
 
 
 def chebyshev_prototype(order, ripple_db):
-    beta = np.log(1 / np.tanh(ripple_db / 17.37))
+    beta = np.log(1 / np.tanh(ripple_db * np.log(10) / 40))
     gamma = np.sinh(beta / (2 * order))
     k = np.arange(1, order + 1)
     a = np.sin((2 * k - 1) * np.pi / (2 * order))
@@ -53,7 +53,36 @@ def test_tabulated_prototype_matches_the_closed_form():
 
 
 def test_model_prototype_is_the_tabulated_one():
-    assert ladder.PROTOTYPE.tolist() == [CHEBYSHEV[f"g{k}"] for k in range(1, 4)]
+    tabulated = [CHEBYSHEV[f"g{k}"] for k in range(1, 4)]
+    assert ladder.PROTOTYPE == pytest.approx(tabulated, abs=5e-5)
+    assert ladder.PROTOTYPE == pytest.approx(chebyshev_prototype(3, 0.5)[:3], abs=1e-9)
+
+
+@pytest.mark.parametrize("order, ripple_db", [(1, 0.5), (5, 0.5), (7, 0.1), (9, 1.0)])
+def test_prototype_of_other_designs_matches_the_closed_form(order, ripple_db):
+    closed_form = chebyshev_prototype(order, ripple_db)[:order]
+    assert ladder.chebyshev_prototype(order, ripple_db) == pytest.approx(closed_form, abs=1e-9)
+
+
+def test_ladder_of_the_prototype_has_the_chebyshev_ripple():
+    omega = np.linspace(0, 1, 401)
+    gain = 2 / np.abs(ladder.ladder_denominator(ladder.PROTOTYPE)(1j * omega))
+    assert db(gain).max() == pytest.approx(0.0, abs=1e-9)
+    assert db(gain).min() == pytest.approx(-0.5, abs=1e-9)
+    assert db(gain[-1]) == pytest.approx(-0.5, abs=1e-9)
+
+
+def test_ladder_denominator_of_a_known_ladder():
+    # 2 + s (C1 + L2 + C3) + s^2 L2 (C1 + C3) + s^3 C1 L2 C3
+    coefficients = ladder.ladder_denominator([1.0, 2.0, 3.0]).coef
+    assert coefficients == pytest.approx([2.0, 6.0, 8.0, 6.0])
+
+
+@pytest.mark.parametrize("order, ripple_db", [(2, 0.5), (0, 0.5), (3.0, 0.5), (True, 0.5),
+                                              (3, 0.0), (3, -0.5), (3, np.nan)])
+def test_prototype_refuses_designs_without_equal_ends(order, ripple_db):
+    with pytest.raises(ValueError):
+        ladder.chebyshev_prototype(order, ripple_db)
 
 
 @pytest.mark.parametrize("row", DRAWN_VALUES, ids=lambda row: row["quantity"])

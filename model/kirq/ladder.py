@@ -4,11 +4,62 @@
 from dataclasses import dataclass
 
 import numpy as np
+from numpy.polynomial import Polynomial
+from scipy import optimize, signal
 
 # ----------------------------------------------------------------------------
-# Prototype and design values
+# Chebyshev prototype
 # ----------------------------------------------------------------------------
-PROTOTYPE            = np.array([1.5963, 1.0967, 1.5963])
+ORDER                = 3
+RIPPLE_DB            = 0.5
+MATCH_TOLERANCE      = 1e-9
+
+
+def ladder_denominator(elements):
+    """Vs/Vout of an LC ladder between 1 Ohm ends, shunt C first, as a polynomial in s."""
+    s = Polynomial([0, 1])
+    a, b, c, d = Polynomial([1]), Polynomial([0]), Polynomial([0]), Polynomial([1])
+    for index, value in enumerate(elements):
+        if index % 2 == 0:
+            a, c = a + b * s * value, c + d * s * value
+        else:
+            b, d = a * s * value + b, c * s * value + d
+    return a + b + c + d
+
+
+def chebyshev_prototype(order=ORDER, ripple_db=RIPPLE_DB):
+    """Element values g1 .. gn of the doubly terminated ladder of scipy's Chebyshev-I design.
+
+    The ladder's Vs/Vout must equal 2 a(s)/a(0), where a(s) is the design's
+    denominator, and the element values are solved from its coefficients.
+    """
+    if isinstance(order, bool) or not isinstance(order, (int, np.integer)) or order < 1 or order % 2 == 0:
+        raise ValueError(f"order {order} is not odd, so the ladder cannot have equal ends")
+    if not np.isfinite(ripple_db) or ripple_db <= 0:
+        raise ValueError(f"ripple {ripple_db} dB is not positive")
+    numerator, denominator = signal.cheby1(order, ripple_db, 1.0, analog=True)
+    target = 2 * denominator[::-1] / numerator[-1]
+
+    # A ladder and its reversal share one denominator, so a fit of every
+    # element is singular there and stops near 1e-8. The first half is solved
+    # for instead and mirrored, since equal ends make the ladder symmetric.
+    def mirrored(half):
+        return np.concatenate([half, half[:order // 2][::-1]])
+
+    def mismatch(half):
+        return ladder_denominator(mirrored(half)).coef[1:] / target[1:] - 1
+
+    fit = optimize.least_squares(mismatch, np.ones((order + 1) // 2), bounds=(0, np.inf),
+                                 xtol=1e-15, ftol=1e-15, gtol=1e-15)
+    if not fit.success or np.max(np.abs(fit.fun)) > MATCH_TOLERANCE:
+        raise ValueError(f"no ladder matches the order {order} design: {fit.message}")
+    return mirrored(fit.x)
+
+
+# ----------------------------------------------------------------------------
+# Design values
+# ----------------------------------------------------------------------------
+PROTOTYPE            = chebyshev_prototype()
 RIPPLE_EDGE          = 2 * np.pi * 1.2e6
 CENTRE               = 2 * np.pi * 6.4e6
 RESISTANCE           = 40.0e3
