@@ -117,6 +117,16 @@ def test_fit_recovers_a_known_opamp():
     assert [fitted.a0, fitted.wt, fitted.p2] == pytest.approx([known.a0, known.wt, known.p2], rel=1e-6)
 
 
+def test_fit_over_a_wide_band_weighs_every_point_alike():
+    # 1% gain errors of alternating sign, 0.1 MHz to 2 GHz
+    known = model.Opamp(a0=120.0, wt=2 * np.pi * 220e6, p2=2 * np.pi * 80e6)
+    frequency = np.geomspace(1e5, 2e9, 41)
+    error = 0.01 * (-1) ** np.arange(frequency.size)
+    gain = (1 + error) / known.inverse_gain(2j * np.pi * frequency)
+    fitted = model.Opamp.fit(frequency, gain)
+    assert [fitted.a0, fitted.wt, fitted.p2] == pytest.approx([known.a0, known.wt, known.p2], rel=0.01)
+
+
 @pytest.mark.parametrize("gain", [
     [30 - 5j, np.nan, 20 - 8j],
     [30 - 5j, 25 - 6j],

@@ -4,6 +4,7 @@
 from dataclasses import dataclass, field, replace
 
 import numpy as np
+from scipy import optimize
 
 from kirq.ladder import PASSBAND_TONE, STOPBAND_TONE
 
@@ -83,6 +84,9 @@ class Opamp:
         1/A = 1/a0 + s (1/wt + 1/(a0 p2)) + s^2/(wt p2), so a line in s fits
         the imaginary part and one in s^2 the real part. With those three
         terms a, b and c, wt is the smaller root of a c wt^2 - b wt + 1 = 0.
+        That start, weighted by |A|, is then refined on the error of log A,
+        so that the gain (in nepers) and the phase (in radians) weigh as the
+        integrators see them.
         """
         omega = 2 * np.pi * np.asarray(frequency, dtype=float)
         gain = np.asarray(gain)
@@ -91,19 +95,37 @@ class Opamp:
             raise ValueError("op-amp gain is not usable for a fit")
         inverse = 1 / gain
 
-        # columns scaled to the band, since lstsq cuts off by relative size
+        # Each point is weighted by |A|, and the columns are scaled to the
+        # band, since lstsq cuts off by relative size.
+        weight = 1 / np.abs(inverse)
         scale = omega.mean()
-        basis = np.stack([np.ones_like(omega), -(omega / scale) ** 2], axis=1)
-        (conductance, curvature), *_ = np.linalg.lstsq(basis, inverse.real, rcond=None)
+        basis = np.stack([np.ones_like(omega), -(omega / scale) ** 2], axis=1) * weight[:, None]
+        (conductance, curvature), *_ = np.linalg.lstsq(basis, inverse.real * weight, rcond=None)
         curvature /= scale ** 2
-        slope = np.sum(omega * inverse.imag) / np.sum(omega ** 2)
+        slope = np.sum((omega * weight) * (inverse.imag * weight)) / np.sum((omega * weight) ** 2)
 
         discriminant = slope ** 2 - 4 * conductance * curvature
         if conductance <= 0 or curvature <= 0 or slope <= 0 or discriminant <= 0:
             raise ValueError(f"op-amp fit gives 1/a0 {conductance:g}, s term {slope:g} "
                              f"and s^2 term {curvature:g}")
         wt = (slope - np.sqrt(discriminant)) / (2 * conductance * curvature)
-        return cls(a0=float(1 / conductance), wt=float(wt), p2=float(1 / (wt * curvature)))
+        start = np.log([1 / conductance, wt, 1 / (wt * curvature)])
+
+        # parameters in logs keep them positive
+        s = 1j * omega
+
+        def error(logs):
+            a0, wt, p2 = np.exp(logs)
+            log_error = np.log(inverse / ((1 / a0 + s / wt) * (1 + s / p2)))
+            return np.concatenate([log_error.real, log_error.imag])
+
+        refined = optimize.least_squares(error, start, xtol=1e-14, ftol=1e-14, gtol=1e-14)
+        if not refined.success or not np.all(np.isfinite(refined.x)):
+            raise ValueError(f"op-amp fit did not converge: {refined.message}")
+        a0, wt, p2 = np.exp(refined.x)
+        if p2 < wt / a0:
+            raise ValueError(f"op-amp fit puts p2 {p2:g} below the first pole {wt / a0:g}")
+        return cls(a0=float(a0), wt=float(wt), p2=float(p2))
 
     def excess_phase_deg(self, frequency):
         omega = 2 * np.pi * np.asarray(frequency, dtype=float)
