@@ -58,6 +58,7 @@ PHASES_DEG  = (0, 0.5, 1, 2, 5)
 HELD_AT     = 27
 RETRIM_AT   = (-40, 0, 50, 85, 125)
 DRIFT_LIMIT = 1.0
+CONFIDENCE  = 0.95
 
 
 def limits():
@@ -364,6 +365,23 @@ def mismatch_document(results):
     write("model_mismatch.rst", parts)
 
 
+def failing_dies(rows, bounds):
+    """Dies that failed the trim or the response, or fall outside any limit, each counted once."""
+    low_fc, high_fc = bounds["fc_mhz"]
+    count = 0
+    for row in rows:
+        if "failed" in row:
+            count += 1
+            continue
+        figures = [row[key] for key in ("fc_mhz", "ripple_db", "irr_db")]
+        if not all(isinstance(value, (int, float)) and np.isfinite(value) for value in figures):
+            raise ValueError(f"die {row.get('die')} has figures {figures}")
+        fc_mhz, ripple_db, irr_db = figures
+        if not low_fc <= fc_mhz <= high_fc or ripple_db > bounds["ripple_db"] or irr_db < bounds["irr_db"]:
+            count += 1
+    return count
+
+
 def dies_document(results):
     bounds, dies = results["limits"], results["dies"]
     low_fc, high_fc = bounds["fc_mhz"]
@@ -388,6 +406,7 @@ def dies_document(results):
     def failures(during):
         return [sum(row.get("during") == during for row in dies[corner]) for corner in CORNERS]
 
+    failing = [failing_dies(dies[corner], bounds) for corner in CORNERS]
     rows = [["Dies", *[len(dies[corner]) for corner in CORNERS]],
             ["Failed trims", *failures("trim")],
             ["Failed responses after trim", *failures("response")],
@@ -406,10 +425,15 @@ def dies_document(results):
             [f"Dies with ripple above {bounds['ripple_db']} dB", *count("ripple_db", high=bounds["ripple_db"])],
             ["Image rejection (dB), mean", *statistic("irr_db", "mean", 1)],
             ["Image rejection (dB), worst", *statistic("irr_db", "worst", 1)],
-            [f"Dies with image rejection below {bounds['irr_db']} dB", *count("irr_db", low=bounds["irr_db"])]]
+            [f"Dies with image rejection below {bounds['irr_db']} dB", *count("irr_db", low=bounds["irr_db"])],
+            ["Dies failing the trim or any limit", *failing],
+            [f"Failure rate, upper bound at {CONFIDENCE:.0%} confidence (%)",
+             *[f"{100 * records.failure_rate_bound(failures, len(dies[corner]), CONFIDENCE):.2f}"
+               for failures, corner in zip(failing, CORNERS)]]]
     parts = [f"Each die draws the mismatch of ``doc/model_mismatch.rst``, and at tt also the global spread "
              f"of the passives. It is trimmed by the start-up search, and its response is taken over "
-             f"{SWEEP[0] / 1e6:g} to {SWEEP[-1] / 1e6:g} MHz in {SWEEP.size} points.\n",
+             f"{SWEEP[0] / 1e6:g} to {SWEEP[-1] / 1e6:g} MHz in {SWEEP.size} points. The bound on the "
+             f"failure rate is the one-sided Clopper-Pearson bound on the dies that fail.\n",
              records.list_table(f"Trim and response of {DIES} model dies at each corner, {SOURCE}",
                                 ["Figure", *CORNERS], rows)]
 

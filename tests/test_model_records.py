@@ -54,6 +54,34 @@ def test_corner_sigmas_refuse_corners_that_do_not_bracket(typical, high, low):
         records.corner_sigmas(typical, high, low)
 
 
+@pytest.mark.parametrize("failures, count, confidence, bound", [
+    (0, 1000, 0.95, 1 - 0.05 ** (1 / 1000)),
+    (0, 1000, 0.99, 1 - 0.01 ** (1 / 1000)),
+    (0, 1, 0.95, 0.95),
+    (1, 10, 0.95, 0.39416),
+    (9, 10, 0.95, 0.99488),
+    (10, 10, 0.95, 1.0),
+])
+def test_failure_rate_bound_of_known_counts(failures, count, confidence, bound):
+    assert records.failure_rate_bound(failures, count, confidence) == pytest.approx(bound, abs=5e-5)
+
+
+def test_failure_rate_bound_rises_with_failures_and_falls_with_dies():
+    assert records.failure_rate_bound(0, 1000) < records.failure_rate_bound(1, 1000)
+    assert records.failure_rate_bound(1, 1000) < records.failure_rate_bound(1, 100)
+    assert records.failure_rate_bound(0, 1000) == pytest.approx(0.0030, abs=1e-4)
+
+
+@pytest.mark.parametrize("failures, count, confidence", [
+    (None, 1000, 0.95), (0, None, 0.95), (-1, 1000, 0.95), (1001, 1000, 0.95), (0, 0, 0.95),
+    (0.5, 1000, 0.95), (True, 1000, 0.95), (0, 1000, 0.0), (0, 1000, 1.0), (0, 1000, np.nan),
+    (0, 1000, "0.95"),
+])
+def test_failure_rate_bound_refuses_bad_counts(failures, count, confidence):
+    with pytest.raises(ValueError):
+        records.failure_rate_bound(failures, count, confidence)
+
+
 def test_split_normal_scales_each_side_on_its_own():
     errors = records.split_normal([-1.0, 0.0, 2.0], 0.1, 0.2)
     assert errors == pytest.approx([-0.1, 0.0, 0.4])
@@ -243,3 +271,36 @@ def test_element_sigmas_need_every_device():
     del incomplete["cross3"]
     with pytest.raises(KeyError):
         model_records.element_sigmas(incomplete)
+
+
+# ----------------------------------------------------------------------------
+# Failing dies
+# ----------------------------------------------------------------------------
+BOUNDS = {"fc_mhz": (6.208, 6.592), "ripple_db": 1.5, "irr_db": 30.0}
+
+
+def die(fc_mhz=6.4, ripple_db=0.8, irr_db=50.0):
+    return {"die": 0, "code": 10, "fc_mhz": fc_mhz, "ripple_db": ripple_db, "irr_db": irr_db}
+
+
+def test_failing_dies_count_each_die_once():
+    rows = [die(), die(fc_mhz=6.2), die(fc_mhz=6.6), die(ripple_db=1.6), die(irr_db=29.0),
+            die(fc_mhz=6.6, ripple_db=2.0, irr_db=20.0), {"die": 7, "failed": "trim", "during": "trim"},
+            die(fc_mhz=6.208), die(fc_mhz=6.592), die(ripple_db=1.5), die(irr_db=30.0)]
+    assert model_records.failing_dies(rows, BOUNDS) == 6
+    assert model_records.failing_dies(rows[::-1], BOUNDS) == 6
+    assert model_records.failing_dies([die()] * 5, BOUNDS) == 0
+
+
+@pytest.mark.parametrize("row", [die(fc_mhz=np.nan), die(irr_db=None), die(ripple_db="0.8")],
+                         ids=["nan", "none", "text"])
+def test_failing_dies_refuse_garbled_figures(row):
+    with pytest.raises(ValueError):
+        model_records.failing_dies([die(), row], BOUNDS)
+
+
+def test_failing_dies_need_every_figure():
+    row = die()
+    del row["irr_db"]
+    with pytest.raises(KeyError):
+        model_records.failing_dies([row], BOUNDS)

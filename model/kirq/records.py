@@ -4,6 +4,7 @@
 from dataclasses import dataclass
 
 import numpy as np
+from scipy import stats
 
 NOISE_GROUPS = (("Input resistors",             ("input_",)),
                 ("Termination and ladder",      ("termination", "ladder")),
@@ -138,6 +139,24 @@ def outside(values, low=None, high=None):
     if high is not None:
         count += int(np.sum(values > _real("high", high)))
     return count
+
+
+def failure_rate_bound(failures, count, confidence=0.95):
+    """One-sided upper Clopper-Pearson bound on a failure rate from failures of count dies.
+
+    With no failure it is 1 - (1 - confidence)^(1/count), about 3/count at 95%.
+    """
+    for name, value in (("failures", failures), ("count", count)):
+        if isinstance(value, bool) or not isinstance(value, (int, np.integer)):
+            raise ValueError(f"{name} must be a whole number, not {value!r}")
+    confidence = _real("confidence", confidence)
+    if count < 1 or not 0 <= failures <= count:
+        raise ValueError(f"{failures} failures of {count} dies")
+    if not 0 < confidence < 1:
+        raise ValueError(f"confidence {confidence} is not between 0 and 1")
+    if failures == count:
+        return 1.0
+    return float(stats.beta.ppf(confidence, failures + 1, count - failures))
 
 
 # ----------------------------------------------------------------------------
