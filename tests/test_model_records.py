@@ -304,3 +304,16 @@ def test_failing_dies_need_every_figure():
     del row["irr_db"]
     with pytest.raises(KeyError):
         model_records.failing_dies([row], BOUNDS)
+
+
+def test_dies_document_bounds_the_failure_rate(tmp_path, monkeypatch):
+    monkeypatch.setattr(model_records, "DOC", tmp_path)
+    rows = {"tt": [{**die(), "residual_db": 0.1}] * 1000,
+            "slow_cold": [{**die(), "residual_db": 0.1}] * 9 + [die(irr_db=20.0) | {"residual_db": 0.1}],
+            "fast_hot": [{**die(), "residual_db": -0.2}] * 9 + [{"die": 3, "failed": "trim", "during": "trim"}]}
+    model_records.dies_document({"limits": BOUNDS, "dies": rows})
+    text = (tmp_path / "model_dies.rst").read_text()
+    failing = text.split("Dies failing the trim or any limit")[1].split("* -")[0]
+    bound = text.split("upper bound at 95% confidence (%)")[1].split("\n\n")[0]
+    assert failing.split() == ["-", "0", "-", "1", "-", "1"]
+    assert bound.split() == ["-", "0.30", "-", "39.42", "-", "39.42"]
