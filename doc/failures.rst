@@ -281,6 +281,25 @@ constant-gm core's own law. The drawn capacitors and Rs0 are now 3% under
 their design values. Every crossing then trims within 1.4% of 6.4 MHz, and
 tt trims to code 11.
 
+5.3 Top code kept far beyond the bottom of the range
+----------------------------------------------------
+
+The tone ratio at every code was recorded by ``make trim-laws`` (commit
+bda4d8a8afa5) at tt, slow_cold, fast_hot and at ss, res and cap high, 125 C
+and 1.62 V. The search tests shift each law so that its rising crossing sits
+anywhere from 28 codes below code 0 to 4 codes above code 31, and beyond
+code 31 a law is continued by the ideal ladder
+(``build/venv/bin/python -m pytest tests/test_trim.py`` at commit 16631e1).
+Every trim ends on the rising crossing or fails the residual check, except on
+the tt law with the rising crossing 16 to 18.25 codes below code 0. The
+falling crossing then lies near code 16, so the first probe reads under the
+target and the search climbs to code 31, which it keeps 2.3 to 2.5 dB under
+the target. The continued tt law falls by only 0.1 to 0.2 dB a code there,
+while the slow_cold and ss, high, 125 C laws fail such dies by 3.1 dB or more.
+Such a die has 2.3 times the RC that code 0 trims, far beyond any corner.
+These cases stay in the search tests as listed misses, and the search is
+unchanged.
+
 6. Layout
 =========
 

@@ -138,7 +138,7 @@ The project needs these tools, which are not installed by it:
 | tclsh | `layout/merge.tcl`, which merges the extracted fingers |
 | OpenROAD-flow-scripts under `$FLOW_HOME`, with OpenROAD and Yosys | the stock flow of trim_ctrl on sky130hd, started by `flow/run.sh` from the flow bench |
 
-Runs outside sign-off are make targets, listed in the following table. Each writes its record into `doc/`, failures included.
+Runs outside sign-off are make targets, listed in the following table. Each writes its record into `doc/`, failures included, unless its row names another place.
 
 | Target | Run |
 |---|---|
@@ -146,6 +146,7 @@ Runs outside sign-off are make targets, listed in the following table. Each writ
 | `make crossings` | the trim and loop benches, the op-amp's tail testbench and trim_driver's testbench at the crossings of the ranges and at split vccd and vdda (`doc/crossings.rst`) |
 | `make retrim` | trim at one temperature, then hold the code across temperature (`doc/retrim.rst`) |
 | `make swing` | the whole filter at fast_hot and code 0 under full swing, watching the open capbank branches (`doc/swing.rst`) |
+| `make trim-laws` | the trim bench's tone ratio at every code at tt, slow_cold, fast_hot and ss, res and cap high, 125 C and 1.62 V, written to `tests/cases` for the tests of the trim search, and none if any code fails |
 | `make compensation` | the trim bench at the three corners with Rc shorted and with the tuned bias held at code 10 (`doc/compensation.rst`) |
 | `make model-records` | the model's long records: mismatch of the blocks, 1000 dies at each corner, image rejection over the mixer's I/Q imbalance, the retrim interval and the noise budget |
 | `make logic`, `make flow` | the logic bench and the flow bench alone |
