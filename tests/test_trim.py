@@ -155,11 +155,7 @@ def read_law(path):
     return ratios
 
 
-def ladder_ratio(code):
-    return ladder.tone_ratio_db(code)
-
-
-LADDER_CROSSING = optimize.brentq(lambda code: ladder_ratio(code) - ladder.TARGET_RATIO_DB, 5.0, 15.0)
+LADDER_CROSSING = optimize.brentq(lambda code: ladder.tone_ratio_db(code) - ladder.TARGET_RATIO_DB, 5.0, 15.0)
 
 
 class Law:
@@ -176,7 +172,7 @@ class Law:
             return float(np.interp(code, CODES, self.ratios))
         end = 0 if code < 0 else ladder.LAST_CODE
         offset = LADDER_CROSSING - self.crossing
-        return float(self.ratios[end] + ladder_ratio(code + offset) - ladder_ratio(end + offset))
+        return float(self.ratios[end] + ladder.tone_ratio_db(code + offset) - ladder.tone_ratio_db(end + offset))
 
     def die(self, right_code):
         shift = self.crossing - right_code
