@@ -368,7 +368,12 @@ A plain least-squares fit with unscaled columns then returned a zero DC
 conductance, because lstsq drops a column that is 1e15 times smaller than the
 other. The fit now scales its columns to the band and solves the three terms
 of 1/A exactly, and it matches the in-place gain within 0.1% and 0.06 deg
-over 5 to 8 MHz.
+over 5 to 8 MHz. From commit 827a5da each point is weighted by |A| and the
+result is refined on the error of log A with scipy.optimize. At tt this
+moved wt of I1 from 223.6 to 223.58 MHz and I3 from 182.7 to 182.85 MHz, and
+the model row reads 0.126 dB
+(``signoff sim signoff/kirqtrimfilter.toml model --corner tt --samples 0``
+at commit ff0d4b4, against the sign-off run at 8df82ae).
 
 7.3 Summing-node admittance left out
 ------------------------------------
