@@ -373,7 +373,7 @@ result is refined on the error of log A with scipy.optimize. At tt this
 moved wt of I1 from 223.6 to 223.58 MHz and I3 from 182.7 to 182.85 MHz, and
 the model row reads 0.126 dB
 (``signoff sim signoff/kirqtrimfilter.toml model --corner tt --samples 0``
-at commit ff0d4b4, against the sign-off run at 8df82ae).
+at commit 827a5da, against the sign-off run at 8df82ae).
 
 7.3 Summing-node admittance left out
 ------------------------------------
