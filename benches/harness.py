@@ -240,6 +240,7 @@ def response_figures(bench):
     return {
         "fc_mhz": measure.centre_frequency(frequency, wanted_db) / 1e6,
         "ripple_db": measure.ripple_db(frequency, wanted_db),
+        "tilt_db": measure.tilt_db(frequency, wanted_db),
         "irr_db": measure.image_rejection_db(frequency, wanted_db, db(image_i),
                                              db(wanted_q), db(image_q)),
         "psrr_db": measure.supply_rejection_db(frequency, wanted_db, db(supply_i)),

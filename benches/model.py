@@ -34,9 +34,12 @@ def main():
     report("model_fc_mhz", measure.centre_frequency(frequency, modelled) / 1e6)
     report("model_ripple_db", measure.ripple_db(frequency, modelled))
     report("model_noise_nv", float(filter_model.input_noise([measure.CENTRE])[0]) * 1e9)
+    _, _, conductance = filter_model.conductances()
     for stage, values in enumerate(filter_model.blocks.stages[result.code], start=1):
         report(f"wt{stage}_mhz", values.opamp.wt / (2 * np.pi * 1e6))
         report(f"excess_phase{stage}_deg", float(values.opamp.excess_phase_deg(measure.CENTRE)))
+        matched = model.matched_zero_resistance(values, conductance[stage - 1])
+        report(f"zero_match{stage}", values.zero_resistance / matched)
 
 
 if __name__ == "__main__":

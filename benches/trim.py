@@ -6,7 +6,7 @@ import numpy as np
 from harness import Bench, SpiceError, fail, measure, report, response_figures, trim
 
 NOISE   = "noise v(out_ip,out_in) vip lin 3 6.3e6 6.5e6"
-FIGURES = ("fc_mhz", "ripple_db", "irr_db", "psrr_db", "gain_db")
+FIGURES = ("fc_mhz", "ripple_db", "tilt_db", "irr_db", "psrr_db", "gain_db")
 
 
 def main():

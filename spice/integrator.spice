@@ -15,7 +15,7 @@ Xamp   sum_n sum_p amp_p amp_n ncm vcm ibt ibf vdda vssa opamp
 Rwop   amp_p out_p 1.00                                                       ; met3, 5 um wide, 100 um to the loads
 Rwon   amp_n out_n 1.00
 
-XRcp   out_p plate_p vssa sky130_fd_pr__res_high_po w=5.73 l={lrc}                ; Rc = 1/(C wt), wt of the extracted op-amp
+XRcp   out_p plate_p vssa sky130_fd_pr__res_high_po w=5.73 l={lrc}                ; Rc clears the s^2 term, set by the caller
 XRcn   out_n plate_n vssa sky130_fd_pr__res_high_po w=5.73 l={lrc}
 
 Xbankp plate_p sum_p t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa capbank cnom={cnom}

@@ -16,16 +16,21 @@
 
 * The capacitors (and Rs0 in bias_tuned) are drawn 3% under their design
 * values, 5.09, 3.51 and 5.13 pF, so that code 0 still reaches the RC-high
-* corners at 125 C. The typical corner then trims to code 11. Rc is 20% above
-* 1/(C wt) of the schematic op-amp, because the drawn op-amp's wiring lowers
-* its wt by about as much.
+* corners at 125 C. The typical corner then trims to code 11.
 
-Xi1i s1ip s1in o1ip o1in vcm ibt1 ibf1 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa integrator cnom=4.94p lrc=1.36 ; Rc 150 Ohm
-Xi2i s2ip s2in o2ip o2in vcm ibt2 ibf2 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa integrator cnom=3.40p lrc=2.54  ; Rc 217 Ohm
-Xi3i s3ip s3in o3ip o3in vcm ibt3 ibf3 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa integrator cnom=4.98p lrc=1.34 ; Rc 149 Ohm
-Xi1q s1qp s1qn o1qp o1qn vcm ibt4 ibf4 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa integrator cnom=4.94p lrc=1.36
-Xi2q s2qp s2qn o2qp o2qn vcm ibt5 ibf5 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa integrator cnom=3.40p lrc=2.54
-Xi3q s3qp s3qn o3qp o3qn vcm ibt6 ibf6 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa integrator cnom=4.98p lrc=1.34
+* Rc clears the whole s^2 term of each integrator, not only C/wt. The
+* summing node's own capacitance (0.6 to 0.8 pF, mostly the op-amp's Miller
+* input) and the second pole add to it, and left alone they tilt the passband
+* up by about 0.7 dB. The model bench prints zero_match, Rc over its matched
+* value, from the extracted op-amp in place. I3 needs the most, because its
+* output also drives Riso and the pin load.
+
+Xi1i s1ip s1in o1ip o1in vcm ibt1 ibf1 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa integrator cnom=4.94p lrc=1.91 ; Rc 181 Ohm
+Xi2i s2ip s2in o2ip o2in vcm ibt2 ibf2 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa integrator cnom=3.40p lrc=3.05 ; Rc 246 Ohm
+Xi3i s3ip s3in o3ip o3in vcm ibt3 ibf3 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa integrator cnom=4.98p lrc=2.89 ; Rc 237 Ohm
+Xi1q s1qp s1qn o1qp o1qn vcm ibt4 ibf4 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa integrator cnom=4.94p lrc=1.91
+Xi2q s2qp s2qn o2qp o2qn vcm ibt5 ibf5 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa integrator cnom=3.40p lrc=3.05
+Xi3q s3qp s3qn o3qp o3qn vcm ibt6 ibf6 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa integrator cnom=4.98p lrc=2.89
 
 * ----------------------------------------------------------------------------
 * I1 and Q1: 2 Vin - V1 - V2 and the cross term

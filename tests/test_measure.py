@@ -51,6 +51,21 @@ def test_ripple_includes_the_band_edges():
     assert measure.ripple_db(FREQUENCY, slope) == pytest.approx(case["ripple_db"], abs=1e-9)
 
 
+@pytest.mark.parametrize("sign", [1, -1])
+def test_tilt_takes_the_upper_edge_less_the_lower(sign):
+    case = SWEEPS["tilt"]
+    slope = sign * case["db_mhz"] * (FREQUENCY - case["zero"]) / 1e6
+    assert measure.tilt_db(FREQUENCY, slope) == pytest.approx(sign * case["tilt_db"], abs=1e-9)
+
+
+def test_tilt_needs_both_band_edges():
+    inside = FREQUENCY[FREQUENCY > 5.6e6]
+    with pytest.raises(ValueError, match="outside the sweep"):
+        measure.tilt_db(inside, np.zeros_like(inside))
+    with pytest.raises(ValueError, match="points"):
+        measure.tilt_db(FREQUENCY, np.zeros(FREQUENCY.size - 1))
+
+
 @pytest.mark.parametrize("offset_i, offset_q, expected", IMAGE_ROWS)
 def test_image_rejection_takes_the_worse_output(offset_i, offset_q, expected):
     case = SWEEPS["image_rejection"]

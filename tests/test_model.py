@@ -95,6 +95,29 @@ def test_uncompensated_integrator_lags_by_its_known_excess_phase():
     assert error == pytest.approx(-1.7, abs=0.05)
 
 
+# the real part of the denominator -G v / y, fitted in w^2 at low frequency
+def second_order_term(stage):
+    omega = 2 * np.pi * np.linspace(0.2e6, 1e6, 9)
+    denominator = -G / model.integrator_gain(stage, G, omega / (2 * np.pi))
+    return -np.polyfit(omega ** 2, denominator.real, 2)[1]
+
+
+def test_matched_zero_clears_the_second_order_term():
+    opamp = model.Opamp(a0=120.0, wt=WT, p2=2 * np.pi * 80e6)
+    stage = model.Stage(capacitance=C, switch_resistance=25.0, zero_resistance=1.0, opamp=opamp,
+                        summing_capacitance=0.16 * C, summing_conductance=3e-6)
+    naive = replace(stage, zero_resistance=1 / (C * WT) - 25.0)
+    matched = replace(stage, zero_resistance=model.matched_zero_resistance(stage, G))
+    scale = C ** 2 / (C * WT)
+    assert abs(second_order_term(matched)) < 1e-3 * scale
+    assert second_order_term(naive) > 0.2 * scale
+
+
+def test_matched_zero_of_a_single_pole_is_one_over_c_wt():
+    stage = model.Stage(capacitance=C, switch_resistance=0.0, zero_resistance=1.0, opamp=single_pole())
+    assert model.matched_zero_resistance(stage, G) == pytest.approx(1 / (C * WT), rel=1e-9)
+
+
 def test_switch_resistance_adds_to_the_zero():
     frequency = [6.4e6]
     opamp = single_pole()

@@ -96,6 +96,15 @@ def ripple_db(frequency, wanted_db, band=PASSBAND):
     return float(gain.max() - gain.min())
 
 
+# upper band edge less lower band edge, so a gain that rises with frequency is positive
+def tilt_db(frequency, wanted_db, band=PASSBAND):
+    frequency = _axis("frequency", frequency)
+    gain = _decibels("wanted_db", wanted_db, frequency.size)
+    _band(frequency, band)
+    low, high = np.interp(band, frequency, gain)
+    return float(high - low)
+
+
 def _worst_margin(frequency, upper, lower, band):
     return float(_in_band(frequency, upper - lower, band).min())
 

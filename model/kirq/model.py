@@ -147,6 +147,22 @@ def integrator_gain(stage, conductance, frequency):
     return -conductance / (branch + (conductance + branch + summing) * inverse)
 
 
+def matched_zero_resistance(stage, conductance):
+    """Rc that clears the s^2 term of the integrator's denominator.
+
+    With 1/A = (1/a0 + s/wt)(1 + s/p2), the s^2 term of
+    Y + (G + Y + Ys)/A holds (C + Cs)/wt from the bank and the summing node,
+    (G + Gs)/(wt p2) from the second pole and -(Rc + Rsw) C^2 (1 + 1/a0) from
+    the zero. Rc = 1/(C wt) clears only the first part.
+    """
+    opamp = stage.opamp
+    capacitance = stage.capacitance
+    term = ((conductance + stage.summing_conductance) / (opamp.wt * opamp.p2)
+            + (capacitance + stage.summing_capacitance) * (1 / opamp.wt + 1 / (opamp.a0 * opamp.p2)))
+    series = term / (capacitance ** 2 * (1 + 1 / opamp.a0))
+    return float(series - stage.switch_resistance)
+
+
 # ----------------------------------------------------------------------------
 # Blocks at one corner and code
 # ----------------------------------------------------------------------------

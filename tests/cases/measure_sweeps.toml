@@ -15,6 +15,11 @@ centre      = 6.5e6
 zero      = 5e6
 ripple_db = 2.0
 
+[tilt]                  # gain rises 0.75 dB per MHz above the zero, so 1.5 dB over the band
+zero    = 5e6
+db_mhz  = 0.75
+tilt_db = 1.5
+
 [image_rejection]       # image rises 1 dB per MHz from its level at the start
 level_db = -50
 start    = 5.4e6
