@@ -212,3 +212,105 @@ def test_phase_margin_takes_the_worse_crossing_in_either_order(order):
     margins = LOOPS["two_crossings"]["phase_margins"][::order]
     loop = crossing_loop(margins)
     assert measure.phase_margin_deg(LOOP_FREQUENCY, loop) == pytest.approx(min(margins), abs=0.5)
+
+
+# ----------------------------------------------------------------------------
+# Recovery from overload
+# ----------------------------------------------------------------------------
+RECOVERY = read_toml("recovery.toml")
+RECORD   = RECOVERY["record"]
+BURST    = tuple(RECORD["burst"])
+
+
+def overload_record(after=lambda time: 1.0, extra=lambda time: 0.0, length=RECORD["length"],
+                    points=RECORD["points"]):
+    """Tone, a burst, then the tone scaled by after() plus extra(), counted from the burst end."""
+    time = np.concatenate([[0], np.cumsum(np.random.default_rng(11).uniform(0.5, 1.5, points))])
+    time = time * length / time[-1]
+    start, end = BURST
+    since = np.maximum(time - end, 0.0)
+    scale = np.where(time < end, 1.0, after(since))
+    inside = (time >= start) & (time < end)
+    burst = np.where(inside, RECORD["burst_level"]
+                     * np.sin(2 * np.pi * RECORD["burst_tone"] * (time - start)), 0.0)
+    tone = RECORD["level"] * scale * np.sin(2 * np.pi * RECORD["tone"] * time + RECORD["phase"])
+    return time, 0.9 + tone + burst + np.where(time < end, 0.0, extra(since))
+
+
+def recovery_us(time, voltage):
+    return measure.recovery_time(time, voltage, RECORD["tone"], *BURST).seconds * 1e6
+
+
+def test_recovery_of_a_decaying_excess():
+    case = RECOVERY["decay"]
+    time, voltage = overload_record(lambda since: 1 + case["excess"] * np.exp(-since / case["tau"]))
+    result = measure.recovery_time(time, voltage, RECORD["tone"], *BURST)
+    assert result.seconds * 1e6 == pytest.approx(case["recovery_us"], abs=0.02)
+    assert result.level == pytest.approx(RECORD["level"], rel=1e-3)
+
+
+def test_a_clean_tone_has_no_recovery_time():
+    time = np.linspace(0, RECORD["length"], RECORD["points"])
+    voltage = RECORD["level"] * np.sin(2 * np.pi * RECORD["tone"] * time)
+    assert measure.recovery_time(time, voltage, RECORD["tone"], *BURST).seconds == 0.0
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_recovery_follows_the_later_excursion_in_either_order(order):
+    case = RECOVERY["steps"]
+    offsets = case["offsets_db"][::order]
+
+    def after(since):
+        scale = np.ones_like(since)
+        for offset, end in zip(offsets, case["ends"]):
+            inside = (since >= end - case["length"]) & (since < end)
+            scale[inside] = 10 ** (offset / 20)
+        return scale
+
+    expected = case["later_down_us"] if offsets[-1] < 0 else case["later_up_us"]
+    assert recovery_us(*overload_record(after)) == pytest.approx(expected, abs=0.02)
+
+
+def test_a_tone_that_stays_low_never_recovers():
+    time, voltage = overload_record(lambda since: np.full_like(since, RECOVERY["halved"]["ratio"]))
+    with pytest.raises(measure.NotRecovered, match="last window"):
+        recovery_us(time, voltage)
+
+
+def test_an_oscillation_after_the_burst_never_recovers():
+    case = RECOVERY["oscillation"]
+    time, voltage = overload_record(
+        extra=lambda since: case["level"] * np.sin(2 * np.pi * case["frequency"] * since))
+    with pytest.raises(measure.NotRecovered):
+        recovery_us(time, voltage)
+
+
+def test_bad_overload_records_are_refused():
+    start, end = BURST
+    time, voltage = overload_record()
+    tone = RECORD["tone"]
+
+    # ends inside the first window after the burst
+    short = time < end + 4 / tone
+    with pytest.raises(ValueError, match="before a whole window"):
+        recovery_us(time[short], voltage[short])
+
+    # starts inside the reference window
+    late = time > start - 8 / tone
+    with pytest.raises(ValueError, match="too late"):
+        recovery_us(time[late], voltage[late])
+
+    garbled = voltage.copy()
+    garbled[len(garbled) // 2] = np.nan
+    with pytest.raises(ValueError, match="NaN"):
+        recovery_us(time, garbled)
+    with pytest.raises(ValueError, match="points"):
+        recovery_us(time, voltage[:-1])
+    with pytest.raises(ValueError, match="not after"):
+        measure.recovery_time(time, voltage, tone, end, start)
+    with pytest.raises(ValueError, match="no .* tone"):
+        recovery_us(time, np.full_like(voltage, 0.9))
+    with pytest.raises(ValueError, match="per cycle"):
+        recovery_us(*overload_record(points=RECORD["points"] // 20))
+    with pytest.raises(ValueError):
+        recovery_us(None, voltage)

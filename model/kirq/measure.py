@@ -1,6 +1,8 @@
 # ----------------------------------------------------------------------------
 # measure.py   Filter figures from simulator vectors
 # ----------------------------------------------------------------------------
+from typing import NamedTuple
+
 import numpy as np
 
 PASSBAND      = (5.4e6, 7.4e6)
@@ -243,3 +245,79 @@ def gain_margin_db(frequency, loop):
     if np.any(near):
         return float(-gain_db[above][near].max())
     return float(-gain_db[-1])
+
+
+# ----------------------------------------------------------------------------
+# Recovery from overload
+# ----------------------------------------------------------------------------
+RECOVERY_CYCLES   = 8
+REFERENCE_CYCLES  = 16
+RECOVERY_DB       = 1.0
+STRIDE_CYCLES     = 0.25
+TONE_FLOOR        = 1e-6
+
+
+class NotRecovered(ValueError):
+    pass
+
+
+class Recovery(NamedTuple):
+    seconds: float
+    level: float
+    centres: np.ndarray
+    deviation_db: np.ndarray
+
+
+def tone_envelope(time, voltage, frequency, centres, cycles=RECOVERY_CYCLES):
+    """Tone amplitude over windows of whole cycles centred on each time."""
+    half = cycles / frequency / 2
+    return np.array([tone_amplitude(time, voltage, frequency, centre - half, centre + half)
+                     for centre in centres])
+
+
+def recovery_time(time, voltage, frequency, burst_start, burst_end,
+                  tolerance_db=RECOVERY_DB, cycles=RECOVERY_CYCLES):
+    """Time from the burst end until the tone envelope stays within tolerance_db
+    of its level before the burst, to the end of the record."""
+    time = _axis("time", time)
+    if not burst_start < burst_end:
+        raise ValueError(f"burst ends at {burst_end:g} s, not after its start at {burst_start:g} s")
+
+    # level before the burst
+    reference = REFERENCE_CYCLES / frequency
+    if burst_start - reference < time[0]:
+        raise ValueError(f"record starts at {time[0]:g} s, too late for a reference "
+                         f"of {REFERENCE_CYCLES} cycles before the burst")
+    level = tone_amplitude(time, voltage, frequency, burst_start - reference, burst_start)
+    if level < TONE_FLOOR:
+        raise ValueError(f"no {frequency:g} Hz tone before the burst")
+
+    # envelope after the burst, a quarter cycle apart
+    stride = STRIDE_CYCLES / frequency
+    last = time[-1] - cycles / frequency / 2
+    if last < burst_end:
+        raise ValueError(f"record ends at {time[-1]:g} s, before a whole window "
+                         f"after the burst end at {burst_end:g} s")
+    # the count is rounded down a little, so that rounding never puts the last
+    # window past the record
+    count = int(np.floor((last - burst_end) / stride - 1e-6)) + 1
+    centres = burst_end + stride * np.arange(count)
+    envelope = tone_envelope(time, voltage, frequency, centres, cycles)
+    with np.errstate(divide="ignore"):
+        deviation = np.abs(20 * np.log10(envelope / level))
+
+    outside = np.nonzero(deviation > tolerance_db)[0]
+    if outside.size == 0:
+        return Recovery(0.0, level, centres, deviation)
+    index = outside[-1]
+    if index == centres.size - 1:
+        raise NotRecovered(f"tone envelope is {deviation[-1]:.2f} dB off its level of "
+                           f"{level:.4g} V at {centres[-1]:.4g} s, the last window "
+                           "of the record")
+
+    # crossing of the tolerance between the last window outside and the next
+    above, below = deviation[index], deviation[index + 1]
+    crossing = centres[index + 1]
+    if np.isfinite(above):
+        crossing = centres[index] + stride * (above - tolerance_db) / (above - below)
+    return Recovery(float(crossing - burst_end), level, centres, deviation)
