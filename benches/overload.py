@@ -1,0 +1,108 @@
+# ----------------------------------------------------------------------------
+# overload.py   Start-up trim, then recovery from an in-band burst
+# ----------------------------------------------------------------------------
+import os
+from pathlib import Path
+
+import numpy as np
+
+from harness import ROOT, SOURCE_OHMS, Bench, SpiceError, fail, measure, report, trim
+
+TONE          = 6.4e6
+TONE_VPP      = 0.1
+STEP          = 5.0e-9
+
+# The burst sits at the lower band edge, where I2 swings 1.66 times the
+# output, and it is the in-band frequency nearest the 4.3 MHz at which the I2
+# loop comes closest to -180 deg.
+BURST_TONE    = 5.4e6
+BURST_START   = 5.0e-6
+BURST_LENGTH  = 10.0e-6
+RAMP          = 0.5e-6
+AFTER         = 10.0e-6
+
+BURST_END     = BURST_START + BURST_LENGTH
+RAMP_START    = BURST_START - RAMP / 2
+RUN           = BURST_END + AFTER
+FLAT          = (BURST_START + RAMP, BURST_END - RAMP)
+PROBES        = ("in_ip", "in_in", "out_ip", "out_in", "xf.o2ip", "xf.o2in")
+ENVELOPE_STEP = 0.25e-6
+
+# Each burst source is a Norton current across its side's 100 Ohm source
+# resistor, so the pins still see 100 Ohm. Its edges are raised-cosine ramps,
+# with BURST_START and BURST_END at their half-way points.
+BURST_DECK = """
+* overload burst, rail to rail on every input, Q lagging I
+.param burst_amps = {{vdd / 2 / {ohms}}}
+Benv   benv 0 v = time < {rise} ? 0 :
++ time < {rise} + {ramp} ? 0.5 - 0.5 * cos(pi * (time - {rise}) / {ramp}) :
++ time < {fall} ? 1 :
++ time < {fall} + {ramp} ? 0.5 + 0.5 * cos(pi * (time - {fall}) / {ramp}) : 0
+Bbip   sip2 in_ip i = {{burst_amps}} * v(benv) * sin(2 * pi * {tone} * time)
+Bbin   sin2 in_in i = -{{burst_amps}} * v(benv) * sin(2 * pi * {tone} * time)
+Bbqp   sqp2 in_qp i = -{{burst_amps}} * v(benv) * cos(2 * pi * {tone} * time)
+Bbqn   sqn2 in_qn i = {{burst_amps}} * v(benv) * cos(2 * pi * {tone} * time)
+"""
+
+
+def burst_lines():
+    text = BURST_DECK.format(ohms=SOURCE_OHMS, tone=BURST_TONE, ramp=RAMP,
+                             rise=RAMP_START, fall=BURST_END - RAMP / 2)
+    return text.splitlines()
+
+
+# small wanted tone on the harness's first sources, Q lagging I
+def start_tone(bench):
+    side = TONE_VPP / 4
+    for source, phase in (("vip", 0), ("vin", 180), ("vqp", -90), ("vqn", 90)):
+        bench.run(f"alter @{source}[sin] = [ 0 {side} {TONE} 0 0 {phase} ]")
+
+
+def peak_to_peak(time, signal, span):
+    inside = (time >= span[0]) & (time <= span[1])
+    return float(signal[inside].max() - signal[inside].min())
+
+
+def save_envelope(time, out_i, level):
+    centres = np.arange(RAMP_START, RUN - 1e-6, ENVELOPE_STEP)
+    envelope = measure.tone_envelope(time, out_i, TONE, centres)
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build"))
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = ["# written by benches/overload.py: 6.4 MHz envelope of out_i against its level before the burst",
+             "time_us,envelope_v,deviation_db"]
+    lines += [f"{centre * 1e6:.3f},{value:.6g},{20 * np.log10(value / level):.3f}"
+              for centre, value in zip(centres, envelope)]
+    (folder / "envelope.csv").write_text("\n".join(lines) + "\n")
+
+
+def main():
+    bench = Bench(extra=burst_lines())
+    result = bench.trim_ac()
+    report("code", result.code)
+
+    start_tone(bench)
+    bench.run("save " + " ".join(f"v({node})" for node in PROBES))
+    bench.run(f"tran {STEP:g} {RUN:g} 0 {STEP:g}")
+    time = np.real(bench.vector("time"))
+    voltage = {node: np.real(bench.vector(f"v({node})")) for node in PROBES}
+    out_i = voltage["out_ip"] - voltage["out_in"]
+
+    # the burst as it reached the pins and the outputs
+    report("burst_in_vpp", peak_to_peak(time, voltage["in_ip"] - voltage["in_in"], FLAT))
+    report("burst_i2_vpp", peak_to_peak(time, voltage["xf.o2ip"] - voltage["xf.o2in"], FLAT))
+    report("burst_out_vpp", peak_to_peak(time, out_i, FLAT))
+
+    # the envelope is kept for a filter that does not recover as well
+    level = measure.tone_amplitude(time, out_i, TONE,
+                                   RAMP_START - measure.REFERENCE_CYCLES / TONE, RAMP_START)
+    save_envelope(time, out_i, level)
+    recovery = measure.recovery_time(time, out_i, TONE, RAMP_START, BURST_END)
+    report("tone_vpp", 2 * recovery.level)
+    report("recovery_us", recovery.seconds * 1e6)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SpiceError, trim.TrimError, ValueError) as error:
+        fail(str(error))

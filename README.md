@@ -161,7 +161,7 @@ Runs outside sign-off are make targets, listed in the following table. Each writ
 | layout | Magic Tcl scripts of the drawn blocks, their drawing helper and the finger merge |
 | rtl | the trim logic |
 | flow | the stock OpenROAD flow's configuration, constraints and start script for trim_ctrl |
-| benches | sign-off benches (trim, idle, tone, model, logic and flow as Python commands; loop and startup as decks, with the loop margins taken by `loop_margins.py`), their shared harness, the model's block testbenches and the trim logic's bridges |
+| benches | sign-off benches (trim, idle, tone, overload, model, logic and flow as Python commands; loop and startup as decks, with the loop margins taken by `loop_margins.py`), their shared harness, the model's block testbenches and the trim logic's bridges |
 | benches/logic | the self-checking testbench and the reset test of trim_ctrl |
 | benches/blocks | a testbench for each leaf block, and the model header they include |
 | model/kirq | the error and noise model, the ideal ladder, the trim search, the measurements, the libngspice session and its co-simulation driver, and the Icarus runner of the logic benches |
