@@ -27,6 +27,7 @@ RUN           = BURST_END + AFTER
 FLAT          = (BURST_START + RAMP, BURST_END - RAMP)
 PROBES        = ("in_ip", "in_in", "out_ip", "out_in", "xf.o2ip", "xf.o2in")
 ENVELOPE_STEP = 0.25e-6
+PIN_SHARE     = 0.95
 
 # Each burst source is a Norton current across its side's 100 Ohm source
 # resistor, so the pins still see 100 Ohm. Its edges are raised-cosine ramps,
@@ -88,7 +89,11 @@ def main():
     out_i = voltage["out_ip"] - voltage["out_in"]
 
     # the burst as it reached the pins and the outputs
-    report("burst_in_vpp", peak_to_peak(time, voltage["in_ip"] - voltage["in_in"], FLAT))
+    burst_in = peak_to_peak(time, voltage["in_ip"] - voltage["in_in"], FLAT)
+    report("burst_in_vpp", burst_in)
+    if burst_in < PIN_SHARE * 2 * bench.vdd:
+        raise SpiceError(f"burst reached in_i with {burst_in:.3f} V peak-to-peak, "
+                         f"not rail to rail at {bench.vdd:g} V")
     report("burst_i2_vpp", peak_to_peak(time, voltage["xf.o2ip"] - voltage["xf.o2in"], FLAT))
     report("burst_out_vpp", peak_to_peak(time, out_i, FLAT))
 
