@@ -106,6 +106,18 @@ The model bench trims the error model (`model/kirq/model.py`) with the same sear
 
 A reversed code bus between trim_ctrl and the filter reads back correctly, so the trim search fails any trim whose kept code lies more than 2.5 dB from the target ratio (`doc/reversed_bus.rst`).
 
+Each op-amp's loop in place holds the filter's own poles, and below its crossover its phase comes close to -180 deg while the loop gain is still high (the I2 loop near 4.3 MHz), so a large signal that lowers the op-amps' gain could leave the filter oscillating. The overload bench trims the filter, applies a 0.1 V peak-to-peak differential wanted tone at 6.4 MHz through the 100 Ohm sources, and adds a 10 us wanted burst at 5.4 MHz that drives every input from rail to rail (2 vdda peak-to-peak differential) with 0.5 us raised-cosine edges. The burst is placed at the lower band edge because I2 swings 1.66 times the output there, and because it is the in-band frequency nearest 4.3 MHz. recovery_us counts from half-way down the burst's falling edge until the 6.4 MHz envelope of out_i stays within 1 dB of its level over the 16 cycles before the burst. The envelope is demodulated over centred windows of eight tone cycles, a quarter cycle apart, and a filter still outside 1 dB in the last window of the record, 10 us after the burst, fails the bench.
+
+The results of `signoff sim signoff/kirqtrimfilter.toml overload --corner CORNER --samples 0` at commit b3a14ab are listed in the following table (peak-to-peak differential levels over the flat part of the burst).
+
+| Corner | Code | Burst at in_i | I2 output | out_i | Tone at out_i before the burst | recovery_us |
+|---|---|---|---|---|---|---|
+| tt | 11 | 3.68 V | 3.42 V | 2.48 V | 96.0 mV | 1.68 |
+| slow_cold | 3 | 3.32 V | 3.10 V | 2.41 V | 94.3 mV | 1.66 |
+| fast_hot | 21 | 4.04 V | 3.68 V | 2.64 V | 95.6 mV | 1.68 |
+
+The burst at in_i includes the tone. out_i lies well under the burst times the passband gain at 5.4 MHz, and I2 swings within 0.3 V of 2 vdda, so the outputs are past compression.
+
 The planted faults are listed in the following table. Each is a patch in `tests/faults` that signoff applies to a copy, and each was caught in the run above.
 
 | Fault | Configuration | Slip | Caught by |
