@@ -14,7 +14,7 @@ set mim   sky130_fd_pr__cap_mim_m3_1
 # Sizes of spice/opamp.spice
 # ----------------------------------------------------------------------------
 
-# finger width, length and fingers; XM0, XM1 and XM2 are drawn as two halves
+# finger width, length and fingers
 set size {
     XMbt   {4     0.5   1}
     XMbf   {4     1     1}
@@ -42,130 +42,163 @@ set size {
     Cc     {16.8  16.8}
 }
 
-proc mos {name {share 1}} {
-    lassign [dict get $::size $name] w l nf
-    return [list w $w l $l nf [expr {$nf / $share}] guard 1 topc 1 botc 0 viagb 100]
-}
-proc dummy {name} { return [lreplace [mos $name] 5 5 1] }
-proc res {name} {
-    lassign [dict get $::size $name] w l
-    return [list w $w l $l guard 1 viagb 100]
-}
-proc cap {name} {
-    lassign [dict get $::size $name] w l
-    return [list w $w l $l]
+# Trunk widths. Output and supply paths, devices to pin, at 0.125 Ohm a
+# square on metal2 and 0.047 on metal3:
+set trunk {
+    outp 2.0
+    outn 2.0
+    vssa 2.0
+    vdda 2.0
+    tail 1.0
 }
 
 set ports  {inp inn outp outn ncm vcm ibt ibf vdda vssa}
 set probes {tail xn xp}
 
+# left and right nets of the mirrored halves
+draw::mirror {inp inn xn xp outp outn zp zn ctr cts dg1 dg3}
+draw::widths $trunk
+
+proc w {name} { return [lindex [dict get $::size $name] 0] }
+proc l {name} { return [lindex [dict get $::size $name] 1] }
+
+# Two fingers a drain strip, in the order of the strips' owners, between
+# dummies. A device's fingers come from the table.
+proc fingers {owners} {
+    set list -
+    foreach owner $owners { lappend list $owner $owner }
+    lappend list -
+    foreach name [lsort -unique $owners] {
+        set drawn [expr {2 * [llength [lsearch -all -exact $owners $name]]}]
+        if {$drawn != [lindex [dict get $::size $name] 2]} { error "$name drawn with $drawn fingers" }
+    }
+    return $list
+}
+
+# alternate drain strips, mirrored about the axis with the two devices swapped
+proc interleave {left right} {
+    set owners {}
+    for {set k 0} {$k < [lindex [dict get $::size $left] 2]} {incr k} {
+        lappend owners [expr {$k % 2 ? $right : $left}]
+    }
+    return [fingers $owners]
+}
+
+proc res {name} { return [list w [w $name] l [l $name] guard 1 viagb 100] }
+
 cellname rename (UNNAMED) opamp
+
+# ----------------------------------------------------------------------------
+# Tuned mirror: reference diode on the axis, then tail and CMFB tails
+# ----------------------------------------------------------------------------
+
+set y 0
+set y [draw::fingers bt XMbt $nfet 0 $y [w XMbt] [l XMbt] {- XMbt -} \
+    {XMbt {ibt ibt vssa}} {vssa ibt} {ibt}]
+
+set owners {XM0 XM0 XMcta XMctb XM0 XM0 XM0 XM0 XMcta XMctb XM0 XM0}
+set y [draw::fingers tails tails $nfet 0 [expr {$y + 0.5}] [w XM0] [l XM0] [fingers $owners] \
+    {XM0 {tail ibt vssa} XMcta {ctr ibt vssa} XMctb {cts ibt vssa}} \
+    {vssa ctr tail cts vssa} {ibt} heavy {vssa tail}]
+
+# ----------------------------------------------------------------------------
+# Input pair
+# ----------------------------------------------------------------------------
+
+set y [draw::fingers pair pair $nlvt 0 [expr {$y + 0.5}] [w XM1] [l XM1] [interleave XM1 XM2] \
+    {XM1 {xn inp tail} XM2 {xp inn tail}} {tail xn xp tail} {inp inn vssa} heavy {tail}]
+
+# ----------------------------------------------------------------------------
+# Kick devices and their detector
+# ----------------------------------------------------------------------------
+
+set y [draw::channel kick [expr {$y + 0.3}] {vssa {xn xp}}]
+draw::fingers kick XMkn $nfet -1.5 $y [w XMkn] [l XMkn] {XMkn} {XMkn {xn kick vssa}} {} {kick} first d
+set y [draw::fingers kick XMkp $nfet 1.5 $y [w XMkp] [l XMkp] {XMkp} {XMkp {xp kick vssa}} {} {kick} first d flip 1]
+
+set y [draw::channel detector [expr {$y + 0.3}] {vssa kick}]
+set y [draw::fingers detector XMsd $nfet 0 $y [w XMsd] [l XMsd] {XMsd} {XMsd {kick ncm vssa}} {} {ncm} first d]
+
+# ----------------------------------------------------------------------------
+# CMFB pair, mirrored
+# ----------------------------------------------------------------------------
+
+set y [draw::channel cmfb [expr {$y + 0.3}] {vssa {ctr cts} cref cmfb}]
+draw::fingers cmfb XMc1 $nlvt -4 $y [w XMc1] [l XMc1] {- XMc1 -} {XMc1 {cref vcm ctr}} {} {vcm}
+set y [draw::fingers cmfb XMc2 $nlvt 4 $y [w XMc2] [l XMc2] {- XMc2 -} {XMc2 {cmfb ncm cts}} {} {ncm} \
+    flip 1 level 1]
+
+# ----------------------------------------------------------------------------
+# Degeneration and nulling resistors
+# ----------------------------------------------------------------------------
+
+proc resistors {channel y left right} {
+    set top $y
+    foreach {side entries} [list -1 $left 1 $right] {
+        set x [expr {$side * 0.3}]
+        foreach {name size nets} $entries {
+            set at [expr {$side < 0 ? [list right $x] : [list left $x]}]
+            set top [expr {max($top, [draw::res $channel $name $::rpoly $at $y [res $size] $nets $side])}]
+            set x [expr {$side < 0 ? $draw::dev($name,x0) - 0.6 : $draw::dev($name,x1) + 0.6}]
+        }
+    }
+    return $top
+}
+
+set y [draw::channel degeneration [expr {$y + 0.3}] {vssa {ctr cts} {dg1 dg3} dg2}]
+set y [resistors degeneration $y \
+    {XRdegb Rdeg {dg2 dg1} XRdega Rdeg {ctr dg1} RD1 Rdeg {vssa vssa}} \
+    {XRdegc Rdeg {dg2 dg3} XRdegd Rdeg {cts dg3} RD2 Rdeg {vssa vssa}}]
+
+set y [draw::channel nulling [expr {$y + 0.3}] {vssa {xn xp} {zp zn}}]
+set y [resistors nulling $y \
+    {XRzp Rz {xn zp} RD3 Rz {vssa vssa}} \
+    {XRzn Rz {xp zn} RD4 Rz {vssa vssa}}]
 
 # ----------------------------------------------------------------------------
 # Second-stage sinks around their reference diode
 # ----------------------------------------------------------------------------
 
-set top [draw::row sinks 0 0 [list \
-    MD1   $nfet [dummy XM7]  {vssa vssa vssa} \
-    XM7   $nfet [mos XM7]    {outp ibf vssa} \
-    XMbf  $nfet [mos XMbf]   {ibf ibf vssa} \
-    XM8   $nfet [mos XM8]    {outn ibf vssa} \
-    MD2   $nfet [dummy XM7]  {vssa vssa vssa} \
-]]
+set y [draw::fingers bf XMbf $nfet 0 [expr {$y + 0.8}] [w XMbf] [l XMbf] {- XMbf -} \
+    {XMbf {ibf ibf vssa}} {vssa ibf} {ibf}]
+
+set y [draw::fingers sinks sinks $nfet 0 [expr {$y + 0.5}] [w XM7] [l XM7] [interleave XM7 XM8] \
+    {XM7 {outp ibf vssa} XM8 {outn ibf vssa}} {vssa outp outn vssa} {ibf} heavy {vssa outp outn}]
 
 # ----------------------------------------------------------------------------
-# Tuned mirror: tail, CMFB tails and reference diode, then start-up
+# Second-stage drivers, first-stage loads and CMFB loads in one n-well
 # ----------------------------------------------------------------------------
 
-set top [draw::row tails 0 $top [list \
-    MD3   $nfet [dummy XM0]  {vssa vssa vssa} \
-    XMcta $nfet [mos XMcta]  {ctr ibt vssa} \
-    XM0a  $nfet [mos XM0 2]  {tail ibt vssa} \
-    XMbt  $nfet [mos XMbt]   {ibt ibt vssa} \
-    XM0b  $nfet [mos XM0 2]  {tail ibt vssa} \
-    XMctb $nfet [mos XMctb]  {cts ibt vssa} \
-    MD4   $nfet [dummy XM0]  {vssa vssa vssa} \
-    XMsd  $nfet [mos XMsd]   {kick ncm vssa} \
-    XMkn  $nfet [mos XMkn]   {xn kick vssa} \
-    XMkp  $nfet [mos XMkp]   {xp kick vssa} \
-]]
+set well [expr {$y + 1.0}]
+set y [draw::fingers drivers drivers $plvt 0 [expr {$well + 1.0}] [w XM5] [l XM5] [interleave XM5 XM6] \
+    {XM5 {outp xn vdda} XM6 {outn xp vdda}} {vdda outp outn vdda} {xn xp vdda} heavy {vdda outp outn}]
 
-# ----------------------------------------------------------------------------
-# Input pair as a common-centroid quad, and the CMFB pair
-# ----------------------------------------------------------------------------
+set y [draw::fingers loads loads $plvt 0 [expr {$y + 0.5}] [w XM3] [l XM3] [interleave XM3 XM4] \
+    {XM3 {xn cmfb vdda} XM4 {xp cmfb vdda}} {vdda xn xp vdda} {cmfb} heavy {vdda}]
 
-set top [draw::row pair_low 0 $top [list \
-    MD5   $nlvt [dummy XM1]  {vssa vssa vssa} \
-    XM1a  $nlvt [mos XM1 2]  {xn inp tail} \
-    XM2a  $nlvt [mos XM2 2]  {xp inn tail} \
-    MD6   $nlvt [dummy XM1]  {vssa vssa vssa} \
-    XMc1  $nlvt [mos XMc1]   {cref vcm ctr} \
-    XMc2  $nlvt [mos XMc2]   {cmfb ncm cts} \
-    MD7   $nlvt [dummy XMc1] {vssa vssa vssa} \
-]]
-set top [draw::row pair_high 0 $top [list \
-    MD8   $nlvt [dummy XM1]  {vssa vssa vssa} \
-    XM2b  $nlvt [mos XM2 2]  {xp inn tail} \
-    XM1b  $nlvt [mos XM1 2]  {xn inp tail} \
-    MD9   $nlvt [dummy XM1]  {vssa vssa vssa} \
-]]
+set y [draw::fingers cmfbloads cmfbloads $plvt 0 [expr {$y + 0.5}] [w XMcr] [l XMcr] [interleave XMcr XMcm] \
+    {XMcr {cref cref vdda} XMcm {cmfb cmfb vdda}} {vdda cref cmfb vdda} {cref cmfb vdda} heavy {vdda}]
 
-# ----------------------------------------------------------------------------
-# Nulling and degeneration resistors
-# ----------------------------------------------------------------------------
+set y [draw::channel pullup [expr {$y + 0.3}] {vdda kick}]
+set y [draw::fingers pullup XMsp $plvt 0 $y [w XMsp] [l XMsp] {XMsp} {XMsp {kick cref vdda}} {} {cref} first d]
 
-set top [draw::row resistors 0 $top [list \
-    RD1   $rpoly [res Rz]    {vssa vssa} \
-    XRzp  $rpoly [res Rz]    {xn zp} \
-    XRzn  $rpoly [res Rz]    {xp zn} \
-    RD2   $rpoly [res Rz]    {vssa vssa} \
-    XRdega $rpoly [res Rdeg] {ctr dg1} \
-    XRdegb $rpoly [res Rdeg] {dg2 dg1} \
-    XRdegc $rpoly [res Rdeg] {dg2 dg3} \
-    XRdegd $rpoly [res Rdeg] {cts dg3} \
-]]
-
-# ----------------------------------------------------------------------------
-# First-stage loads with the CMFB diodes between them, and the kick pull-up
-# ----------------------------------------------------------------------------
-
-set top [draw::row loads 0 $top [list \
-    MD10  $plvt [dummy XM3]  {vdda vdda vdda} \
-    XM3   $plvt [mos XM3]    {xn cmfb vdda} \
-    XMcm  $plvt [mos XMcm]   {cmfb cmfb vdda} \
-    XMcr  $plvt [mos XMcr]   {cref cref vdda} \
-    XM4   $plvt [mos XM4]    {xp cmfb vdda} \
-    MD11  $plvt [dummy XM3]  {vdda vdda vdda} \
-    XMsp  $plvt [mos XMsp]   {kick cref vdda} \
-]]
-
-# ----------------------------------------------------------------------------
-# Second-stage drivers
-# ----------------------------------------------------------------------------
-
-set top [draw::row drivers 0 $top [list \
-    MD12  $plvt [dummy XM5]  {vdda vdda vdda} \
-    XM5   $plvt [mos XM5]    {outp xn vdda} \
-    XM6   $plvt [mos XM6]    {outn xp vdda} \
-    MD13  $plvt [dummy XM5]  {vdda vdda vdda} \
-]]
+draw::rect nwell [expr {-$draw::extent - 0.5}] $well [expr {$draw::extent + 0.5}] [expr {$y + 0.3}]
 
 # ----------------------------------------------------------------------------
 # Miller capacitors
 # ----------------------------------------------------------------------------
 
-set top [draw::row miller 0 $top [list \
-    -     3     {}           {} \
-    XCcp  $mim  [cap Cc]     {outp zp} \
-    -     3     {}           {} \
-    XCcn  $mim  [cap Cc]     {outn zn} \
-]]
+set cap [list w [w Cc] l [l Cc]]
+set y [draw::channel miller [expr {$y + 1.5}] {{outp outn} {zp zn}}]
+draw::cap miller XCcp $mim [list right -4] $y $cap {outp zp} 0
+draw::cap miller XCcn $mim [list left 4] $y $cap {outn zn} 1
 
 # ----------------------------------------------------------------------------
 # Trunks, ports and output
 # ----------------------------------------------------------------------------
 
-draw::wire [expr {$draw::dev(right) + 2}] $ports $probes
+draw::wire {{outp outn} vssa vdda tail {xn xp} {inp inn} {zp zn} {ctr cts} cmfb cref kick ncm vcm ibt ibf} \
+    $ports $probes
 
 cif ostyle gdsii
 gds write opamp.gds
