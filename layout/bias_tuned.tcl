@@ -13,32 +13,21 @@ set rpoly sky130_fd_pr__res_high_po_1p41
 set rseg  {w 1.41 l 3.58 guard 1 viagb 100}
 
 # Trunk and channel widths of the Rs path and the supplies, at 0.125 Ohm a
-# square on metal2 and 0.047 on metal3:
+# square on metal2 and 0.047 on metal3 and metal4:
 set trunk {
-    rs   1.5
-    s4   1.5
-    s3   1.5
-    s2   1.5
-    s1   1.5
-    s0   1.5
     vssa 2.0
     vdda 2.0
 }
 set lanes {
-    rs   1.0
-    s4   1.0
-    s3   1.0
-    s2   1.0
-    s1   1.0
-    s0   1.0
-    vssa 1.0
+    vssa 2.0
+    vdda 2.0
 }
 
 set ports  {ib1 ib2 ib3 ib4 ib5 ib6 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa}
 set probes {rs}
 
 set draw::sides right
-draw::widths $trunk $lanes
+draw::widths $trunk $lanes {resistor,vssa}
 
 cellname rename (UNNAMED) bias_tuned
 
@@ -46,66 +35,110 @@ cellname rename (UNNAMED) bias_tuned
 # Code switches, each node on one bus through the row
 # ----------------------------------------------------------------------------
 
-set x 0
-set y 0
+# Each switch sits under a head of the resistor node it shorts, whose bus is
+# the top one over that switch.
 set nodes {vssa s0 s1 s2 s3 s4}
 set gates {tb4 tb3 tb2 tb1 tb0}
-set k 0
-foreach {name drain source} {XS4 s4 s3 XS3 s3 s2 XS2 s2 s1 XS1 s1 s0 XS0 s0 vssa} {
+foreach {name drain source x} {
+    XS4 s4 s3   20.0
+    XS3 s3 s2   32.3
+    XS2 s2 s1   44.6
+    XS1 s1 s0   56.9
+    XS0 s0 vssa 69.2
+} {
     set bit [string index $name end]
     set buses [lmap net $nodes {expr {$net in [list $drain $source] ? $net : "-"}}]
     set levels [lmap net $gates {expr {$net eq "tb$bit" ? $net : "-"}}]
-    set top [draw::fingers switches $name $nfet [list left $x] $y 10 0.15 [concat - [lrepeat 20 $name] -] \
+    set top [draw::fingers switches $name $nfet [list left $x] 0 10 0.15 [concat - [lrepeat 20 $name] -] \
         [list $name [list $drain tb$bit $source]] $buses $levels heavy $nodes]
-    set x [expr {$draw::dev($name,x1) + 0.6}]
 }
 
 # ----------------------------------------------------------------------------
-# Source resistor, chained in order from vssa on the left to rs on the right
+# Source resistor, chained in order from rs on the left to vssa on the right
 # ----------------------------------------------------------------------------
 
-set y [draw::channel resistor [expr {$top + 0.3}] {vssa s0 s1 s2 s3 s4 rs}]
+set y [draw::channel resistor [expr {$top + 0.3}] {vssa}]
 set top [draw::chain resistor 0 $y $rpoly [list \
-    RD1  $rseg {vssa vssa} \
-    XR0D $rseg {s0 vssa} \
-    XR0C $rseg {s0 vssa} \
-    XR0B $rseg {s0 vssa} \
-    XR0A $rseg {s0 vssa} \
-    XR1B $rseg {s0 s1} \
-    XR1A $rseg {s0 s1} \
-    XR2A $rseg {s2 s1} \
-    XR3B $rseg {s2 r3a} \
-    XR3A $rseg {s3 r3a} \
-    XR4D $rseg {s3 r4c} \
-    XR4C $rseg {r4b r4c} \
-    XR4B $rseg {r4b r4a} \
-    XR4A $rseg {s4 r4a} \
-    XRF9 $rseg {s4 f7} \
-    XRF8 $rseg {s4 f7} \
-    XRF7 $rseg {f6 f7} \
-    XRF6 $rseg {f6 f5} \
-    XRF5 $rseg {f4 f5} \
-    XRF4 $rseg {f4 f3} \
-    XRF3 $rseg {f2 f3} \
-    XRF2 $rseg {f2 f1} \
-    XRF1 $rseg {rs f1} \
     RD2  $rseg {vssa vssa} \
-] {vssa s0 s1 s2 s3 s4 rs}]
+    XRF1 $rseg {rs f1} \
+    XRF2 $rseg {f2 f1} \
+    XRF3 $rseg {f2 f3} \
+    XRF4 $rseg {f4 f3} \
+    XRF5 $rseg {f4 f5} \
+    XRF6 $rseg {f6 f5} \
+    XRF7 $rseg {f6 f7} \
+    XRF8 $rseg {s4 f7} \
+    XRF9 $rseg {s4 f7} \
+    XR4A $rseg {s4 r4a} \
+    XR4B $rseg {r4b r4a} \
+    XR4C $rseg {r4b r4c} \
+    XR4D $rseg {s3 r4c} \
+    XR3A $rseg {s3 r3a} \
+    XR3B $rseg {s2 r3a} \
+    XR2A $rseg {s2 s1} \
+    XR1A $rseg {s0 s1} \
+    XR1B $rseg {s0 s1} \
+    XR0A $rseg {s0 vssa} \
+    XR0B $rseg {s0 vssa} \
+    XR0C $rseg {s0 vssa} \
+    XR0D $rseg {s0 vssa} \
+    RD1  $rseg {vssa vssa} \
+] {vssa} {f7 r4c r3a vssa}]
+
+# Each node falls on metal3 and metal4 from one head straight into its
+# switch's top bus, across the vssa channel and the gate buses, so that
+# channel's track stays off metal4 until the last drop.
+foreach {name level net switch} {
+    XRF8 top    s4 XS4
+    XR4D top    s3 XS3
+    XR3B top    s2 XS2
+    XR1B bottom s1 XS1
+    XR0D top    s0 XS0
+} {
+    lassign $draw::dev($name,$level) hx hy b d
+    lassign $draw::dev($switch,bus,$net) by bw
+    foreach vy [list [expr {$b + 0.4}] [expr {$hy}] [expr {$d - 0.4}]] {
+        draw::head $hx $vy
+        draw::centred via3 $hx $vy 0.32 0.32
+    }
+    foreach layer {metal3 metal4} {
+        draw::rect $layer [expr {$hx - 1.0}] [expr {$by - $bw / 2}] [expr {$hx + 1.0}] [expr {$d - 0.2}]
+    }
+}
 
 # ----------------------------------------------------------------------------
 # Constant-gm core, XM1 between the two halves of the 16 units of XM2
 # ----------------------------------------------------------------------------
 
+# The core is centred over the rs head of XRF1, which rises to the rs bus.
+lassign [lindex [lsort -real -index 1 [draw::layer XRF1 xpolycontact]] end] a b c d
+set rsx [expr {($a + $c) / 2}]
 set y [expr {$top + 0.8}]
-set core {XM2 {n2 vbn rs} XM1 {n1 vbn vssa}}
-set x 0
-foreach {name fingers buses} {
-    XM2a {- XM2 XM2 XM2 XM2 XM2 XM2 XM2 XM2 -} {rs n2 - -}
-    XM1  {- XM1 -}                             {- - vssa n1}
-    XM2b {- XM2 XM2 XM2 XM2 XM2 XM2 XM2 XM2 -} {rs n2 - -}
+set slots {rs n2 vssa n1}
+foreach {name device nets units at} {
+    XM1  XM1 {n1 vbn vssa} 1 centre
+    XM2a XM2 {n2 vbn rs}   8 left
+    XM2b XM2 {n2 vbn rs}   8 right
 } {
-    set top [draw::fingers core $name $nlvt [list left $x] $y 4 0.5 $fingers $core $buses {vbn} heavy {rs}]
-    set x [expr {$draw::dev($name,x1) + 0.6}]
+    switch $at {
+        centre  { set x $rsx }
+        left    { set x [list right [expr {$draw::dev(XM1,x0) - 0.6}]] }
+        right   { set x [list left [expr {$draw::dev(XM1,x1) + 0.6}]] }
+    }
+    set buses [lmap net $slots {expr {$net in $nets ? $net : "-"}}]
+    set top [draw::fingers core $name $nlvt $x $y 4 0.5 [concat - [lrepeat $units $device] -] \
+        [list $device $nets] $buses {vbn} heavy {rs vssa}]
+}
+set rsy [lindex $draw::dev(XM2a,bus,rs) 0]
+foreach hy [list [expr {$b + 0.4}] [expr {($b + $d) / 2}] [expr {$d - 0.4}]] {
+    draw::head $rsx $hy
+    draw::centred via3 $rsx $hy 0.32 0.32
+}
+draw::rect metal3 [expr {$rsx - 1.0}] [expr {$b + 0.2}] [expr {$rsx + 1.0}] [expr {$rsy + 0.3}]
+draw::rect metal4 [expr {$rsx - 1.0}] [expr {$b + 0.2}] [expr {$rsx + 1.0}] [expr {$rsy + 0.3}]
+foreach vx [list [expr {$rsx - 0.5}] [expr {$rsx + 0.5}]] {
+    draw::centred via2 $vx $rsy 0.28 0.28
+    draw::centred via3 $vx $rsy 0.32 0.32
 }
 
 # ----------------------------------------------------------------------------
@@ -113,6 +146,15 @@ foreach {name fingers buses} {
 # ----------------------------------------------------------------------------
 
 set y [draw::channel cascodes [expr {$top + 0.3}] {vssa n1 n2 vbn vbp vbnc y vbpc x}]
+
+# XM1's source rises on metal3 over the n1 and vbn buses to the vssa track
+lassign $draw::dev(XM1,bus,vssa) by bw x0 x1
+set cy $draw::slots(cascodes,vssa)
+draw::rect metal3 [expr {$rsx - 0.5}] [expr {$by - $bw / 2}] [expr {$rsx + 0.5}] [expr {$cy + 0.5}]
+foreach vx [list [expr {$rsx - 0.2}] [expr {$rsx + 0.2}]] {
+    draw::centred via2 $vx $cy 0.28 0.28
+}
+draw::centred via3 $rsx $cy 0.32 0.32
 set x 0
 foreach {name gen w l fingers nets gates} [list \
     XMC1 $nlvt 4 0.5 {- XMC1 XMC1 -} {XMC1 {vbn vbnc n1}}  {vbnc - -} \
@@ -164,8 +206,19 @@ draw::rect nwell -0.5 $well [expr {$draw::extent + 0.5}] [expr {$top + 0.3}]
 # Trunks, ports and output
 # ----------------------------------------------------------------------------
 
-draw::wire {rs s4 s3 s2 s1 s0 vssa vdda n1 n2 vbn vbp vbnc vbpc x y o1 o2 o3 p3 p4 o4 o5 o6
-            ib1 ib2 ib3 ib4 ib5 ib6 tb4 tb3 tb2 tb1 tb0} $ports $probes
+draw::wire {vssa vdda rs n1 n2 vbn vbp vbnc vbpc x y o1 o2 o3 p3 p4 o4 o5 o6
+            ib1 ib2 ib3 ib4 ib5 ib6 tb4 tb3 tb2 tb1 tb0} $ports $probes {s4 s3 s2 s1 s0}
+
+# The resistor's far end reaches the vssa trunk on metal3 across both heads of
+# RD1, then on metal4.
+set y $draw::slots(resistor,vssa)
+lassign $draw::dev(RD1,bottom) x hy
+lassign [dict get $draw::trunkx vssa] trunkx
+draw::rect metal3 [expr {$x - 0.6}] [expr {$y - 0.25}] [expr {$x + 0.9}] $hy
+draw::rect metal4 [expr {$x - 0.25}] [expr {$y - 0.75}] [expr {$trunkx + 0.9}] [expr {$y + 0.75}]
+set x [expr {$x + 0.4}]
+draw::centred metal3 $x $y 0.50 0.50
+foreach vx [list $x [expr {$trunkx - 0.5}] [expr {$trunkx + 0.5}]] { draw::centred via3 $vx $y 0.32 0.32 }
 
 cif ostyle gdsii
 gds write bias_tuned.gds

@@ -19,6 +19,8 @@ namespace eval draw {
     variable lane           ;# net -> channel track width
     variable slotwidth      ;# channel,net -> track width
     variable sides both     ;# both, or right for trunks on the right only
+    variable flat {}        ;# wide channel tracks without metal4
+    variable trunkx         ;# net -> trunk x, width and x
     variable extent 0
 }
 
@@ -47,11 +49,15 @@ proc draw::mirror {pairs} {
     foreach {left right} $pairs { set side($left) L; set side($right) R }
 }
 
-proc draw::widths {trunks {lanes {}}} {
+# Channel tracks at least 0.5 um wide also run on metal4, unless plain lists
+# them as channel,net.
+proc draw::widths {trunks {lanes {}} {plain {}}} {
     variable width
     variable lane
+    variable flat
     array set width $trunks
     array set lane $lanes
+    set flat $plain
 }
 
 # ----------------------------------------------------------------------------
@@ -212,21 +218,22 @@ proc draw::fingers {row name gen x y w l fingers nets buses gates args} {
             centred via1   $rx $ringy 0.26 0.26
         }
         track $row $rail $ringy [expr {$rx0 - 0.2}] [expr {$rx1 + 0.2}]
-    } else {
+    } elseif {$rail ni $strip} {
         tap $row $rail $rx0 $ringy ring
     }
 
     # strip buses inside the array
     set count [llength $buses]
     if {$count} {
-        set gap 0.35
-        set bw [expr {min(1.2, ($st - $sb - ($count - 1) * $gap) / $count)}]
+        set gap 0.33
+        set bw [expr {min(1.5, ($st - $sb - ($count - 1) * $gap) / $count)}]
         set k 0
         foreach net $buses {
             set by [expr {$sb + $bw / 2 + $k * ($bw + $gap)}]
             incr k
             if {$net eq "-"} { continue }
             set heavy [expr {$net in [dict get $options heavy]}]
+            if {$heavy && $bw >= 0.5} { set heavy 2 }
             set on [lsearch -all -exact $strip $net]
             if {$on eq ""} { error "$name has no strip on $net" }
             foreach i $on {
@@ -237,11 +244,13 @@ proc draw::fingers {row name gen x y w l fingers nets buses gates args} {
                     set vy [expr {$by + ($v - ($n - 1) / 2.0) * 0.5}]
                     centred via1 $sx $vy 0.26 0.26
                     if {$heavy} { centred via2 $sx $vy 0.28 0.28 }
+                    if {$heavy == 2} { centred via3 $sx $vy 0.32 0.32 }
                 }
             }
             set x0 [expr {[lindex $xs [lindex $on 0]] - 0.2}]
             set x1 [expr {[lindex $xs [lindex $on end]] + 0.2}]
             if {$heavy} { rect metal3 $x0 [expr {$by - $bw / 2}] $x1 [expr {$by + $bw / 2}] }
+            if {![info exists dev($name,bus,$net)]} { set dev($name,bus,$net) [list $by $bw $x0 $x1] }
             track $row $net $by $x0 $x1 [expr {max(0.3, $bw)}] $heavy
         }
     }
@@ -254,6 +263,7 @@ proc draw::fingers {row name gen x y w l fingers nets buses gates args} {
         if {$net in $buses} { continue }
         if {$net eq $rail} {
             rect metal1 [expr {$sx - 0.115}] [lindex $ring 1] [expr {$sx + 0.115}] [expr {$sb + 0.1}]
+            tap $row $rail $sx $ringy ring
             continue
         }
         # a narrow strip keeps its pad clear of the gate contact above
@@ -404,32 +414,57 @@ proc draw::channel {name y slotlist} {
     return [expr {$y + 0.05}]
 }
 
+# metal2 of a strapped resistor head to metal3
+proc draw::head {x y} {
+    centred via2   $x $y 0.28 0.28
+    centred metal3 $x $y 0.50 0.50
+}
+
 # Resistors left to right from x. Adjacent heads on one net are strapped on
-# metal1, and the first head of each strapped group on a net of reach drops a
-# stub, a top head left of its centre and a bottom head right of it.
-proc draw::chain {channel x y gen entries reach} {
+# metal1 to metal3, or to metal2 for a net in thin, and the last head of each
+# strapped group on a net of reach drops a stub, a top head left of its
+# centre and a bottom head right of it.
+proc draw::chain {channel x y gen entries reach {thin {}}} {
     variable dev
     set top $y
     set last {}
+    set pending {}
     foreach {name params nets} $entries {
         place $name $gen [list left $x] $y $params
         lassign [lsort -real -index 1 [layer $name xpolycontact]] low high
         set heads {}
-        foreach net $nets r [list $high $low] offset {-0.4 0.4} {
+        foreach net $nets r [list $high $low] offset {-0.4 0.4} level {top bottom} {
             lassign $r a b c d
             set hx [expr {($a + $c) / 2}]
             set hy [expr {($b + $d) / 2}]
+            rect metal2 [expr {$hx - 0.6}] [expr {$b + 0.05}] [expr {$hx + 0.6}] [expr {$d - 0.05}]
+            for {set vy [expr {$b + 0.35}]} {$vy < $d - 0.3} {set vy [expr {$vy + 0.5}]} {
+                foreach vx [list [expr {$hx - 0.3}] [expr {$hx + 0.3}]] { centred via1 $vx $vy 0.26 0.26 }
+            }
             set strapped 0
             foreach {px pnet pb pd} $last {
                 if {$pnet eq $net && abs($pb - $b) < 0.01} {
                     rect metal1 $px [expr {$b + 0.05}] $hx [expr {$d - 0.05}]
+                    rect metal2 $px [expr {$b + 0.05}] $hx [expr {$d - 0.05}]
+                    if {$net ni $thin} {
+                        rect metal3 [expr {$px - 0.45}] [expr {$b + 0.05}] [expr {$hx + 0.45}] [expr {$d - 0.05}]
+                        foreach sx [list $px $hx] {
+                            for {set vy [expr {$b + 0.4}]} {$vy < $d - 0.35} {set vy [expr {$vy + 0.6}]} {
+                                centred via2 $sx $vy 0.28 0.28
+                            }
+                        }
+                    }
                     set strapped 1
                 }
             }
-            if {$net in $reach && !$strapped} {
-                stack [expr {$hx + $offset}] $hy
-                tap $channel $net [expr {$hx + $offset}] $hy
+            if {!$strapped && [dict exists $pending $level]} {
+                lassign [dict get $pending $level] pnet tx ty
+                head $tx $ty
+                tap $channel $pnet $tx $ty
+                dict unset pending $level
             }
+            if {$net in $reach} { dict set pending $level [list $net [expr {$hx + $offset}] $hy] }
+            set dev($name,$level) [list $hx $hy $b $d]
             lappend heads $hx $net $b $d
         }
         set last $heads
@@ -437,10 +472,16 @@ proc draw::chain {channel x y gen entries reach} {
         set top [expr {max($top, $dev($name,y1))}]
         set x [expr {$dev($name,x1) + 0.6}]
     }
+    dict for {level found} $pending {
+        lassign $found pnet tx ty
+        head $tx $ty
+        tap $channel $pnet $tx $ty
+    }
     return $top
 }
 
-proc draw::wire {columns ports labels} {
+# Nets in joined are strapped by the script and need no trunk.
+proc draw::wire {columns ports labels {joined {}}} {
     variable tracks
     variable taps
     variable slots
@@ -449,6 +490,8 @@ proc draw::wire {columns ports labels} {
     variable extent
     variable sides
     variable slotwidth
+    variable flat
+    variable trunkx
 
     # channel tracks from their taps
     foreach key [array names taps] {
@@ -472,25 +515,30 @@ proc draw::wire {columns ports labels} {
                 continue
             }
             centred via2 $x $y 0.28 0.28
+            if {$slotwidth($key) >= 0.5 && $key ni $flat} {
+                centred metal3 $x $y 0.50 0.50
+                centred via3   $x $y 0.32 0.32
+            }
             set last $x
         }
         set xs [lsort -real $xs]
-        track $channel $net $y [expr {[lindex $xs 0] - 0.25}] [expr {[lindex $xs end] + 0.25}] $slotwidth($key)
+        track $channel $net $y [expr {[lindex $xs 0] - 0.25}] [expr {[lindex $xs end] + 0.25}] $slotwidth($key) \
+            [expr {$slotwidth($key) >= 0.5 && $key ni $flat ? 2 : 0}]
     }
 
     # tracks of a net without trunks join along their row
-    set joined {}
+    set rows {}
     foreach t $tracks {
         lassign $t row net y x0 x1 w heavy
         set key [list $net [q $y]]
-        if {[dict exists $joined $key]} {
-            lassign [dict get $joined $key] - - - a b
+        if {[dict exists $rows $key]} {
+            lassign [dict get $rows $key] - - - a b
             set t [list $row $net $y [expr {min($a, $x0)}] [expr {max($b, $x1)}] $w $heavy]
         }
-        dict set joined $key $t
+        dict set rows $key $t
     }
     set count [dict create]
-    dict for {key t} $joined { dict incr count [lindex $key 0] }
+    dict for {key t} $rows { dict incr count [lindex $key 0] }
 
     # trunk columns outward from the widest row, a pair on its two sides
     set at [expr {$extent + 1.0}]
@@ -513,7 +561,7 @@ proc draw::wire {columns ports labels} {
     # tracks run to their trunks
     set drawn {}
     foreach t $tracks { if {[dict exists $trunkx [lindex $t 1]]} { lappend drawn $t } }
-    dict for {key t} $joined { if {![dict exists $trunkx [lindex $key 0]]} { lappend drawn $t } }
+    dict for {key t} $rows { if {![dict exists $trunkx [lindex $key 0]]} { lappend drawn $t } }
     foreach t $drawn {
         lassign $t row net y x0 x1 w heavy
         set ends {}
@@ -526,16 +574,20 @@ proc draw::wire {columns ports labels} {
                 lappend ends $tx
                 lappend reach($net,$tx) [expr {$y - $w / 2}] [expr {$y + $w / 2}]
             }
-        } elseif {[dict get $count $net] > 1 || $net in $ports || $net in $labels} {
+        } elseif {$net ni $joined && ([dict get $count $net] > 1 || $net in $ports || $net in $labels)} {
             error "$net needs a trunk"
         }
         rect metal2 $x0 [expr {$y - $w / 2}] $x1 [expr {$y + $w / 2}]
+        if {$heavy == 2} { rect metal4 $x0 [expr {$y - $w / 2}] $x1 [expr {$y + $w / 2}] }
         foreach tx $ends {
             set n [expr {max(1, int(($tw - 0.1) / 0.45))}]
             set m [expr {max(1, int(($w - 0.02) / 0.45))}]
             for {set i 0} {$i < $n} {incr i} {
                 for {set j 0} {$j < $m} {incr j} {
-                    centred via2 [expr {$tx + ($i - ($n - 1) / 2.0) * 0.45}] [expr {$y + ($j - ($m - 1) / 2.0) * 0.45}] 0.28 0.28
+                    set vx [expr {$tx + ($i - ($n - 1) / 2.0) * 0.45}]
+                    set vy [expr {$y + ($j - ($m - 1) / 2.0) * 0.45}]
+                    centred via2 $vx $vy 0.28 0.28
+                    if {$heavy == 2 && $j == 0 && $i % 2 == 0} { centred via3 $vx $y 0.32 0.32 }
                 }
             }
         }

@@ -99,14 +99,23 @@ set y [draw::fingers bt XMbt $nfet 0 $y [w XMbt] [l XMbt] {- XMbt -} \
 set owners {XM0 XM0 XMcta XMctb XM0 XM0 XM0 XM0 XMcta XMctb XM0 XM0}
 set y [draw::fingers tails tails $nfet 0 [expr {$y + 0.5}] [w XM0] [l XM0] [fingers $owners] \
     {XM0 {tail ibt vssa} XMcta {ctr ibt vssa} XMctb {cts ibt vssa}} \
-    {vssa ctr tail cts vssa} {ibt} heavy {vssa tail}]
+    {vssa ctr cts vssa tail} {ibt} heavy {vssa tail}]
+set tails [lindex $draw::dev(tails,bus,tail) 0]
 
 # ----------------------------------------------------------------------------
 # Input pair
 # ----------------------------------------------------------------------------
 
 set y [draw::fingers pair pair $nlvt 0 [expr {$y + 0.5}] [w XM1] [l XM1] [interleave XM1 XM2] \
-    {XM1 {xn inp tail} XM2 {xp inn tail}} {tail xn xp tail} {inp inn vssa} heavy {tail}]
+    {XM1 {xn inp tail} XM2 {xp inn tail}} {tail xn xp tail} {vssa inp inn vssa} heavy {tail}]
+
+# The tail current rises on metal3 from the top bus of the tails to the bottom
+# bus of the pair, over the ibt and vssa tracks between them.
+lassign $draw::dev(pair,bus,tail) pair width x0 x1
+set count [expr {int((min(-$x0, $x1) - 0.5) / 1.6)}]
+for {set k -$count} {$k <= $count} {incr k} {
+    draw::centred metal3 [expr {$k * 1.6}] [expr {($tails + $pair) / 2}] 0.8 [expr {$pair - $tails}]
+}
 
 # ----------------------------------------------------------------------------
 # Kick devices and their detector
@@ -171,13 +180,13 @@ set y [draw::fingers sinks sinks $nfet 0 [expr {$y + 0.5}] [w XM7] [l XM7] [inte
 
 set well [expr {$y + 1.0}]
 set y [draw::fingers drivers drivers $plvt 0 [expr {$well + 1.0}] [w XM5] [l XM5] [interleave XM5 XM6] \
-    {XM5 {outp xn vdda} XM6 {outn xp vdda}} {vdda outp outn vdda} {xn xp vdda} heavy {vdda outp outn}]
+    {XM5 {outp xn vdda} XM6 {outn xp vdda}} {vdda outp outn vdda} {vdda xn xp vdda} heavy {vdda outp outn}]
 
 set y [draw::fingers loads loads $plvt 0 [expr {$y + 0.5}] [w XM3] [l XM3] [interleave XM3 XM4] \
     {XM3 {xn cmfb vdda} XM4 {xp cmfb vdda}} {vdda xn xp vdda} {cmfb} heavy {vdda}]
 
 set y [draw::fingers cmfbloads cmfbloads $plvt 0 [expr {$y + 0.5}] [w XMcr] [l XMcr] [interleave XMcr XMcm] \
-    {XMcr {cref cref vdda} XMcm {cmfb cmfb vdda}} {vdda cref cmfb vdda} {cref cmfb vdda} heavy {vdda}]
+    {XMcr {cref cref vdda} XMcm {cmfb cmfb vdda}} {vdda cref cmfb vdda} {vdda cref cmfb vdda} heavy {vdda}]
 
 set y [draw::channel pullup [expr {$y + 0.3}] {vdda kick}]
 set y [draw::fingers pullup XMsp $plvt 0 $y [w XMsp] [l XMsp] {XMsp} {XMsp {kick cref vdda}} {} {cref} first d]
