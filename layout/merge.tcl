@@ -38,14 +38,16 @@ foreach line $lines {
     }
 }
 
+# A dummy with both sides on one net has both sides' areas in one sum.
 set k 0
 dict for {key index} $groups {
     lassign $key model gate bulk one two l w
     set n $fingers($key)
+    set share [expr {$one eq $two ? 2 * $n : $n}]
     lset out $index [format "XM%d %s %s %s %s %s ad=%.4g as=%.4g pd=%.4g ps=%.4g w=%s l=%s mult=%d m=%d" \
         [incr k] $one $gate $two $bulk $model \
-        [expr {$sum($key,$one,a) / $n}] [expr {$sum($key,$two,a) / $n}] \
-        [expr {$sum($key,$one,p) / $n}] [expr {$sum($key,$two,p) / $n}] $w $l $n $n]
+        [expr {$sum($key,$one,a) / $share}] [expr {$sum($key,$two,a) / $share}] \
+        [expr {$sum($key,$one,p) / $share}] [expr {$sum($key,$two,p) / $share}] $w $l $n $n]
 }
 
 set file [open $target w]
