@@ -223,15 +223,24 @@ proc draw::fingers {row name gen x y w l fingers nets buses gates args} {
     }
 
     # strip buses inside the array
+    # Buses off the heavy list are 0.3 um wide and the heavy ones share the
+    # rest, except in arrays with empty slots, which line up with their row.
     set count [llength $buses]
     if {$count} {
         set gap 0.33
-        set bw [expr {min(1.5, ($st - $sb - ($count - 1) * $gap) / $count)}]
-        set k 0
-        foreach net $buses {
-            set by [expr {$sb + $bw / 2 + $k * ($bw + $gap)}]
-            incr k
-            if {$net eq "-"} { continue }
+        set room [expr {$st - $sb - ($count - 1) * $gap}]
+        set light [llength [lmap net $buses {expr {$net in [dict get $options heavy] ? [continue] : $net}}]]
+        if {"-" in $buses || $light == $count} {
+            set widths [lrepeat $count [expr {min(1.5, $room / $count)}]]
+        } else {
+            set hw [expr {min(1.5, ($room - 0.3 * $light) / ($count - $light))}]
+            set widths [lmap net $buses {expr {$net in [dict get $options heavy] ? $hw : 0.3}}]
+        }
+        set by $sb
+        foreach net $buses bw $widths {
+            set by [expr {$by + $bw / 2}]
+            set next [expr {$by + $bw / 2 + $gap}]
+            if {$net eq "-"} { set by $next; continue }
             set heavy [expr {$net in [dict get $options heavy]}]
             if {$heavy && $bw >= 0.5} { set heavy 2 }
             set on [lsearch -all -exact $strip $net]
@@ -252,6 +261,7 @@ proc draw::fingers {row name gen x y w l fingers nets buses gates args} {
             if {$heavy} { rect metal3 $x0 [expr {$by - $bw / 2}] $x1 [expr {$by + $bw / 2}] }
             if {![info exists dev($name,bus,$net)]} { set dev($name,bus,$net) [list $by $bw $x0 $x1] }
             track $row $net $by $x0 $x1 [expr {max(0.3, $bw)}] $heavy
+            set by $next
         }
     }
 

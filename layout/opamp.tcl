@@ -56,7 +56,7 @@ set ports  {inp inn outp outn ncm vcm ibt ibf vdda vssa}
 set probes {tail xn xp}
 
 # left and right nets of the mirrored halves
-draw::mirror {inp inn xn xp outp outn zp zn ctr cts dg1 dg3}
+draw::mirror {inp inn xn xp outp outn zp zn ctr cts dg1 dg3 cref cmfb}
 draw::widths $trunk
 
 proc w {name} { return [lindex [dict get $::size $name] 0] }
@@ -94,7 +94,7 @@ cellname rename (UNNAMED) opamp
 
 set y 0
 set y [draw::fingers bt XMbt $nfet 0 $y [w XMbt] [l XMbt] {- XMbt -} \
-    {XMbt {ibt ibt vssa}} {vssa ibt} {ibt}]
+    {XMbt {ibt ibt vssa}} {vssa ibt} {ibt} heavy {vssa}]
 
 set owners {XM0 XM0 XMcta XMctb XM0 XM0 XM0 XM0 XMcta XMctb XM0 XM0}
 set y [draw::fingers tails tails $nfet 0 [expr {$y + 0.5}] [w XM0] [l XM0] [fingers $owners] \
@@ -169,7 +169,7 @@ set y [resistors nulling $y \
 # ----------------------------------------------------------------------------
 
 set y [draw::fingers bf XMbf $nfet 0 [expr {$y + 0.8}] [w XMbf] [l XMbf] {- XMbf -} \
-    {XMbf {ibf ibf vssa}} {vssa ibf} {ibf}]
+    {XMbf {ibf ibf vssa}} {vssa ibf} {ibf} heavy {vssa}]
 
 set y [draw::fingers sinks sinks $nfet 0 [expr {$y + 0.5}] [w XM7] [l XM7] [interleave XM7 XM8] \
     {XM7 {outp ibf vssa} XM8 {outn ibf vssa}} {vssa outp outn vssa} {ibf} heavy {vssa outp outn}]
@@ -206,7 +206,7 @@ draw::cap miller XCcn $mim [list left 4] $y $cap {outn zn} 1
 # Trunks, ports and output
 # ----------------------------------------------------------------------------
 
-draw::wire {{outp outn} vssa vdda tail {xn xp} {inp inn} {zp zn} {ctr cts} cmfb cref kick ncm vcm ibt ibf} \
+draw::wire {{outp outn} vssa vdda {cref cmfb} tail {xn xp} {inp inn} {zp zn} {ctr cts} kick ncm vcm ibt ibf} \
     $ports $probes
 
 cif ostyle gdsii
