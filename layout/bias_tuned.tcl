@@ -12,12 +12,25 @@ set rpoly sky130_fd_pr__res_high_po_1p41
 
 set rseg  {w 1.41 l 3.58 guard 1 viagb 100}
 
-# Trunk and channel widths of the Rs path and the supplies, at 0.125 Ohm a
-# square on metal2 and 0.047 on metal3 and metal4:
+# Trunk and channel widths of the supplies. Squares are counted at 0.125 Ohm
+# on metal1 and metal2 and 0.047 on metal3 and metal4, vias not counted. The Rs
+# path at code 0 is 1.97 Ohm from the sources of XM2 to the vssa pin, and
+# 1.71 Ohm at code 31, as itemised beside each part:
+#
+#   part                        code 0   code 31
+#   rs bus and strap            0.35     0.35
+#   straps f1 to f7 and s4      0.38     0.38
+#   s4 drop into XS4            0.18
+#   switch buses s4 to s0       0.87
+#   XS0 to the vssa trunk       0.19
+#   straps r4a to s0                     0.47
+#   vssa heads to the trunk              0.51
 set trunk {
     vssa 2.0
     vdda 2.0
 }
+# vdda 2.0 um, 84 um, 42 sq, 1.43 Ohm from the mirror's far end
+# vssa 2.0 um, 67 um, 34 sq, 1.14 Ohm from the cascode row's far source
 set lanes {
     vssa 2.0
     vdda 2.0
@@ -36,7 +49,8 @@ cellname rename (UNNAMED) bias_tuned
 # ----------------------------------------------------------------------------
 
 # Each switch sits under a head of the resistor node it shorts, whose bus is
-# the top one over that switch.
+# the top one over that switch. Buses 1.37 um on metal2 to metal4, 12.3 um
+# from switch to switch, 9 sq and 0.2 Ohm centre to centre.
 set nodes {vssa s0 s1 s2 s3 s4}
 set gates {tb4 tb3 tb2 tb1 tb0}
 foreach {name drain source x} {
@@ -87,7 +101,9 @@ set top [draw::chain resistor 0 $y $rpoly [list \
 
 # Each node falls on metal3 and metal4 from one head straight into its
 # switch's top bus, across the vssa channel and the gate buses, so that
-# channel's track stays off metal4 until the last drop.
+# channel's track stays off metal4 until the last drop. Drops 2.0 um, 15 um,
+# 7.5 sq, 0.18 Ohm. Straps between heads 2.06 um by 3.14 um, 1.5 sq, 0.041
+# Ohm on metal1 to metal3 and 0.095 Ohm on the thin nets.
 foreach {name level net switch} {
     XRF8 top    s4 XS4
     XR4D top    s3 XS3
@@ -111,6 +127,8 @@ foreach {name level net switch} {
 # ----------------------------------------------------------------------------
 
 # The core is centred over the rs head of XRF1, which rises to the rs bus.
+# rs bus 0.72 um, 8.3 um and 1.7 um, 12 and 2 sq, 0.31 Ohm, strap 2.0 um on
+# metal3 and metal4, 3.2 um, 0.04 Ohm.
 lassign [lindex [lsort -real -index 1 [draw::layer XRF1 xpolycontact]] end] a b c d
 set rsx [expr {($a + $c) / 2}]
 set y [expr {$top + 0.8}]
@@ -147,7 +165,8 @@ foreach vx [list [expr {$rsx - 0.5}] [expr {$rsx + 0.5}]] {
 
 set y [draw::channel cascodes [expr {$top + 0.3}] {vssa n1 n2 vbn vbp vbnc y vbpc x}]
 
-# XM1's source rises on metal3 over the n1 and vbn buses to the vssa track
+# XM1's source rises on metal3 over the n1 and vbn buses to the vssa track,
+# 1.0 um, 5 um, 0.24 Ohm, then 2.0 um, 78 um, 39 sq, 1.32 Ohm.
 lassign $draw::dev(XM1,bus,vssa) by bw x0 x1
 set cy $draw::slots(cascodes,vssa)
 draw::rect metal3 [expr {$rsx - 0.5}] [expr {$by - $bw / 2}] [expr {$rsx + 0.5}] [expr {$cy + 0.5}]
@@ -210,7 +229,8 @@ draw::wire {vssa vdda rs n1 n2 vbn vbp vbnc vbpc x y o1 o2 o3 p3 p4 o4 o5 o6
             ib1 ib2 ib3 ib4 ib5 ib6 tb4 tb3 tb2 tb1 tb0} $ports $probes {s4 s3 s2 s1 s0}
 
 # The resistor's far end reaches the vssa trunk on metal3 across both heads of
-# RD1, then on metal4.
+# RD1, 1.5 um, 2.9 um, 0.09 Ohm, then on metal2 and metal4, 1.5 um, 8 um,
+# 0.18 Ohm.
 set y $draw::slots(resistor,vssa)
 lassign $draw::dev(RD1,bottom) x hy
 lassign [dict get $draw::trunkx vssa] trunkx

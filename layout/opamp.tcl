@@ -42,8 +42,11 @@ set size {
     Cc     {16.8  16.8}
 }
 
-# Trunk widths. Output and supply paths, devices to pin, at 0.125 Ohm a
-# square on metal2 and 0.047 on metal3:
+# Trunk widths. A heavy bus is metal2, metal3 and metal4 over its array
+# (0.020 Ohm a square from 0.125 on metal2 and 0.047 on metal3 and metal4) and
+# metal2 and metal4 from there to its trunk (0.034), and each trunk is the pin.
+# The squares beside each array run from the farthest strip to the trunk,
+# vias not counted.
 set trunk {
     outp 2.0
     outn 2.0
@@ -92,10 +95,12 @@ cellname rename (UNNAMED) opamp
 # Tuned mirror: reference diode on the axis, then tail and CMFB tails
 # ----------------------------------------------------------------------------
 
+# vssa 1.5 um, 0.6 um and 29 um, 1 and 19 sq, 0.67 Ohm
 set y 0
 set y [draw::fingers bt XMbt $nfet 0 $y [w XMbt] [l XMbt] {- XMbt -} \
     {XMbt {ibt ibt vssa}} {vssa ibt} {ibt} heavy {vssa}]
 
+# vssa 0.66 um, 10.5 um and 18.2 um, 16 and 28 sq, 1.26 Ohm
 set owners {XM0 XM0 XMcta XMctb XM0 XM0 XM0 XM0 XMcta XMctb XM0 XM0}
 set y [draw::fingers tails tails $nfet 0 [expr {$y + 0.5}] [w XM0] [l XM0] [fingers $owners] \
     {XM0 {tail ibt vssa} XMcta {ctr ibt vssa} XMctb {cts ibt vssa}} \
@@ -110,7 +115,8 @@ set y [draw::fingers pair pair $nlvt 0 [expr {$y + 0.5}] [w XM1] [l XM1] [interl
     {XM1 {xn inp tail} XM2 {xp inn tail}} {tail xn xp tail} {vssa inp inn vssa} heavy {tail}]
 
 # The tail current rises on metal3 from the top bus of the tails to the bottom
-# bus of the pair, over the ibt and vssa tracks between them.
+# bus of the pair, over the ibt and vssa tracks between them. tail 0.66 and
+# 1.15 um buses, nine 0.8 by 3.9 um straps, under 0.2 Ohm.
 lassign $draw::dev(pair,bus,tail) pair width x0 x1
 set count [expr {int((min(-$x0, $x1) - 0.5) / 1.6)}]
 for {set k -$count} {$k <= $count} {incr k} {
@@ -168,9 +174,12 @@ set y [resistors nulling $y \
 # Second-stage sinks around their reference diode
 # ----------------------------------------------------------------------------
 
+# vssa 1.5 um, 0.8 um and 29 um, 1 and 19 sq, 0.67 Ohm
 set y [draw::fingers bf XMbf $nfet 0 [expr {$y + 0.8}] [w XMbf] [l XMbf] {- XMbf -} \
     {XMbf {ibf ibf vssa}} {vssa ibf} {ibf} heavy {vssa}]
 
+# outp, outn 0.97 um, 41.7 um and 4.1 um, 43 and 4 sq, 1.00 Ohm
+# vssa       0.97 um, 24.7 um and 3.9 um, 26 and 4 sq, 0.64 Ohm
 set y [draw::fingers sinks sinks $nfet 0 [expr {$y + 0.5}] [w XM7] [l XM7] [interleave XM7 XM8] \
     {XM7 {outp ibf vssa} XM8 {outn ibf vssa}} {vssa outp outn vssa} {ibf} heavy {vssa outp outn}]
 
@@ -178,13 +187,18 @@ set y [draw::fingers sinks sinks $nfet 0 [expr {$y + 0.5}] [w XM7] [l XM7] [inte
 # Second-stage drivers, first-stage loads and CMFB loads in one n-well
 # ----------------------------------------------------------------------------
 
+# outp, outn 0.72 um, 18.3 um and 16.5 um, 25 and 23 sq, 1.28 Ohm, and the
+#            trunk 2.0 um metal3, 9 um between sinks and drivers, 0.21 Ohm
+# vdda       0.72 um, 11.1 um and 20.0 um, 15 and 28 sq, 1.24 Ohm
 set well [expr {$y + 1.0}]
 set y [draw::fingers drivers drivers $plvt 0 [expr {$well + 1.0}] [w XM5] [l XM5] [interleave XM5 XM6] \
     {XM5 {outp xn vdda} XM6 {outn xp vdda}} {vdda outp outn vdda} {vdda xn xp vdda} heavy {vdda outp outn}]
 
+# vdda 1.5 um, 16.8 um and 14.3 um, 11 and 10 sq, 0.55 Ohm
 set y [draw::fingers loads loads $plvt 0 [expr {$y + 0.5}] [w XM3] [l XM3] [interleave XM3 XM4] \
     {XM3 {xn cmfb vdda} XM4 {xp cmfb vdda}} {vdda xn xp vdda} {cmfb} heavy {vdda}]
 
+# vdda 1.5 um, 8.9 um and 22.2 um, 6 and 15 sq, 0.62 Ohm
 set y [draw::fingers cmfbloads cmfbloads $plvt 0 [expr {$y + 0.5}] [w XMcr] [l XMcr] [interleave XMcr XMcm] \
     {XMcr {cref cref vdda} XMcm {cmfb cmfb vdda}} {vdda cref cmfb vdda} {vdda cref cmfb vdda} heavy {vdda}]
 
