@@ -144,6 +144,7 @@ foreach {name device nets units at} {
         right   { set x [list left [expr {$draw::dev(XM1,x1) + 0.6}]] }
     }
     set buses [lmap net $slots {expr {$net in $nets ? $net : "-"}}]
+    set sources($device) [lindex $nets 2]
     set top [draw::fingers core $name $nlvt $x $y 4 0.5 [concat - [lrepeat $units $device] -] \
         [list $device $nets] $buses {vbn} heavy {rs vssa}]
 }
@@ -167,7 +168,7 @@ set y [draw::channel cascodes [expr {$top + 0.3}] {vssa n1 n2 vbn vbp vbnc y vbp
 
 # XM1's source rises on metal3 over the n1 and vbn buses to the vssa track,
 # 1.0 um, 5 um, 0.24 Ohm, then 2.0 um, 78 um, 39 sq, 1.32 Ohm.
-lassign $draw::dev(XM1,bus,vssa) by bw x0 x1
+lassign $draw::dev(XM1,bus,$sources(XM1)) by bw x0 x1
 set cy $draw::slots(cascodes,vssa)
 draw::rect metal3 [expr {$rsx - 0.5}] [expr {$by - $bw / 2}] [expr {$rsx + 0.5}] [expr {$cy + 0.5}]
 foreach vx [list [expr {$rsx - 0.2}] [expr {$rsx + 0.2}]] {
