@@ -12,7 +12,7 @@ BLOCKS  := $(basename $(notdir $(wildcard benches/blocks/*_tb.spice)))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all setup trim test pytest signoff rtl logic flow layout blocks models model-records \
-        crossings retrim compensation swing plots results clean
+        crossings retrim compensation swing layout-records plots results clean
 
 all: trim
 
@@ -113,6 +113,17 @@ compensation: setup layout
 	$(PYTHON) benches/compensation.py > build/compensation.csv
 	$(PYTHON) doc/csvtable.py build/compensation.csv "benches/compensation.py (make compensation)" \
 	  "Trim with each part of the compensation removed, from make compensation" > doc/compensation.rst
+
+# the drawn op-amp with wire resistance, and under a threshold gradient, at tt
+COMMIT := $(shell git rev-parse --short HEAD)
+
+layout-records: setup layout
+	$(PYTHON) benches/layout_records.py rc > build/layout_rc.csv
+	$(PYTHON) doc/csvtable.py build/layout_rc.csv "benches/layout_records.py rc (make layout-records) at $(COMMIT)" \
+	  "Filter at tt with the drawn op-amp extracted with and without wire resistance" > doc/layout_rc.rst
+	$(PYTHON) benches/layout_records.py gradient > build/layout_gradient.csv
+	$(PYTHON) doc/csvtable.py build/layout_gradient.csv "benches/layout_records.py gradient (make layout-records) at $(COMMIT)" \
+	  "Filter at tt with a threshold gradient across the drawn op-amp" > doc/layout_gradient.rst
 
 # long runs of the error model into doc/model_*.rst, raw results in build/model_records
 model-records: setup layout

@@ -21,6 +21,7 @@ namespace eval draw {
     variable sides both     ;# both, or right for trunks on the right only
     variable flat {}        ;# wide channel tracks without metal4
     variable trunkx         ;# net -> trunk x, width and x
+    variable placed {}      ;# device, x and y of each finger
     variable extent 0
 }
 
@@ -301,6 +302,8 @@ proc draw::fingers {row name gen x y w l fingers nets buses gates args} {
             rect metal1 [expr {$sx - 0.115}] [expr {min($from, $pady - 0.115)}] [expr {$sx + 0.115}] [expr {max($from, $pady + 0.115)}]
             rect metal1 [expr {min($sx, $px)}] [expr {$pady - 0.115}] [expr {max($sx, $px)}] [expr {$pady + 0.115}]
         } else {
+            variable placed
+            lappend placed [list $owner $px [expr {($sb + $st) / 2}]]
             set net [lindex [dict get $nets $owner] 1]
             set k [lsearch -exact $gates $net]
             set gy [expr {$ringtop + 0.45 + ($k + $level) * 0.6}]
@@ -633,6 +636,13 @@ proc draw::wire {columns ports labels {joined {}}} {
         port make
         set pins($net) [list [expr {$x - 0.2}] 0 [expr {$x + 0.2}] 0.8]
     }
+
+    # finger positions for position-dependent runs
+    variable placed
+    set file [open fingers.txt w]
+    puts $file "# fingers.txt, written by layout/draw.tcl: device, gate x and y in um"
+    foreach finger $placed { puts $file [join [lmap v $finger {expr {[string is double $v] ? [q $v] : $v}}] " "] }
+    close $file
 
     # ports in the schematic's order
     set index 0

@@ -147,6 +147,7 @@ Runs outside sign-off are make targets, listed in the following table. Each writ
 | `make retrim` | trim at one temperature, then hold the code across temperature (`doc/retrim.rst`) |
 | `make swing` | the whole filter at fast_hot and code 0 under full swing, watching the open capbank branches (`doc/swing.rst`) |
 | `make compensation` | the trim bench at the three corners with Rc shorted and with the tuned bias held at code 10 (`doc/compensation.rst`) |
+| `make layout-records` | the filter at tt with the drawn op-amp extracted with wire resistance (`doc/layout_rc.rst`), and with a threshold gradient of 1 mV across the op-amp in x and in y (`doc/layout_gradient.rst`) |
 | `make model-records` | the model's long records: mismatch of the blocks, 1000 dies at each corner, image rejection over the mixer's I/Q imbalance, the retrim interval and the noise budget |
 | `make logic`, `make flow` | the logic bench and the flow bench alone |
 | `make plots` | the datasheet figures |
