@@ -12,7 +12,7 @@ BLOCKS  := $(basename $(notdir $(wildcard benches/blocks/*_tb.spice)))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all setup trim test pytest signoff rtl logic flow layout blocks models model-records \
-        crossings retrim compensation swing trim-laws plots results clean
+        crossings retrim compensation swing trim-laws layout-records plots results clean
 
 all: trim
 
@@ -117,6 +117,17 @@ compensation: setup layout
 # tone ratio at every code into tests/cases, for the trim search's tests
 trim-laws: setup layout
 	$(PYTHON) benches/trim_laws.py
+
+# the drawn op-amp with wire resistance, and under a threshold gradient, at tt
+COMMIT := $(shell git rev-parse --short HEAD)
+
+layout-records: setup layout
+	$(PYTHON) benches/layout_records.py rc > build/layout_rc.csv
+	$(PYTHON) doc/csvtable.py build/layout_rc.csv "benches/layout_records.py rc (make layout-records) at $(COMMIT)" \
+	  "Filter at tt with the drawn op-amp extracted with and without wire resistance" > doc/layout_rc.rst
+	$(PYTHON) benches/layout_records.py gradient > build/layout_gradient.csv
+	$(PYTHON) doc/csvtable.py build/layout_gradient.csv "benches/layout_records.py gradient (make layout-records) at $(COMMIT)" \
+	  "Filter at tt with a threshold gradient across the drawn op-amp" > doc/layout_gradient.rst
 
 # long runs of the error model into doc/model_*.rst, raw results in build/model_records
 model-records: setup layout

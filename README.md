@@ -160,6 +160,7 @@ Runs outside sign-off are make targets, listed in the following table. Each writ
 | `make swing` | the whole filter at fast_hot and code 0 under full swing, watching the open capbank branches (`doc/swing.rst`) |
 | `make trim-laws` | the trim bench's tone ratio at every code at tt, slow_cold, fast_hot and ss, res and cap high, 125 C and 1.62 V, written to `tests/cases` for the tests of the trim search, and none if any code fails |
 | `make compensation` | the trim bench at the three corners with Rc shorted and with the tuned bias held at code 10 (`doc/compensation.rst`) |
+| `make layout-records` | the filter at tt with the drawn op-amp extracted with wire resistance (`doc/layout_rc.rst`), and with a threshold gradient of 1 mV across the op-amp in x and in y (`doc/layout_gradient.rst`) |
 | `make model-records` | the model's long records: mismatch of the blocks, 1000 dies at each corner, image rejection over the mixer's I/Q imbalance, the retrim interval and the noise budget |
 | `make logic`, `make flow` | the logic bench and the flow bench alone |
 | `make plots` | the datasheet figures |
