@@ -263,7 +263,7 @@ def die_figures(nominal, dies):
             rows.append({"die": index, "failed": str(error), "during": "response"})
             continue
         rows.append({"die": index, "code": result.code,
-                     "residual_db": result.ratios[result.code] - ladder.TARGET_RATIO_DB, **figures})
+                     "residual_db": result.ratios[result.code] - trim.TARGET_DB, **figures})
     return rows
 
 

@@ -106,7 +106,7 @@ def model_figures():
     figure, axis = plt.subplots(figsize=(6.4, 4.0), dpi=100)
     axis.plot(CODES, [measured[code] for code in CODES], "o-", label="transistors")
     axis.plot(CODES, [ratios[code] for code in CODES], "x--", label="model")
-    axis.axhline(ladder.TARGET_RATIO_DB, color="0.5", linewidth=0.8, label="target")
+    axis.axhline(trim.TARGET_DB, color="0.5", linewidth=0.8, label="target")
     axis.set_xlabel("trim code")
     axis.set_ylabel("6.4 MHz over 8.4 MHz tone (dB)")
     axis.set_title("Trim ratio against code, tt")

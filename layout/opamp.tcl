@@ -16,9 +16,9 @@ set mim   sky130_fd_pr__cap_mim_m3_1
 
 # finger width, length and fingers
 set size {
-    XMbt   {4     0.5   1}
+    XMbt   {5     0.5   1}
     XMbf   {4     1     1}
-    XM0    {4     0.5   16}
+    XM0    {5     0.5   16}
     XM1    {4     0.5   8}
     XM2    {4     0.5   8}
     XM3    {5     0.5   20}
@@ -27,12 +27,12 @@ set size {
     XM6    {4     0.35  16}
     XM7    {5     1     18}
     XM8    {5     1     18}
-    XMcta  {4     0.5   4}
-    XMctb  {4     0.5   4}
-    XMc1   {4     0.5   1}
-    XMc2   {4     0.5   1}
-    XMcr   {5     0.5   10}
-    XMcm   {5     0.5   10}
+    XMcta  {5     0.5   8}
+    XMctb  {5     0.5   8}
+    XMc1   {4     0.5   2}
+    XMc2   {4     0.5   2}
+    XMcr   {5     0.5   20}
+    XMcm   {5     0.5   20}
     XMsd   {1     0.5   1}
     XMsp   {0.42  8     1}
     XMkn   {1     0.15  1}
@@ -59,7 +59,7 @@ set ports  {inp inn outp outn ncm vcm ibt ibf vdda vssa}
 set probes {tail xn xp}
 
 # left and right nets of the mirrored halves
-draw::mirror {inp inn xn xp outp outn zp zn ctr cts dg1 dg3 cref cmfb}
+draw::mirror {inp inn xn xp outp outn zp zn ctr cts cref cmfb}
 draw::widths $trunk
 
 proc w {name} { return [lindex [dict get $::size $name] 0] }
@@ -100,8 +100,8 @@ set y 0
 set y [draw::fingers bt XMbt $nfet 0 $y [w XMbt] [l XMbt] {- XMbt -} \
     {XMbt {ibt ibt vssa}} {vssa ibt} {ibt} heavy {vssa}]
 
-# vssa 0.66 um, 10.5 um and 18.2 um, 16 and 28 sq, 1.26 Ohm
-set owners {XM0 XM0 XMcta XMctb XM0 XM0 XM0 XM0 XMcta XMctb XM0 XM0}
+# vssa 0.66 um, 13.1 um and 15.6 um, 20 and 24 sq, 1.22 Ohm
+set owners {XM0 XMcta XMctb XM0 XM0 XMcta XMctb XM0 XM0 XMcta XMctb XM0 XM0 XMcta XMctb XM0}
 set y [draw::fingers tails tails $nfet 0 [expr {$y + 0.5}] [w XM0] [l XM0] [fingers $owners] \
     {XM0 {tail ibt vssa} XMcta {ctr ibt vssa} XMctb {cts ibt vssa}} \
     {vssa ctr cts vssa tail} {ibt} heavy {vssa tail}]
@@ -139,8 +139,8 @@ set y [draw::fingers detector XMsd $nfet 0 $y [w XMsd] [l XMsd] {XMsd} {XMsd {ki
 # ----------------------------------------------------------------------------
 
 set y [draw::channel cmfb [expr {$y + 0.3}] {vssa {ctr cts} cref cmfb}]
-draw::fingers cmfb XMc1 $nlvt -4 $y [w XMc1] [l XMc1] {- XMc1 -} {XMc1 {cref vcm ctr}} {} {vcm}
-set y [draw::fingers cmfb XMc2 $nlvt 4 $y [w XMc2] [l XMc2] {- XMc2 -} {XMc2 {cmfb ncm cts}} {} {ncm} \
+draw::fingers cmfb XMc1 $nlvt -4 $y [w XMc1] [l XMc1] [fingers XMc1] {XMc1 {cref vcm ctr}} {} {vcm}
+set y [draw::fingers cmfb XMc2 $nlvt 4 $y [w XMc2] [l XMc2] [fingers XMc2] {XMc2 {cmfb ncm cts}} {} {ncm} \
     flip 1 level 1]
 
 # ----------------------------------------------------------------------------
@@ -160,10 +160,10 @@ proc resistors {channel y left right} {
     return $top
 }
 
-set y [draw::channel degeneration [expr {$y + 0.3}] {vssa {ctr cts} {dg1 dg3} dg2}]
+set y [draw::channel degeneration [expr {$y + 0.3}] {vssa {ctr cts} dg1}]
 set y [resistors degeneration $y \
-    {XRdegb Rdeg {dg2 dg1} XRdega Rdeg {ctr dg1} RD1 Rdeg {vssa vssa}} \
-    {XRdegc Rdeg {dg2 dg3} XRdegd Rdeg {cts dg3} RD2 Rdeg {vssa vssa}}]
+    {XRdega Rdeg {dg1 ctr} RD1 Rdeg {vssa vssa}} \
+    {XRdegb Rdeg {dg1 cts} RD2 Rdeg {vssa vssa}}]
 
 set y [draw::channel nulling [expr {$y + 0.3}] {vssa {xn xp} {zp zn}}]
 set y [resistors nulling $y \
@@ -198,7 +198,7 @@ set y [draw::fingers drivers drivers $plvt 0 [expr {$well + 1.0}] [w XM5] [l XM5
 set y [draw::fingers loads loads $plvt 0 [expr {$y + 0.5}] [w XM3] [l XM3] [interleave XM3 XM4] \
     {XM3 {xn cmfb vdda} XM4 {xp cmfb vdda}} {vdda xn xp vdda} {cmfb} heavy {vdda}]
 
-# vdda 1.5 um, 8.9 um and 22.2 um, 6 and 15 sq, 0.62 Ohm
+# vdda 1.5 um, 16.2 um and 14.9 um, 11 and 10 sq, 0.56 Ohm
 set y [draw::fingers cmfbloads cmfbloads $plvt 0 [expr {$y + 0.5}] [w XMcr] [l XMcr] [interleave XMcr XMcm] \
     {XMcr {cref cref vdda} XMcm {cmfb cmfb vdda}} {vdda cref cmfb vdda} {vdda cref cmfb vdda} heavy {vdda}]
 

@@ -27,8 +27,8 @@ Xbankn plate_n sum_n t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa capbank cnom={
 
 XRcmp  out_p ncm vssa sky130_fd_pr__res_high_po w=0.35 l=38.0                  ; 40 kOhm, light load on the output
 XRcmn  out_n ncm vssa sky130_fd_pr__res_high_po w=0.35 l=38.0
-XCcmp  out_p ncm sky130_fd_pr__cap_mim_m3_1 w=7.00 l=7.00                      ; 100 fF, lead in the common-mode loop
-XCcmn  out_n ncm sky130_fd_pr__cap_mim_m3_1 w=7.00 l=7.00
+XCcmp  out_p ncm sky130_fd_pr__cap_mim_m3_1 w=10.0 l=10.0                      ; 210 fF, lead in the common-mode loop, 50 deg at ff, 125 C, 1.62 V
+XCcmn  out_n ncm sky130_fd_pr__cap_mim_m3_1 w=10.0 l=10.0
 
 * ----------------------------------------------------------------------------
 * Estimated wire loads

@@ -25,12 +25,12 @@
 * value, from the extracted op-amp in place. I3 needs the most, because its
 * output also drives Riso and the pin load.
 
-Xi1i s1ip s1in o1ip o1in vcm ibt1 ibf1 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa integrator cnom=4.94p lrc=1.91 ; Rc 181 Ohm
-Xi2i s2ip s2in o2ip o2in vcm ibt2 ibf2 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa integrator cnom=3.40p lrc=3.05 ; Rc 246 Ohm
-Xi3i s3ip s3in o3ip o3in vcm ibt3 ibf3 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa integrator cnom=4.98p lrc=2.89 ; Rc 237 Ohm
-Xi1q s1qp s1qn o1qp o1qn vcm ibt4 ibf4 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa integrator cnom=4.94p lrc=1.91
-Xi2q s2qp s2qn o2qp o2qn vcm ibt5 ibf5 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa integrator cnom=3.40p lrc=3.05
-Xi3q s3qp s3qn o3qp o3qn vcm ibt6 ibf6 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa integrator cnom=4.98p lrc=2.89
+Xi1i s1ip s1in o1ip o1in vcm ibt1 ibf1 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa integrator cnom=4.94p lrc=1.85 ; Rc 178 Ohm
+Xi2i s2ip s2in o2ip o2in vcm ibt2 ibf2 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa integrator cnom=3.40p lrc=2.92 ; Rc 239 Ohm
+Xi3i s3ip s3in o3ip o3in vcm ibt3 ibf3 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa integrator cnom=4.98p lrc=2.86 ; Rc 235 Ohm
+Xi1q s1qp s1qn o1qp o1qn vcm ibt4 ibf4 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa integrator cnom=4.94p lrc=1.85
+Xi2q s2qp s2qn o2qp o2qn vcm ibt5 ibf5 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa integrator cnom=3.40p lrc=2.92
+Xi3q s3qp s3qn o3qp o3qn vcm ibt6 ibf6 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa integrator cnom=4.98p lrc=2.86
 
 * ----------------------------------------------------------------------------
 * I1 and Q1: 2 Vin - V1 - V2 and the cross term

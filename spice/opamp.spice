@@ -9,7 +9,7 @@
 * ----------------------------------------------------------------------------
 
 * tuned current, 10 uA at N = 10
-XMbt   ibt  ibt  vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58      ; 10 uA reference diode
+XMbt   ibt  ibt  vssa vssa sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6    ; 10 uA reference diode, 5 um fingers for tail headroom
 
 * fixed current, 20 uA
 XMbf   ibf  ibf  vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58        ; 20 uA reference diode
@@ -18,10 +18,10 @@ XMbf   ibf  ibf  vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 
 * First stage
 * ----------------------------------------------------------------------------
 
-XM0    tail ibt  vssa vssa sky130_fd_pr__nfet_01v8 w=64 l=0.5 nf=16 ad=9.28 as=10.4 pd=68.6 ps=77.2    ; 16x, 160 uA, L for tail headroom at 1.62 V
+XM0    tail ibt  vssa vssa sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=16 ad=11.6 as=13.1 pd=84.6 ps=95.2    ; 16x, 160 uA, 50 mV above saturation at ss, -40 C, 1.62 V
 XM1    xn   inp  tail vssa sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=8 ad=4.64 as=5.80 pd=34.3 ps=42.9 ; 4 um fingers at 2.50 uA/um, as the bias core
 XM2    xp   inn  tail vssa sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=8 ad=4.64 as=5.80 pd=34.3 ps=42.9 ; matched to XM1
-XM3    xn   cmfb vdda vdda sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 nf=20 ad=14.5 as=15.2 pd=106 ps=111 ; 2x the CMFB diode, 80 uA, saturated at ff and 125 C
+XM3    xn   cmfb vdda vdda sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 nf=20 ad=14.5 as=15.2 pd=106 ps=111 ; as the CMFB diode, 80 uA, saturated at ff and 125 C
 XM4    xp   cmfb vdda vdda sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 nf=20 ad=14.5 as=15.2 pd=106 ps=111 ; matched to XM3
 
 * ----------------------------------------------------------------------------
@@ -47,22 +47,20 @@ XCcn   outn zn   sky130_fd_pr__cap_mim_m3_1 w=16.8 l=16.8
 
 * The CMFB amplifier runs from the tuned current, so the load current it sets
 * scales with the tail at every code and the pair stays balanced. The diode
-* carries half the load current to keep its pole, which the load gates set,
-* above the common-mode crossover.
+* carries as much as each load, 1:1, because the pole that the load gates set
+* on it came right above the common-mode crossover at half the current.
 
 * The pair is degenerated rather than narrowed: a narrow pair at this
 * current needs more gate drive than vcm leaves, and the outputs then settle
 * high. Rdeg carries no current at balance.
-XMcta  ctr  ibt  vssa vssa sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=2.90 pd=17.2 ps=21.5  ; 4x, 40 uA each side
-XMctb  cts  ibt  vssa vssa sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=2.90 pd=17.2 ps=21.5
-XRdega ctr  dg1  vssa sky130_fd_pr__res_high_po w=1.41 l=9.00                                      ; 9.4 kOhm in four, CM crossover down for 10 dB gain margin
-XRdegb dg1  dg2  vssa sky130_fd_pr__res_high_po w=1.41 l=9.00
-XRdegc dg2  dg3  vssa sky130_fd_pr__res_high_po w=1.41 l=9.00
-XRdegd dg3  cts  vssa sky130_fd_pr__res_high_po w=1.41 l=9.00
-XMc1   cref vcm  ctr  vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; reference side
-XMc2   cmfb ncm  cts  vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; sense side
-XMcr   cref cref vdda vdda sky130_fd_pr__pfet_01v8_lvt w=50 l=0.5 nf=10 ad=7.25 as=8.70 pd=52.9 ps=63.5 ; balances XMcm
-XMcm   cmfb cmfb vdda vdda sky130_fd_pr__pfet_01v8_lvt w=50 l=0.5 nf=10 ad=7.25 as=8.70 pd=52.9 ps=63.5 ; 40 uA, short L keeps its pole high
+XMcta  ctr  ibt  vssa vssa sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8 ad=5.80 as=7.25 pd=42.3 ps=52.9  ; 8x, 80 uA each side
+XMctb  cts  ibt  vssa vssa sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8 ad=5.80 as=7.25 pd=42.3 ps=52.9
+XRdega ctr  dg1  vssa sky130_fd_pr__res_high_po w=1.41 l=9.00                                      ; 4.7 kOhm in two, same CM loop gain at twice the current
+XRdegb dg1  cts  vssa sky130_fd_pr__res_high_po w=1.41 l=9.00
+XMc1   cref vcm  ctr  vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2 ; reference side, 80 uA
+XMc2   cmfb ncm  cts  vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2 ; sense side
+XMcr   cref cref vdda vdda sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 nf=20 ad=14.5 as=15.2 pd=106 ps=111 ; balances XMcm
+XMcm   cmfb cmfb vdda vdda sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 nf=20 ad=14.5 as=15.2 pd=106 ps=111 ; 80 uA, as each load, so its pole sits 1.7x higher
 
 * ----------------------------------------------------------------------------
 * Start-up

@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # test_model.py   Error and noise model against known answers
 # ----------------------------------------------------------------------------
+import functools
 from dataclasses import replace
 
 import numpy as np
@@ -232,7 +233,8 @@ def test_search_keeps_the_code_of_the_prototype():
     stages = {code: ideal_stages(float(ladder.trim_factor(code) / ladder.trim_factor(CENTRE_CODE)))
               for code in range(ladder.LAST_CODE + 1)}
     filter_model = model.Filter(ideal_blocks(stages), trim.FIRST_PROBE)
-    trimmed, result = model.trimmed(filter_model, trim.search)
+    prototype = functools.partial(trim.search, target_db=ladder.TARGET_RATIO_DB)
+    trimmed, result = model.trimmed(filter_model, prototype)
     assert result.code == CENTRE_CODE
     assert trimmed.code == CENTRE_CODE
     assert abs(result.ratios[CENTRE_CODE] - ladder.TARGET_RATIO_DB) < 0.2

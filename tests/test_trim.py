@@ -10,7 +10,7 @@ import pytest
 from scipy import optimize
 
 from kirq import ladder
-from kirq.trim import RESIDUAL_LIMIT_DB, TrimError, search
+from kirq.trim import RESIDUAL_LIMIT_DB, TARGET_DB, TrimError, search
 
 CASES = Path(__file__).parent / "cases"
 
@@ -63,7 +63,7 @@ def test_search_finds_the_nearest_code(rc_factor, expected):
     assert np.argmin(np.abs(ladder.trim_factor(codes) - 1 / rc_factor)) == expected
 
     port = Port()
-    result = search(model_probe(rc_factor), port.write, port.read_back)
+    result = search(model_probe(rc_factor), port.write, port.read_back, target_db=ladder.TARGET_RATIO_DB)
     assert result.code == expected
     assert result.order[0] == 16
     assert set(result.ratios) == set(result.order)
@@ -74,7 +74,7 @@ def test_search_finds_the_nearest_code(rc_factor, expected):
 def test_model_rc_out_of_range_fails_the_trim(rc_factor):
     port = Port()
     with pytest.raises(TrimError, match="from the"):
-        search(model_probe(rc_factor), port.write, port.read_back)
+        search(model_probe(rc_factor), port.write, port.read_back, target_db=ladder.TARGET_RATIO_DB)
 
 
 def test_code_not_applied_fails_the_trim():
@@ -88,7 +88,7 @@ def test_code_not_applied_fails_the_trim():
 # ----------------------------------------------------------------------------
 @pytest.mark.parametrize("case", PROBES["constant"], ids=lambda case: f"{case['offset_db']:+g}dB")
 def test_ratio_never_reached_is_rc_out_of_range_and_fails_the_trim(case):
-    ratio = ladder.TARGET_RATIO_DB + case["offset_db"]
+    ratio = TARGET_DB + case["offset_db"]
     probe = Table(dict.fromkeys(range(ladder.LAST_CODE + 1), ratio))
     port = Port()
     with pytest.raises(TrimError, match="from the"):
@@ -155,17 +155,17 @@ def read_law(path):
     return ratios
 
 
-LADDER_CROSSING = optimize.brentq(lambda code: ladder.tone_ratio_db(code) - ladder.TARGET_RATIO_DB, 5.0, 15.0)
+LADDER_CROSSING = optimize.brentq(lambda code: ladder.tone_ratio_db(code) - TARGET_DB, 5.0, 15.0)
 
 
 class Law:
     def __init__(self, ratios):
         self.ratios = ratios
-        rising = np.flatnonzero((ratios[:-1] < ladder.TARGET_RATIO_DB) & (ratios[1:] >= ladder.TARGET_RATIO_DB))
+        rising = np.flatnonzero((ratios[:-1] < TARGET_DB) & (ratios[1:] >= TARGET_DB))
         if rising.size == 0:
             raise ValueError("law does not rise through the target inside the range")
         low = rising[0]
-        self.crossing = low + (ladder.TARGET_RATIO_DB - ratios[low]) / (ratios[low + 1] - ratios[low])
+        self.crossing = low + (TARGET_DB - ratios[low]) / (ratios[low + 1] - ratios[low])
 
     def __call__(self, code):
         if 0 <= code <= ladder.LAST_CODE:
@@ -192,14 +192,14 @@ def bracketing_answer(ratios, right_code):
     pair = [code for code in (lower, lower + 1) if 0 <= code <= ladder.LAST_CODE]
     if not pair:
         return None
-    kept = min(pair, key=lambda code: abs(ratios[code] - ladder.TARGET_RATIO_DB))
-    return kept if abs(ratios[kept] - ladder.TARGET_RATIO_DB) <= RESIDUAL_LIMIT_DB else None
+    kept = min(pair, key=lambda code: abs(ratios[code] - TARGET_DB))
+    return kept if abs(ratios[kept] - TARGET_DB) <= RESIDUAL_LIMIT_DB else None
 
 
 def test_laws_peak_and_fall_back_through_the_target():
     for corner, law in LAWS.items():
         peak = int(np.argmax(law.ratios))
-        assert law.ratios[peak] > ladder.TARGET_RATIO_DB + 12, corner
+        assert law.ratios[peak] > TARGET_DB + 12, corner
         if peak < ladder.LAST_CODE:
             assert np.all(np.diff(law.ratios[peak:]) < 0), corner
 
@@ -208,7 +208,7 @@ def test_laws_peak_and_fall_back_through_the_target():
     assert round(slow_cold.crossing) == 3
     assert slow_cold.ratios[29] == pytest.approx(13.7, abs=0.1)
     assert hot.ratios[24:26] == pytest.approx([13.8, 13.5], abs=0.05)
-    assert hot.ratios[23] > ladder.TARGET_RATIO_DB > hot.ratios[25]
+    assert hot.ratios[23] > TARGET_DB > hot.ratios[25]
 
 
 def test_law_extension_meets_the_recorded_ends():
@@ -249,7 +249,7 @@ def test_top_clamp_keeps_code_31(corner):
     result = search(probe, port.write, port.read_back)
     assert probe.probed == [16, 24, 28, 30, 31]
     assert result.code == 31
-    assert result.ratios[31] < ladder.TARGET_RATIO_DB
+    assert result.ratios[31] < TARGET_DB
 
 
 @pytest.mark.parametrize("corner", LAW_CORNERS)
@@ -259,7 +259,7 @@ def test_bottom_clamp_keeps_code_0(corner):
     result = search(probe, port.write, port.read_back)
     assert probe.probed == [16, 8, 4, 2, 1, 0]
     assert result.code == 0
-    assert result.ratios[0] > ladder.TARGET_RATIO_DB
+    assert result.ratios[0] > TARGET_DB
 
 
 @pytest.mark.parametrize("text", [

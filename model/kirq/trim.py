@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 from dataclasses import dataclass, field
 
-from kirq.ladder import LAST_CODE, TARGET_RATIO_DB
+from kirq.ladder import LAST_CODE
 
 FIRST_PROBE       = 16
 STEPS             = (8, 4, 2, 1)
@@ -13,6 +13,13 @@ STEPS             = (8, 4, 2, 1)
 # where the step below is steeper. A residual beyond 2.5 dB means an RC outside
 # the range or a code that does not reach the capacitors, so the trim fails.
 RESIDUAL_LIMIT_DB = 2.5
+
+# The built filter reads 12.87 to 13.02 dB at a 6.4 MHz centre over the three
+# corners (make trim-target), against 13.8 dB for the ideal prototype. The
+# op-amps' finite gain takes about 0.5 dB off the passband tone, and Riso and
+# the summing nodes most of the rest, so aiming at the prototype's ratio would
+# leave every trim about 0.6% low.
+TARGET_DB         = 13.0
 
 
 class TrimError(RuntimeError):
@@ -26,7 +33,7 @@ class TrimResult:
     order: list = field(default_factory=list)
 
 
-def search(probe, write, read_back, target_db=TARGET_RATIO_DB):
+def search(probe, write, read_back, target_db=TARGET_DB):
     result = TrimResult(code=FIRST_PROBE)
 
     def measure(code):
