@@ -12,7 +12,7 @@ BLOCKS  := $(basename $(notdir $(wildcard benches/blocks/*_tb.spice)))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all setup trim test pytest signoff rtl logic flow layout blocks models model-records \
-        crossings retrim compensation swing trim-laws layout-records plots results clean
+        crossings retrim compensation swing trim-laws trim-target layout-records plots results clean
 
 all: trim
 
@@ -117,6 +117,12 @@ compensation: setup layout
 # tone ratio at every code into tests/cases, for the trim search's tests
 trim-laws: setup layout
 	$(PYTHON) benches/trim_laws.py
+
+# tone ratio of the model filter centred at 6.4 MHz, the search's target
+trim-target: setup layout
+	$(PYTHON) benches/trim_target.py > build/trim_target.csv
+	$(PYTHON) doc/csvtable.py build/trim_target.csv "benches/trim_target.py (make trim-target) at $(COMMIT)" \
+	  "Tone ratio of the model filter at a 6.4 MHz centre, from make trim-target" > doc/trim_target.rst
 
 # the drawn op-amp with wire resistance, and under a threshold gradient, at tt
 COMMIT := $(shell git rev-parse --short HEAD)

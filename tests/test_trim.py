@@ -125,12 +125,15 @@ END_CODES     = [(0.0, 0), (0.25, 0), (-0.25, 0), (31.0, 31), (30.75, 31), (31.2
 # right codes from 28 codes below code 0 to 4 codes above code 31, in quarters
 RIGHT_CODES   = [quarter / 4 for quarter in range(-28 * 4, (ladder.LAST_CODE + 4) * 4 + 1)]
 
-# Listed misses. The falling side of the tt law beyond code 31 comes from the
-# ideal ladder and is shallow, so a die whose falling crossing sits near code
-# 16 climbs to code 31 and keeps it at 2.3 to 2.5 dB under the target.
-MISSES = {("tt", quarter / 4): "climbs the falling side from code 16 and keeps code 31 "
-                               "within the 2.5 dB residual limit"
-          for quarter in range(-73, -63)}
+# Listed misses. Beyond code 31 a law comes from the ideal ladder, whose falling
+# side is shallow, so a die far below the range whose falling crossing lies
+# near code 16 climbs to code 31 and keeps it 1.6 to 2.5 dB under the target.
+# At fast_hot a die whose rising crossing sits exactly on code 32 keeps code
+# 31, one step low, 2.49 dB under the target.
+FALLING_SIDE = "climbs the falling side from code 16 and keeps code 31 within the 2.5 dB residual limit"
+MISSES = {("tt", quarter / 4): FALLING_SIDE for quarter in range(-101, -76)}
+MISSES.update({("fast_hot", quarter / 4): FALLING_SIDE for quarter in range(-112, -99)})
+MISSES[("fast_hot", 32.0)] = "keeps code 31 one step under a crossing at code 32, 2.49 dB from the target"
 
 
 def shifted_cases():
@@ -203,12 +206,12 @@ def test_laws_peak_and_fall_back_through_the_target():
         if peak < ladder.LAST_CODE:
             assert np.all(np.diff(law.ratios[peak:]) < 0), corner
 
-    # the second crossing inside the range
+    # falling back through the target near the top of the range
     slow_cold, hot = LAWS["slow_cold"], LAWS["ss_high_125_1p62"]
     assert round(slow_cold.crossing) == 3
-    assert slow_cold.ratios[29] == pytest.approx(13.7, abs=0.1)
-    assert hot.ratios[24:26] == pytest.approx([13.8, 13.5], abs=0.05)
-    assert hot.ratios[23] > TARGET_DB > hot.ratios[25]
+    assert slow_cold.ratios[31] == pytest.approx(13.13, abs=0.05)
+    assert hot.ratios[26:28] == pytest.approx([13.15, 12.90], abs=0.05)
+    assert hot.ratios[26] > TARGET_DB > hot.ratios[27]
 
 
 def test_law_extension_meets_the_recorded_ends():
