@@ -7,6 +7,9 @@ second reading of the plan and the specification added four cases (D1 to D4).
 A review of the first transistor filter added L1 to L6, a review of the
 revised plan V1 to V4, and L7 was found while building the co-simulated trim.
 M1 to M7 were found while building the model, the logic bench and the flow.
+A review of the signed-off design added S1 to S12, and a review of the plan
+for the repairs and the gain steps G1 to G7, of which G6 is taken here and
+the rest come with the gain steps and the 16 MHz mode.
 Each finding below is kept with its failing case, its severity, the fix taken
 and the bench, row or test that covers it.
 
@@ -273,6 +276,103 @@ The findings of both readings are listed in the following table.
      - None in the kit. The flow times ss at -40 C and 1.60 V and ff at -40 C
        and 1.95 V, and the hold slack of 0.19 ns is left as margin.
      - flow bench; listed as not verified in the datasheet
+   * - S1
+     - The op-amp's wiring is not mirrored. One 4 fF coupling from inn to
+       cref sets the extracted supply rejection at 42.6 dB on its own, and the
+       worst mismatch sample gives 39.7 dB.
+     - major
+     - The op-amp is drawn mirrored about one axis, wiring included, with
+       cref, cmfb, kick and ncm on the axis or as mirrored pairs.
+     - ``supply_rejection`` and ``supply_rejection_mismatch`` on the
+       extracted op-amp; the README's table of what extraction moves
+   * - S2
+     - Each dummy stands in a guard ring of its own, 2 um from the end gate,
+       so the edge fingers see another neighbourhood than the inner ones.
+     - major
+     - Dummies abut the end fingers at the device's gate pitch inside its
+       ring, in the op-amp and in bias_tuned.
+     - the layout scripts and their figures; the mismatch rows
+   * - S3
+     - The loads, drivers and sinks sit 12 to 36.8 um apart, so a gradient
+       turns supply ripple into a differential signal that no mismatch sample
+       shows.
+     - major
+     - Every matched pair is interdigitated, the reference diodes on the axis.
+     - ``make layout-records`` (threshold gradient across the extracted
+       op-amp, ``doc/layout_gradient.rst``)
+   * - S4
+     - The outputs run 110 to 151 um on 0.3 um metal2 (46 and 63 Ohm) in
+       series with Rc, and no simulation sees it.
+     - major
+     - Output, supply, tail and Rs paths are drawn on wide stacked metal at
+       under 2 Ohm, with their squares beside the arrays in the scripts.
+     - ``make layout-records`` (extraction with resistance,
+       ``doc/layout_rc.rst``); the ripple and phase-margin rows
+   * - S5
+     - The tone ratio peaks about seven codes above the right code and reads
+       the target a second time about 25 codes higher.
+     - minor
+     - None in the search. The property is pinned by tests on the ratio laws
+       recorded at four corners. A die whose right code lies 16 to 28 codes
+       below code 0 can keep code 31 on the falling side (design failure
+       5.3), which stays listed.
+     - ``tests/test_trim.py`` (``make trim-laws``), with the listed misses
+   * - S6
+     - A loop in place comes within 0.7 deg of -180 deg at 4.3 MHz with
+       28.8 dB of loop gain (I2, slow_cold, code 0).
+     - major
+     - A 10 us rail-to-rail burst at 5.4 MHz, and the time until a small
+       6.4 MHz tone returns within 1 dB. The filter returns in 1.6 to 1.7 us
+       at the three corners.
+     - overload bench (project row ``overload_recovery``, 5 us)
+   * - S7
+     - The passband is tilted by about 0.85 dB at tt, most of the ripple.
+     - minor
+     - Rc is sized to clear the whole s^2 term of each integrator, which
+       includes the summing node's capacitance and the second pole, not only
+       C/wt (design failure 1.15). The tilt is under 0.15 dB and the ripple
+       0.46 dB at the three corners.
+     - trim bench (``tilt_db``, ``passband_ripple``); model bench
+       (``zero_match``)
+   * - S8
+     - The noise was blamed on the 20 kOhm input resistors.
+     - minor
+     - The README and datasheet name the op-amps and the cross resistors.
+       The op-amps' share was not lowered, because their loads have no
+       headroom left at ff and 125 C (design failure 1.8).
+     - trim bench (``input_noise``, stretch); ``make model-records`` noise
+       budget
+   * - S9
+     - The 16 MHz mode oscillates on today's op-amp.
+     - blocker for that mode
+     - Not built.
+     - none yet
+   * - S10
+     - At ff, res and cap low, 125 C and 1.62 V the common-mode loop has
+       47.1 deg and 8.4 dB.
+     - major
+     - The CMFB diode carries as much current as each load, which lifts the
+       pole of the load mirror 1.7 times, the degeneration is halved to keep
+       the loop gain, and the sense lead is 210 fF (design failure 1.16).
+     - ``make crossings``, every crossing at 50 deg and 10 dB or more
+   * - S11
+     - The model does not use scipy.
+     - minor
+     - scipy gives the Chebyshev prototype, refines the op-amp fit and bounds
+       the die records' failure rate.
+     - ``tests/test_ladder.py``, ``tests/test_model.py``,
+       ``tests/test_model_records.py``
+   * - S12
+     - The tail is 0.6 mV short of its 50 mV headroom at ss, res and cap low,
+       -40 C and 1.62 V.
+     - minor
+     - The tail mirror moved to 5 um fingers at the same ratio.
+     - ``make crossings`` (``tail_margin_mv``)
+   * - G6
+     - A rising-pair rule would fail a good die at the top clamp.
+     - minor
+     - No rising-pair rule.
+     - ``tests/test_trim.py`` (top clamp at right code 31.4, both end codes)
 
 2. Found sound
 ==============

@@ -163,10 +163,54 @@ close above it. Three attempts were made and kept as records.
      - the load mirror ratio moves and the outputs settle 0.47 V off
        (schematic)
 
-The degeneration stays at 9.4 kOhm and the case stays listed in
-``signoff/pending``. Every degeneration that lowers the crossover enough also
-divides the loop gain that corrects the load mirrors' systematic error, so
-the output common mode then misses the start-up band.
+Every degeneration that lowers the crossover enough also divides the loop
+gain that corrects the load mirrors' systematic error, so the output common
+mode then misses the start-up band. The loop was reshaped instead (1.16).
+
+1.15 Passband tilted by the summing node and the second pole
+-----------------------------------------------------------
+
+The passband rose by about 0.7 dB from 5.4 to 7.4 MHz at every corner, which
+was most of the 0.7 to 0.9 dB of ripple. The model, fed by the block benches
+at tt, named the cause. Removing the summing nodes' own capacitance (0.64 to
+0.83 pF, mostly the op-amp's Miller input) or the op-amp's second pole each
+took the tilt down to 0.12 to 0.17 dB, while the op-amp's DC gain, Riso, the
+switches and the source changed it by under 0.05 dB. Both add an s^2 term to
+the integrator, a conductance of -w^2 (Cs/wt + G/(wt p2)) that grows with
+frequency, and Rc = 1/(C wt) cancels only the bank's own C/wt. Rc is now
+sized to clear the whole s^2 term (``matched_zero_resistance`` in the model,
+printed as ``zero_match`` by the model bench), which raises it to 178, 239
+and 235 Ohm. I3 needs 58% more than 1/(C wt), because Riso and the pin load
+lower its second pole. The tilt is under 0.15 dB and the ripple 0.46 dB at the
+three corners (``signoff sim`` of the trim bench at commit 3516e8f). The
+passband gain falls from -0.35 to -1.35 dB at tt, because the op-amps' finite
+gain (41 to 43 dB in place) now damps the ladder without the peaking that hid
+it.
+
+1.16 Common-mode loop reshaped at its mirror pole
+-------------------------------------------------
+
+The common-mode crossover (about 45 MHz) had the pole of the CMFB mirror close
+above it, set by the diode's gm against the gates of both 100 um loads and its
+own. The diode now carries as much current as each load, 1:1 instead of 1:2,
+which lifts that pole about 1.7 times. The CMFB tails doubled to 80 uA a side
+and the degeneration halved to 4.7 kOhm, so the loop gain that holds the output
+common mode is unchanged. On the schematic this alone took ff, res and cap low,
+125 C and 1.62 V from 10.0 to 13.6 dB of common-mode gain margin. On the drawn
+op-amp the phase margin there was still 49.8 deg against the 50 deg aim of the
+crossings, and the common-mode sense capacitors grew from 100 to 210 fF, which
+gives 53.1 deg and 10.8 dB while the differential margin falls by 1.3 deg. The
+supply current rises by about 0.5 mA. A lower loop gain was not taken, because
+the output common mode already sits 86 mV under vdda/2 at fast_hot and code
+31, near the 90 mV band of the start-up bench.
+
+1.17 Tail headroom after the CMFB change
+----------------------------------------
+
+The tail headroom at ss, res and cap low, -40 C and 1.62 V was 49.4 mV, and
+46.6 mV with the reshaped CMFB. The tail mirror (XMbt, XM0, XMcta and XMctb)
+moved from 4 um to 5 um fingers at the same ratio, which lowers the tail's
+saturation voltage and gives 55.7 mV there.
 
 2. Bias
 =======
@@ -284,21 +328,33 @@ tt trims to code 11.
 5.3 Top code kept far beyond the bottom of the range
 ----------------------------------------------------
 
-The tone ratio at every code was recorded by ``make trim-laws`` (commit
-bda4d8a8afa5) at tt, slow_cold, fast_hot and at ss, res and cap high, 125 C
-and 1.62 V. The search tests shift each law so that its rising crossing sits
-anywhere from 28 codes below code 0 to 4 codes above code 31, and beyond
-code 31 a law is continued by the ideal ladder
-(``build/venv/bin/python -m pytest tests/test_trim.py`` at commit 16631e1).
-Every trim ends on the rising crossing or fails the residual check, except on
-the tt law with the rising crossing 16 to 18.25 codes below code 0. The
-falling crossing then lies near code 16, so the first probe reads under the
-target and the search climbs to code 31, which it keeps 2.3 to 2.5 dB under
-the target. The continued tt law falls by only 0.1 to 0.2 dB a code there,
-while the slow_cold and ss, high, 125 C laws fail such dies by 3.1 dB or more.
-Such a die has 2.3 times the RC that code 0 trims, far beyond any corner.
-These cases stay in the search tests as listed misses, and the search is
-unchanged.
+The tone ratio at every code is recorded by ``make trim-laws`` at tt,
+slow_cold, fast_hot and at ss, res and cap high, 125 C and 1.62 V. The search
+tests shift each law so that its rising crossing sits anywhere from 28 codes
+below code 0 to 4 codes above code 31, and beyond either end a law is
+continued by the ideal ladder. Every trim ends on the rising crossing or fails
+the residual check, except where the die's falling crossing lies near code 16.
+The first probe then reads under the target, the search climbs to code 31 and
+keeps it 1.6 to 2.5 dB under the 13.0 dB target. This happens on the tt law
+with the rising crossing 19.25 to 25.25 codes below code 0 and on the fast_hot
+law 25 to 28 codes below, where the continued law falls by only 0.1 to 0.2 dB
+a code. Such a die has more than twice the RC that code 0 trims, far beyond
+any corner. At fast_hot a die whose crossing sits exactly on code 32 also
+keeps code 31, one step low at 2.49 dB. The cases stay in the search tests as
+listed misses, and the search is unchanged. With the prototype's 13.8 dB
+target the first kind covered only 16 to 18.25 codes below code 0 on the tt
+law.
+
+5.4 Trim aimed 0.6% low
+-----------------------
+
+With the Q compensation of 1.15 every corner trimmed 0.4 to 0.6% under
+6.4 MHz, and ss, res and cap high, 125 C and 1.62 V ended at code 1 and
+6.258 MHz, 2.2% low against the 2% aim of the crossings. The search aimed at
+13.8 dB, the ideal prototype's tone ratio at 6.4 MHz, while the built filter
+reads 12.88 to 13.03 dB when it is centred there, because the op-amps' finite
+gain takes about 0.5 dB off the passband tone. The target is now 13.0 dB, from
+``make trim-target``.
 
 6. Layout
 =========
@@ -341,10 +397,13 @@ more room in ``layout/draw.tcl``.
 ----------------------------------------
 
 The supply rejection at tt fell from 221 dB on the schematic to 47 dB with
-the drawn op-amp, because the wiring of the two halves is not mirrored and
-each side of the differential output sees vdda through different
-capacitance. It still meets its 35 dB limit, with 45.5 dB at fast_hot and
-39.7 dB over the mismatch samples in the sign-off run.
+the first drawn op-amp, because the wiring of the two halves was not mirrored
+and each side of the differential output saw vdda through different
+capacitance. The op-amp is now drawn mirrored about one axis, wiring
+included, and gives 85 to 94 dB at the three corners. Over the 20 mismatch
+samples at tt the worst is 44.1 dB, short of the 45 dB aimed at, because
+random mismatch of the devices now sets it (``signoff sim`` of the trim bench
+with 20 samples at commit 3516e8f).
 
 7. Model
 ========
