@@ -60,6 +60,7 @@ flow:
 # Layouts from the kit's device generators
 # ----------------------------------------------------------------------------
 
+COMMIT  := $(shell git rev-parse --short HEAD)
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := bias_tuned opamp
 
@@ -101,17 +102,17 @@ blocks: models
 
 crossings: setup layout
 	$(PYTHON) benches/crossings.py > build/crossings.csv
-	$(PYTHON) doc/csvtable.py build/crossings.csv "benches/crossings.py (make crossings)" \
+	$(PYTHON) doc/csvtable.py build/crossings.csv "benches/crossings.py (make crossings) at $(COMMIT)" \
 	  "Worst figures at each crossing, from make crossings" > doc/crossings.rst
 
 retrim: setup layout
 	$(PYTHON) benches/retrim.py > build/retrim.csv
-	$(PYTHON) doc/csvtable.py build/retrim.csv "benches/retrim.py (make retrim)" \
+	$(PYTHON) doc/csvtable.py build/retrim.csv "benches/retrim.py (make retrim) at $(COMMIT)" \
 	  "Code held across temperature, from make retrim" > doc/retrim.rst
 
 compensation: setup layout
 	$(PYTHON) benches/compensation.py > build/compensation.csv
-	$(PYTHON) doc/csvtable.py build/compensation.csv "benches/compensation.py (make compensation)" \
+	$(PYTHON) doc/csvtable.py build/compensation.csv "benches/compensation.py (make compensation) at $(COMMIT)" \
 	  "Trim with each part of the compensation removed, from make compensation" > doc/compensation.rst
 
 # tone ratio at every code into tests/cases, for the trim search's tests
@@ -125,8 +126,6 @@ trim-target: setup layout
 	  "Tone ratio of the model filter at a 6.4 MHz centre, from make trim-target" > doc/trim_target.rst
 
 # the drawn op-amp with wire resistance, and under a threshold gradient, at tt
-COMMIT := $(shell git rev-parse --short HEAD)
-
 layout-records: setup layout
 	$(PYTHON) benches/layout_records.py rc > build/layout_rc.csv
 	$(PYTHON) doc/csvtable.py build/layout_rc.csv "benches/layout_records.py rc (make layout-records) at $(COMMIT)" \
