@@ -64,6 +64,11 @@ draw::widths $trunk
 
 proc w {name} { return [lindex [dict get $::size $name] 0] }
 proc l {name} { return [lindex [dict get $::size $name] 1] }
+proc nf {name} { return [lindex [dict get $::size $name] 2] }
+
+# every finger of one device, alone or between dummies
+proc every {name} { return [lrepeat [nf $name] $name] }
+proc flanked {name} { return [concat - [every $name] -] }
 
 # Two fingers a drain strip, in the order of the strips' owners, between
 # dummies. A device's fingers come from the table.
@@ -97,11 +102,16 @@ cellname rename (UNNAMED) opamp
 
 # vssa 1.5 um, 0.6 um and 29 um, 1 and 19 sq, 0.67 Ohm
 set y 0
-set y [draw::fingers bt XMbt $nfet 0 $y [w XMbt] [l XMbt] {- XMbt -} \
+set y [draw::fingers bt XMbt $nfet 0 $y [w XMbt] [l XMbt] [flanked XMbt] \
     {XMbt {ibt ibt vssa}} {vssa ibt} {ibt} heavy {vssa}]
 
 # vssa 0.66 um, 10.5 um and 18.2 um, 16 and 28 sq, 1.26 Ohm
-set owners {XM0 XM0 XMcta XMctb XM0 XM0 XM0 XM0 XMcta XMctb XM0 XM0}
+# XM0's drain strips around the CMFB tails' in each half, the halves mirrored
+# with XMcta and XMctb swapped
+set outer [expr {([nf XM0] / 4 + 1) / 2}]
+set half [concat [lrepeat $outer XM0] [lrepeat [expr {[nf XMcta] / 4}] XMcta XMctb] \
+    [lrepeat [expr {[nf XM0] / 4 - $outer}] XM0]]
+set owners [concat $half [string map {XMcta XMctb XMctb XMcta} [lreverse $half]]]
 set y [draw::fingers tails tails $nfet 0 [expr {$y + 0.5}] [w XM0] [l XM0] [fingers $owners] \
     {XM0 {tail ibt vssa} XMcta {ctr ibt vssa} XMctb {cts ibt vssa}} \
     {vssa ctr cts vssa tail} {ibt} heavy {vssa tail}]
@@ -128,19 +138,19 @@ for {set k -$count} {$k <= $count} {incr k} {
 # ----------------------------------------------------------------------------
 
 set y [draw::channel kick [expr {$y + 0.3}] {vssa {xn xp}}]
-draw::fingers kick XMkn $nfet -1.5 $y [w XMkn] [l XMkn] {XMkn} {XMkn {xn kick vssa}} {} {kick} first d
-set y [draw::fingers kick XMkp $nfet 1.5 $y [w XMkp] [l XMkp] {XMkp} {XMkp {xp kick vssa}} {} {kick} first d flip 1]
+draw::fingers kick XMkn $nfet -1.5 $y [w XMkn] [l XMkn] [every XMkn] {XMkn {xn kick vssa}} {} {kick} first d
+set y [draw::fingers kick XMkp $nfet 1.5 $y [w XMkp] [l XMkp] [every XMkp] {XMkp {xp kick vssa}} {} {kick} first d flip 1]
 
 set y [draw::channel detector [expr {$y + 0.3}] {vssa kick}]
-set y [draw::fingers detector XMsd $nfet 0 $y [w XMsd] [l XMsd] {XMsd} {XMsd {kick ncm vssa}} {} {ncm} first d]
+set y [draw::fingers detector XMsd $nfet 0 $y [w XMsd] [l XMsd] [every XMsd] {XMsd {kick ncm vssa}} {} {ncm} first d]
 
 # ----------------------------------------------------------------------------
 # CMFB pair, mirrored
 # ----------------------------------------------------------------------------
 
 set y [draw::channel cmfb [expr {$y + 0.3}] {vssa {ctr cts} cref cmfb}]
-draw::fingers cmfb XMc1 $nlvt -4 $y [w XMc1] [l XMc1] {- XMc1 -} {XMc1 {cref vcm ctr}} {} {vcm}
-set y [draw::fingers cmfb XMc2 $nlvt 4 $y [w XMc2] [l XMc2] {- XMc2 -} {XMc2 {cmfb ncm cts}} {} {ncm} \
+draw::fingers cmfb XMc1 $nlvt -4 $y [w XMc1] [l XMc1] [flanked XMc1] {XMc1 {cref vcm ctr}} {} {vcm}
+set y [draw::fingers cmfb XMc2 $nlvt 4 $y [w XMc2] [l XMc2] [flanked XMc2] {XMc2 {cmfb ncm cts}} {} {ncm} \
     flip 1 level 1]
 
 # ----------------------------------------------------------------------------
@@ -175,7 +185,7 @@ set y [resistors nulling $y \
 # ----------------------------------------------------------------------------
 
 # vssa 1.5 um, 0.8 um and 29 um, 1 and 19 sq, 0.67 Ohm
-set y [draw::fingers bf XMbf $nfet 0 [expr {$y + 0.8}] [w XMbf] [l XMbf] {- XMbf -} \
+set y [draw::fingers bf XMbf $nfet 0 [expr {$y + 0.8}] [w XMbf] [l XMbf] [flanked XMbf] \
     {XMbf {ibf ibf vssa}} {vssa ibf} {ibf} heavy {vssa}]
 
 # outp, outn 0.97 um, 41.7 um and 4.1 um, 43 and 4 sq, 1.00 Ohm
@@ -203,7 +213,7 @@ set y [draw::fingers cmfbloads cmfbloads $plvt 0 [expr {$y + 0.5}] [w XMcr] [l X
     {XMcr {cref cref vdda} XMcm {cmfb cmfb vdda}} {vdda cref cmfb vdda} {vdda cref cmfb vdda} heavy {vdda}]
 
 set y [draw::channel pullup [expr {$y + 0.3}] {vdda kick}]
-set y [draw::fingers pullup XMsp $plvt 0 $y [w XMsp] [l XMsp] {XMsp} {XMsp {kick cref vdda}} {} {cref} first d]
+set y [draw::fingers pullup XMsp $plvt 0 $y [w XMsp] [l XMsp] [every XMsp] {XMsp {kick cref vdda}} {} {cref} first d]
 
 draw::rect nwell [expr {-$draw::extent - 0.5}] $well [expr {$draw::extent + 0.5}] [expr {$y + 0.3}]
 
