@@ -424,10 +424,17 @@ follows cal_req through two more. The stock flow places it in 13 cells on a
 
 The op-amp and the tuned bias are drawn by ``layout/opamp.tcl`` and
 ``layout/bias_tuned.tcl`` from the kit's device generators, and both pass DRC
-and LVS in their own sign-off configurations. The input pair is a
-common-centroid quad, and the mirrors and the Rs segments are interdigitated
-with dummies. The drawn op-amp covers 9485 um2 and the tuned bias 13016 um2.
-Every net that a bench probes is labelled in the layout script.
+and LVS in their own sign-off configurations. The op-amp is mirrored about one
+vertical axis, wiring included. Each matched pair is one generated device
+whose fingers alternate between its two sides, and the mirrors' reference
+diodes sit on the axis. Every dummy abuts the end finger of its device inside
+the device's ring. The output, supply and tail paths of the op-amp are drawn
+under 2 Ohm of metal from the farthest finger to the pin. In the tuned bias the
+Rs segments are chained in order with strapped heads, and each trimmed node
+falls straight into its switch, which keeps the Rs path under 2 Ohm of metal
+at every code. The drawn op-amp covers 11973 um2 and the tuned bias 11019 um2,
+from ``signoff run`` on their configurations at commit bc135cf. Every net that
+a bench probes is labelled in the layout script.
 
 .. figure:: figures/opamp_layout.png
 

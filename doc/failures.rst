@@ -327,6 +327,13 @@ each side of the differential output sees vdda through different
 capacitance. It still meets its 35 dB limit, with 45.5 dB at fast_hot and
 39.7 dB over the mismatch samples in the sign-off run.
 
+The op-amp has since been redrawn mirrored about one axis, with cref and cmfb
+on a mirrored pair of trunks. The trim bench then gives 89.8 dB at tt,
+96.2 dB at fast_hot and 86.3 dB at slow_cold (``signoff sim
+signoff/kirqtrimfilter.toml trim --corner CORNER --samples 0`` at commit
+59f0799). The common-mode gain margin at fast_hot fell from 11.5 to 10.6 dB
+in the same redraw (``loop --corner fast_hot``), still over its 10 dB limit.
+
 7. Model
 ========
 
