@@ -14,7 +14,6 @@ namespace eval draw {
     variable tracks {}      ;# row net y x0 x1 width heavy
     variable taps           ;# channel,net -> list of x, y and kind
     variable slots          ;# channel,net -> y
-    variable side           ;# net -> L or R
     variable width          ;# net -> trunk width
     variable lane           ;# net -> channel track width
     variable slotwidth      ;# channel,net -> track width
@@ -43,11 +42,6 @@ proc draw::stack {x y {m1 {0.26 0.40}}} {
     centred metal2 $x $y 0.40 0.28
     centred via2   $x $y 0.28 0.28
     centred metal3 $x $y 0.40 0.40
-}
-
-proc draw::mirror {pairs} {
-    variable side
-    foreach {left right} $pairs { set side($left) L; set side($right) R }
 }
 
 # Channel tracks at least 0.5 um wide also run on metal4, unless plain lists
@@ -184,9 +178,11 @@ proc draw::strips {fingers nets {first s}} {
 
 # Draws one generated device whose fingers belong to several devices.
 # buses lists strip nets, bottom to top, that join on metal2 inside the
-# array (twice for a rail on both sides); a net in heavy also gets metal3 over
-# its bus. Other strip nets drop stubs to the channel named row. gates lists
-# the gate nets, bottom to top, on buses above the array from gate level on.
+# array (twice for a rail on both sides, - for an empty slot); a net in heavy
+# also gets metal3 over its bus, and metal4 along its track where the bus is
+# at least 0.5 um wide. Other strip nets drop stubs to the channel named row.
+# gates lists the gate nets, bottom to top, on buses above the array from gate
+# level on.
 proc draw::fingers {row name gen x y w l fingers nets buses gates args} {
     variable dev
     set options [dict merge {heavy {} first s flip 0 level 0} $args]
@@ -498,7 +494,6 @@ proc draw::wire {columns ports labels {joined {}}} {
     variable tracks
     variable taps
     variable slots
-    variable side
     variable width
     variable extent
     variable sides

@@ -58,8 +58,6 @@ set trunk {
 set ports  {inp inn outp outn ncm vcm ibt ibf vdda vssa}
 set probes {tail xn xp}
 
-# left and right nets of the mirrored halves
-draw::mirror {inp inn xn xp outp outn zp zn ctr cts dg1 dg3 cref cmfb}
 draw::widths $trunk
 
 proc w {name} { return [lindex [dict get $::size $name] 0] }
