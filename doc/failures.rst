@@ -405,6 +405,13 @@ samples at tt the worst is 44.1 dB, short of the 45 dB aimed at, because
 random mismatch of the devices now sets it (``signoff sim`` of the trim bench
 with 20 samples at commit 3516e8f).
 
+The op-amp has since been redrawn mirrored about one axis, with cref and cmfb
+on a mirrored pair of trunks. The trim bench then gives 89.8 dB at tt,
+96.2 dB at fast_hot and 86.3 dB at slow_cold (``signoff sim
+signoff/kirqtrimfilter.toml trim --corner CORNER --samples 0`` at commit
+59f0799). The common-mode gain margin at fast_hot fell from 11.5 to 10.6 dB
+in the same redraw (``loop --corner fast_hot``), still over its 10 dB limit.
+
 7. Model
 ========
 
