@@ -7,6 +7,8 @@ import subprocess
 import sys
 from concurrent.futures import ProcessPoolExecutor
 
+import numpy as np
+
 from corners import CELLS, DRAWN, ROOT, header
 from crossings import loop, trim
 
@@ -60,6 +62,62 @@ def resistive():
     if not re.search(r"(?m)^R", text):
         raise SystemExit("layout_records.py: the resistive extraction holds no resistor")
     return text
+
+
+# The resistive extraction keeps every finger and contact as a node of its own
+# (about 21,000 resistors), which no filter bench finishes in hours. Each port
+# of the op-amp is therefore given the resistance that its metal and contacts
+# put between the pin and its device terminals, all drawing an equal share of
+# the current, in series with the capacitance-only netlist.
+PORTS = ("inp", "inn", "outp", "outn", "ncm", "vcm", "ibt", "ibf", "vdda", "vssa")
+
+
+def port_resistance(text):
+    resistors = [line.split()[1:4] for line in text.splitlines() if line.startswith("R")]
+    terminals = {node for line in text.splitlines() if line.startswith("X") for node in line.split()[1:5]}
+    found = {}
+    for port in PORTS:
+        branches = [(a, b, float(value)) for a, b, value in resistors
+                    if a.split("__")[0] == port and b.split("__")[0] == port]
+        # nodes that reach the pin through the net's own resistors
+        reached, frontier = {port}, [port]
+        while frontier:
+            node = frontier.pop()
+            for a, b, _ in branches:
+                for x, y in ((a, b), (b, a)):
+                    if x == node and y not in reached:
+                        reached.add(y)
+                        frontier.append(y)
+        nodes = sorted(reached - {port})
+        ends = [node for node in nodes if node in terminals]
+        if not branches or not ends:
+            found[port] = 0.0
+            continue
+        index = {node: k for k, node in enumerate(nodes)}
+        conductance = np.zeros((len(nodes), len(nodes)))
+        for a, b, value in branches:
+            for x, y in ((a, b), (b, a)):
+                if x in index:
+                    conductance[index[x], index[x]] += 1 / value
+                    if y in index:
+                        conductance[index[x], index[y]] -= 1 / value
+        current = np.zeros(len(nodes))
+        current[[index[node] for node in ends]] = 1 / len(ends)
+        voltage = np.linalg.solve(conductance, current)
+        found[port] = float(voltage[[index[node] for node in ends]].mean())
+    return found
+
+
+def lumped(merged, resistance):
+    core = merged.replace(".subckt opamp ", ".subckt opamp_core ", 1)
+    if core == merged:
+        raise SystemExit("layout_records.py: the merged netlist has no opamp subcircuit")
+    inner = " ".join(f"{port}_core" for port in PORTS)
+    lines = [core, f".subckt opamp {' '.join(PORTS)}", f"Xcore {inner} opamp_core"]
+    for port in PORTS:
+        lines.append(f"Rport_{port} {port} {port}_core {max(resistance[port], 1e-3):.6g}")
+    lines.append(".ends opamp")
+    return "\n".join(lines) + "\n"
 
 
 # ----------------------------------------------------------------------------
@@ -143,8 +201,12 @@ def figures(variant, opamp, benches):
 def main(record):
     merged = (ROOT / "build" / "layout" / "opamp.spice").read_text()
     if record == "rc":
+        resistance = port_resistance(resistive())
+        for port in PORTS:
+            print(f"{port} = {resistance[port]:.4g}", file=sys.stderr)
         jobs = [("capacitance only, fingers merged", merged, ("trim", "loop")),
-                ("resistance and capacitance", resistive(), ("trim", "loop"))]
+                ("with the port resistance of the resistive extraction", lumped(merged, resistance),
+                 ("trim", "loop"))]
         names = TRIM + LOOP
     elif record == "gradient":
         jobs = [("none", merged, ("trim",)),

@@ -1,4 +1,4 @@
-.. Written by benches/crossings.py (make crossings) at 3516e8f; do not edit.
+.. Written by benches/crossings.py (make crossings) at e691a42; do not edit.
 
 .. list-table:: Worst figures at each crossing, from make crossings
    :header-rows: 1
@@ -39,7 +39,7 @@
      - 60.06
      - -1.712
      - 63.95
-     - 64.85
+     - 64.84
      - 14.05
      - 14.63
      - 108.5
@@ -53,7 +53,7 @@
      - 60.67
      - -1.302
      - 60.96
-     - 53.08
+     - 53.07
      - 12.98
      - 10.77
      - 73.71
@@ -67,7 +67,7 @@
      - 60.66
      - -1.372
      - 62.17
-     - 54.16
+     - 54.15
      - 13.45
      - 13.89
      - 55.69
@@ -95,7 +95,7 @@
      - 60.33
      - -1.548
      - 63.55
-     - 65.74
+     - 65.73
      - 14.44
      - 15.94
      - 155.3
@@ -109,7 +109,7 @@
      - 60.69
      - -1.385
      - 63.09
-     - 64.25
+     - 64.24
      - 13.65
      - 16.73
      - 230.6
@@ -135,9 +135,9 @@
      - 0.1806
      - 0.4775
      - 60.53
-     - -1.523
+     - -1.522
      - 65.29
-     - 67.07
+     - 67.06
      - 15.06
      - 18.89
      - 223
@@ -151,7 +151,7 @@
      - 60.67
      - -1.302
      - 60.96
-     - 53.08
+     - 53.07
      - 12.98
      - 10.77
      - 73.71

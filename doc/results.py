@@ -29,12 +29,16 @@ SOURCES = {"logic": "RTL in Icarus", "flow": "routed trim_ctrl, OpenROAD",
 # printed figures that no row judges, by bench, with their datasheet names
 FIGURES = (("trim", "code", "Trim code kept", ""),
            ("trim", "gain_db", "Passband gain at 6.4 MHz, after trim", "dB"),
+           ("trim", "tilt_db", "Passband tilt, gain at 7.4 MHz less gain at 5.4 MHz", "dB"),
            ("tone", "gain_db", "Gain of the +6.0 MHz tone after the co-simulated trim", "dB"),
+           ("overload", "burst_out_vpp", "out_i during the overload burst, peak-to-peak differential", "V"),
            ("model", "wt1_mhz", "wt of the I1 op-amp in place, at the kept code", "MHz"),
            ("model", "wt2_mhz", "wt of the I2 op-amp in place, at the kept code", "MHz"),
            ("model", "wt3_mhz", "wt of the I3 op-amp in place, at the kept code", "MHz"),
            ("model", "excess_phase1_deg", "Excess phase of the I1 op-amp at 6.4 MHz", "deg"),
            ("model", "excess_phase3_deg", "Excess phase of the I3 op-amp at 6.4 MHz", "deg"),
+           ("model", "zero_match1", "Rc of I1 over the Rc that clears its s^2 term", ""),
+           ("model", "zero_match3", "Rc of I3 over the Rc that clears its s^2 term", ""),
            ("model", "model_ripple_db", "Passband ripple of the trimmed model", "dB"),
            ("model", "model_noise_nv", "Input-referred noise at 6.4 MHz, model", "nV/rtHz"))
 

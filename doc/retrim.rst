@@ -1,4 +1,4 @@
-.. Written by benches/retrim.py (make retrim); do not edit.
+.. Written by benches/retrim.py (make retrim) at e691a42; do not edit.
 
 .. list-table:: Code held across temperature, from make retrim
    :header-rows: 1
@@ -13,71 +13,71 @@
      - -40
      - 26
      - -40
-     - 6.4119
-     - 0.942
+     - 6.3827
+     - 0.471
    * - low
      - -40
      - 26
      - 0
-     - 6.3139
-     - 1.015
+     - 6.2852
+     - 0.527
    * - low
      - -40
      - 26
      - 27
-     - 6.2361
-     - 1.009
+     - 6.2079
+     - 1.138
    * - low
      - -40
      - 26
      - 60
-     - 6.1295
-     - 2.200
+     - 6.1019
+     - 2.651
    * - low
      - -40
      - 26
      - 90
-     - 6.0224
-     - 4.676
+     - 5.9954
+     - 4.793
    * - low
      - -40
      - 26
      - 125
-     - 5.8869
-     - 8.172
+     - 5.8606
+     - 7.898
    * - high
      - 125
      - 0
      - -40
-     - 7.0303
-     - 4.403
+     - 6.9978
+     - 4.131
    * - high
      - 125
      - 0
      - 0
-     - 6.9210
-     - 3.228
+     - 6.8892
+     - 3.039
    * - high
      - 125
      - 0
      - 27
-     - 6.8349
-     - 2.423
+     - 6.8034
+     - 2.283
    * - high
      - 125
      - 0
      - 60
-     - 6.7166
-     - 1.565
+     - 6.6858
+     - 1.452
    * - high
      - 125
      - 0
      - 90
-     - 6.5976
-     - 1.036
+     - 6.5673
+     - 0.898
    * - high
      - 125
      - 0
      - 125
-     - 6.4458
-     - 0.852
+     - 6.4163
+     - 0.560

@@ -87,3 +87,32 @@ def test_garbled_finger_line_is_refused(tmp_path, monkeypatch, line):
     (tmp_path / "fingers.txt").write_text(f"# header\n{line}\n")
     with pytest.raises(ValueError):
         layout_records.positions()
+
+
+# ----------------------------------------------------------------------------
+# Port resistance of the resistive extraction
+# ----------------------------------------------------------------------------
+RESISTIVE = ("Xa outp__t1 g s vssa nfet\n"
+             "Xb outp__t2 g s vssa nfet\n"
+             "R0 outp outp__n1 2.0\n"
+             "R1 outp__n1 outp__t1 4.0\n"
+             "R2 outp__t2 outp__n1 8.0\n"
+             "R3 outp__t1 outp__stray 1e6\n"
+             "R4 vssa__x vssa__y 5.0\n")
+
+
+def test_port_resistance_shares_the_current_equally():
+    found = layout_records.port_resistance(RESISTIVE)
+    # 2 Ohm carries all of it, then half through 4 Ohm and half through 8 Ohm
+    assert found["outp"] == pytest.approx(2.0 + (4.0 + 8.0) / 4, rel=1e-9)
+    assert found["outn"] == 0.0
+    assert found["vssa"] == 0.0
+
+
+def test_lumped_netlist_puts_each_port_in_series():
+    text = layout_records.lumped(".subckt opamp inp inn outp outn ncm vcm ibt ibf vdda vssa\n.ends opamp\n",
+                                 dict.fromkeys(layout_records.PORTS, 2.5))
+    assert ".subckt opamp_core " in text
+    assert re.search(r"^Rport_outp outp outp_core 2.5$", text, re.M)
+    with pytest.raises(SystemExit):
+        layout_records.lumped("* no subcircuit\n", dict.fromkeys(layout_records.PORTS, 1.0))
