@@ -114,7 +114,10 @@ compensation: setup layout
 	$(PYTHON) doc/csvtable.py build/compensation.csv "benches/compensation.py (make compensation)" \
 	  "Trim with each part of the compensation removed, from make compensation" > doc/compensation.rst
 
-# the drawn op-amp with wire resistance, and under a threshold gradient, at tt
+# The drawn op-amp with wire resistance, and under a threshold gradient, at tt.
+# The resistive extraction holds about 21600 resistors among 1214 nodes, and
+# its loop bench took about 20 minutes a loop on the machine of the first run,
+# so the rc record runs for hours.
 COMMIT := $(shell git rev-parse --short HEAD)
 
 layout-records: setup layout
