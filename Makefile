@@ -125,7 +125,8 @@ trim-target: setup layout
 	$(PYTHON) doc/csvtable.py build/trim_target.csv "benches/trim_target.py (make trim-target) at $(COMMIT)" \
 	  "Tone ratio of the model filter at a 6.4 MHz centre, from make trim-target" > doc/trim_target.rst
 
-# the drawn op-amp with wire resistance, and under a threshold gradient, at tt
+# the drawn op-amp with the port resistance of its resistive extraction, and
+# under a threshold gradient, at tt
 layout-records: setup layout
 	$(PYTHON) benches/layout_records.py rc > build/layout_rc.csv
 	$(PYTHON) doc/csvtable.py build/layout_rc.csv "benches/layout_records.py rc (make layout-records) at $(COMMIT)" \
