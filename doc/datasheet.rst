@@ -139,9 +139,10 @@ schematics with estimated wire loads and junction areas.
 --------------------
 
 With cal_en low the test switches are open and the code register holds its
-value. The passband gain at 6.4 MHz is -0.35 dB at tt into the specified load,
-of which 0.11 dB is the divider of Riso into 20 kOhm. The outputs rest at
-vcm, and the supply current is 7.0 mA at tt and code 11.
+value. The passband gain at 6.4 MHz is -1.35 dB at tt into the specified load,
+of which 0.11 dB is the divider of Riso into 20 kOhm and most of the rest the
+op-amps' finite gain of 41 to 43 dB in place. The outputs rest at vcm, and the
+supply current is 7.5 mA at tt and code 11.
 
 4.2 Start-up trim
 -----------------
@@ -169,7 +170,7 @@ runs it through trim_ctrl co-simulated in Icarus.
      - codes 16, then binary steps of 8, 4, 2 and 1
    * - 4
      - Probe the code across the crossing if it was not probed, and keep the
-       bracketing code whose ratio lies nearer the 13.8 dB target.
+       bracketing code whose ratio lies nearer the 13.0 dB target.
      - a kept ratio more than 2.5 dB from the target fails the trim
    * - 5
      - Write the kept code and read it back while cal_en is still high.
@@ -178,12 +179,26 @@ runs it through trim_ctrl co-simulated in Icarus.
      - Drop cal_req, stop the tones and run the clock until cal_en reads low.
      - two rising edges of clk
 
+The target is the ratio of the built filter when it is centred at 6.4 MHz,
+which the model gives as 12.88 to 13.03 dB over the three corners. The ideal
+prototype reads 13.8 dB, and aiming at it would leave every trim about 0.6%
+low.
+
+.. include:: trim_target.rst
+
 The ratio rises by about 3 dB a code step near the crossing. Above the
-crossing it peaks about seven codes higher and then falls slowly, but at tt it
-is still 3.8 dB above the target 20 codes above the crossing (figure 3). The
-first probe at code 16 never lies more than 16 codes above the crossing, so
-the search is not misled by the fall. The 2.5 dB limit catches a trim that never reached the capacitors, such as a
-reversed code bus, which reads back correctly (``doc/reversed_bus.rst``).
+crossing it peaks six to eight codes higher and then falls slowly, and at
+ss, res and cap high, 125 C and 1.62 V it falls through the target again 26
+codes above the crossing (figure 3). A probe below the target moves the search
+up and one above it moves it down, so on the falling side every step leads
+away from that second crossing. The ratio laws recorded at four corners by
+``make trim-laws`` are shifted in the search's tests so that the right code
+lies from 28 codes below code 0 to 4 codes above code 31. Every trim ends on the
+rising crossing or fails, except a die far below the range whose falling
+crossing lies near code 16, which can keep code 31 (design failure 5.3). Such
+a die has more than twice the RC that code 0 trims. The 2.5 dB limit also
+catches a trim that never reached the capacitors, such as a reversed code bus,
+which reads back correctly (``doc/reversed_bus.rst``).
 
 4.3 Write port timing
 ---------------------
@@ -264,7 +279,7 @@ gain of each integrator's op-amp, fitted as A(s) = a0 / ((1 + s a0/wt)(1 +
 s/p2)), each bank's capacitance and switch resistance, each resistor geometry,
 the summing node's own admittance, and the op-amp's input noise from
 ``.noise``. The model bench compares it with the transistor filter at the
-model's own trim code, and the two agree within 0.27 dB over the passband at
+model's own trim code, and the two agree within 0.3 dB over the passband at
 every corner (section 5.1). The records below come from the model alone,
 through ``make model-records``, and are too long for sign-off.
 
@@ -317,13 +332,12 @@ following table, against the filter as built.
 
 With Rc shorted the trim still finds a code within 2.5 dB of its target, but
 the integrators' excess phase lifts the high poles. The response then peaks
-by 11 to 12 dB near 7.7 MHz, and the ripple over 5.4 to 7.4 MHz rises from
-0.70 to 0.92 dB to 2.1 to 4.2 dB. Its centre frequency in the table is the
-mean of two -3 dB points found from that peak, not a shifted passband. With
-the tuned bias held at code 10 the centre is still set by the capacitors, but
-wt no longer follows 1/RC. The ripple then spreads from 0.65 to 1.50 dB over
-the corners, against 0.70 to 0.92 dB as built, and reaches the 1.5 dB limit
-at slow_cold (code 3).
+near 7.7 MHz, and the ripple over 5.4 to 7.4 MHz rises from 0.46 dB to 2.0
+to 4.1 dB. Its centre frequency in the table is the mean of two -3 dB points
+found from that peak, not a shifted passband. With the tuned bias held at
+code 10 the centre is still set by the capacitors, but wt no longer follows
+1/RC. The ripple then spreads from 0.47 to 0.75 dB over the corners, against
+0.46 dB at every corner as built, and is worst at fast_hot (code 21).
 
 5.4 Noise
 ---------
@@ -331,11 +345,14 @@ at slow_cold (code 3).
 At 6.4 MHz every summing node reaches the output as the input does, so each
 resistor's noise current counts in full. ngspice has no periodic noise
 analysis, so the figures are estimates from ``.noise`` with the code and the
-test switches static. The trim bench measures 88 to 118 nV/rtHz referred to
-the input over the corners, and the model gives 88 to 118 nV/rtHz at the same
-codes (section 5.1). The stretch row of 30 nV/rtHz is out of reach with
-20 kOhm input resistors and is printed as unmet. The model's budget by source
-is in section 5.2.
+test switches static. The trim bench measures 90 to 121 nV/rtHz referred to
+the input over the corners, and the model gives the same at the same codes
+(section 5.1). The op-amps and the cross resistors set it, at about 44% and
+40% of the noise power at tt, while the 20 kOhm input resistors give only
+18 nV/rtHz. The stretch row of 30 nV/rtHz is therefore out of reach at this
+gain and is printed as unmet. The op-amps' share was not lowered, because the
+first-stage loads have no headroom left at ff and 125 C for a lower gm. The
+model's budget by source is in section 5.2.
 
 5.5 Crossings of the ranges
 ---------------------------
@@ -348,10 +365,9 @@ vdda and, where it differs, vccd.
 
 .. include:: crossings.rst
 
-Every crossing trims within 1.6% of 6.4 MHz. One misses a row: at ff, res and
-cap low, 125 C and 1.62 V the common-mode gain margin is 8.4 dB against the
-10 dB of the project's row. Three attempts are recorded in the design
-failures, and the case is open in ``signoff/pending``.
+Every crossing trims within 1.1% of 6.4 MHz, and every one keeps at least
+53 deg and 10.7 dB in common mode, 60.9 deg and 12.9 dB in differential mode,
+and 55 mV of tail margin.
 
 6. Design values
 ================
@@ -360,10 +376,13 @@ The component values of the filter are given in the following table. The
 capacitors are designed smaller than the prototype by Gp/wt, so that the
 integrators with finite wt act as ideal ones with the prototype capacitance,
 and they are drawn a further 3% smaller, with Rs0, so that code 0 still
-reaches the RC-high corners at 125 C. Rc is drawn 20% above 1/(C wt) of the
-schematic op-amp, because the drawn op-amp's wt in place is 12% lower (224
-against 256 MHz for I1 at tt in the model bench) and its excess phase at
-6.4 MHz is 1.2 deg higher.
+reaches the RC-high corners at 125 C. Rc clears the whole s^2 term of its
+integrator, Rc C^2 (1 + 1/a0) = (C + Cs)/wt + (G + Gs)/(wt p2) + (C + Cs)/(a0 p2),
+where Cs and Gs are the summing node's own admittance and p2 the op-amp's
+second pole in place. Rc = 1/(C wt) alone would leave the passband tilted up
+by about 0.7 dB. The values come from the model bench's block values of the
+drawn op-amp at tt, whose ``zero_match`` (Rc over its matched value) is 0.995
+to 0.996 there and 0.96 to 1.04 at the other corners.
 
 .. list-table::
    :header-rows: 1
@@ -377,19 +396,19 @@ against 256 MHz for I1 at tt in the model bench) and its excess phase at
    * - I1
      - 5.29
      - 4.94
-     - 150
+     - 178
      - 4.70
      - 0.313
    * - I2
      - 3.64
      - 3.40
-     - 217
+     - 239
      - 6.84
      - 0.196
    * - I3
      - 5.29
      - 4.98
-     - 149
+     - 235
      - 4.70
      - 0.263
 
@@ -402,8 +421,11 @@ The op-amp is a two-stage fully differential Miller amplifier. The first
 stage is an LVT NMOS pair of 8 fingers of 4 um at 80 uA a side, the same
 current density as the gm device of the tuned bias, loaded by PMOS whose
 current is set entirely by the CMFB. The CMFB amplifier runs from the tuned
-current, so the load current scales with the tail at every code, and its pair
-is degenerated by 9.4 kOhm for 10 dB of common-mode gain margin. The second
+current, so the load current scales with the tail at every code. Its diode
+carries as much current as each load, which puts the pole of the load mirror
+1.7 times higher than a 1:2 mirror would, and its pair is degenerated by
+4.7 kOhm. The common-mode sense has 210 fF of lead across each 40 kOhm sense
+resistor. The second
 stage carries about 450 uA a side from the fixed bias. Cc is 0.57 pF with a
 740 Ohm nulling resistor. A start-up path pulls the first-stage outputs low
 while the sensed output common mode is below about 0.5 V, so the filter cannot
@@ -432,8 +454,8 @@ the device's ring. The output, supply and tail paths of the op-amp are drawn
 under 2 Ohm of metal from the farthest finger to the pin. In the tuned bias the
 Rs segments are chained in order with strapped heads, and each trimmed node
 falls straight into its switch, which keeps the Rs path under 2 Ohm of metal
-at every code. The drawn op-amp covers 11973 um2 and the tuned bias 11019 um2,
-from ``signoff run`` on their configurations at commit bc135cf. Every net that
+at every code. The drawn op-amp covers 12083 um2 and the tuned bias 11019 um2,
+from ``signoff run`` on their configurations at commit 51c4b68. Every net that
 a bench probes is labelled in the layout script.
 
 .. figure:: figures/opamp_layout.png
@@ -485,6 +507,14 @@ verified.
 - The integrating capacitors, the resistors, the capacitor banks, the drivers,
   vcm_gen, the test switches and bias_fixed are not drawn, and the wiring
   between blocks is an estimate.
+- Wire resistance is not simulated in sign-off. ``make layout-records``
+  extracts the drawn op-amp with resistance, but that netlist is too large
+  for the filter benches, so its record puts each port's resistance in series
+  with the capacitance-only netlist (``doc/layout_rc.rst``). The resistance
+  inside the op-amp (tail, xn and xp) is left out of that record.
+- In bias_tuned the PMOS mirror is one array in a fixed order and the Rs bits
+  are chained in order, so neither is common-centroid, and no gradient run
+  covers bias_tuned.
 - Noise is an estimate from ``.noise`` with static switches, and the clock's
   coupling into the filter is not simulated.
 - The logic's timing uses the kit's Liberty at 1.60 and 1.95 V and at -40 and
