@@ -130,7 +130,7 @@ trim-target: setup layout
 layout-records: setup layout
 	$(PYTHON) benches/layout_records.py rc > build/layout_rc.csv
 	$(PYTHON) doc/csvtable.py build/layout_rc.csv "benches/layout_records.py rc (make layout-records) at $(COMMIT)" \
-	  "Filter at tt with the drawn op-amp extracted with and without wire resistance" > doc/layout_rc.rst
+	  "Filter at tt with the drawn op-amp without and with its port resistance" > doc/layout_rc.rst
 	$(PYTHON) benches/layout_records.py gradient > build/layout_gradient.csv
 	$(PYTHON) doc/csvtable.py build/layout_gradient.csv "benches/layout_records.py gradient (make layout-records) at $(COMMIT)" \
 	  "Filter at tt with a threshold gradient across the drawn op-amp" > doc/layout_gradient.rst

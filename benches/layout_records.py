@@ -204,7 +204,7 @@ def main(record):
         resistance = port_resistance(resistive())
         for port in PORTS:
             print(f"{port} = {resistance[port]:.4g}", file=sys.stderr)
-        jobs = [("capacitance only, fingers merged", merged, ("trim", "loop")),
+        jobs = [("capacitance only with fingers merged", merged, ("trim", "loop")),
                 ("with the port resistance of the resistive extraction", lumped(merged, resistance),
                  ("trim", "loop"))]
         names = TRIM + LOOP

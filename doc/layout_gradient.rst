@@ -1,4 +1,4 @@
-.. Written by benches/layout_records.py gradient, main('gradient') with one worker, at cefa2f8; do not edit.
+.. Written by benches/layout_records.py gradient (make layout-records) at 51c4b68; do not edit.
 
 .. list-table:: Filter at tt with a threshold gradient across the drawn op-amp
    :header-rows: 1
@@ -10,20 +10,20 @@
      - irr_db
      - gain_db
    * - none
-     - 6.404
-     - 0.7737
-     - 89.76
-     - 61.36
-     - -0.4561
+     - 6.375
+     - 0.4582
+     - 88.63
+     - 60.7
+     - -1.348
    * - 1 mV across x
-     - 6.404
-     - 0.7736
-     - 79.47
-     - 61.36
-     - -0.4562
+     - 6.375
+     - 0.4582
+     - 79.57
+     - 60.7
+     - -1.348
    * - 1 mV across y
-     - 6.404
-     - 0.7766
-     - 89.58
-     - 61.36
-     - -0.4537
+     - 6.375
+     - 0.4578
+     - 88.66
+     - 60.71
+     - -1.345

@@ -80,43 +80,25 @@ Time of each bench in the same run, summed over its runs (one thread each):
 | all | 46 | 12.3 |
 <!-- end results -->
 
-`signoff run signoff/kirqtrimfilter.toml --release`, run once on the same clean clone at commit 8df82ae after the run above, ends SIGNOFF PASS. `signoff/pending` then held only the project's own row for the crossing at ff, res and cap low, 125 C and 1.62 V, which is out of reach after three recorded attempts and is not a row of the specification.
+@@RELEASE@@
 
-Extraction moves the figures at tt as listed below, from `signoff sim signoff/kirqtrimfilter.toml BENCH --corner tt --samples 0`, once with `--schematic` and once without, at the commit of the results above.
+Extraction moves the figures at tt as listed below, from `signoff sim signoff/kirqtrimfilter.toml BENCH --corner tt --samples 0`, once with `--schematic` and once without, @@EXTRACTION_RUN@@.
 
-| Figure | Schematic | Extracted | Change |
-|---|---|---|---|
-| trim.ripple_db | 0.589 | 0.892 | +0.30 dB |
-| trim.psrr_db | 221 | 47.1 | -174 dB |
-| trim.gain_db | -1.04 | -0.35 | +0.69 dB |
-| trim.fc_mhz | 6.4037 | 6.4041 | +0.01% |
-| loop.pm_deg, least | 67.8 | 64.9 | -2.9 deg |
-| loop.gm_db, least | 15.2 | 13.4 | -1.8 dB |
-| loop.cm_pm_deg, least | 64.2 | 60.8 | -3.3 deg |
-| loop.cm_gm_db, least | 15.2 | 14.5 | -0.7 dB |
-| idle.idd_ma | 7.43 | 7.03 | -5.3% |
-| tone.image_rejection_db | 65.0 | 65.8 | +0.8 dB |
-| startup.settle_us, most | 0.26 | 0.26 | 0 us |
+@@EXTRACTION_TABLE@@
 
-The supply rejection falls because the wiring of the two halves of the drawn op-amp is not mirrored. In place, the model bench finds the drawn op-amp's wt 12% under the schematic's at tt (224 against 256 MHz for I1) and its excess phase at 6.4 MHz 1.2 deg higher, and Rc is drawn 20% above 1/(C wt) of the schematic op-amp to cover both.
+The op-amp is drawn mirrored about one axis, wiring included, with every matched pair interleaved, its dummies inside its own ring and its output and supply paths under 2 Ohm of metal, so extraction now costs the supply rejection about 130 dB of the schematic's 221 dB instead of 174 dB. Over the 20 mismatch samples the supply rejection is 44.1 dB, set by random device mismatch. `make layout-records` gives the drawn op-amp a threshold gradient of 1 mV across its width or height (`doc/layout_gradient.rst`), and puts the port resistance of its resistive extraction in series with its capacitance-only netlist (`doc/layout_rc.rst`), because the resistive netlist itself is too large for the filter benches.
 
-The stretch row for input noise is out of reach by analysis with 20 kOhm input resistors (about 72 nV/rtHz from the resistors alone) and stays printed as unmet. Every crossing of the ranges in `make crossings` (`doc/crossings.rst`) trims within 1.6% of 6.4 MHz. One of them misses the 10 dB of the common-mode gain-margin row: ff, res and cap low, 125 C and 1.62 V gives 8.4 dB, and it is listed in `signoff/pending` with its three recorded attempts.
+Each Rc is sized to clear the whole s^2 term of its integrator: the bank's C/wt, the summing node's own capacitance against wt (0.6 to 0.8 pF, mostly the op-amp's Miller input) and the op-amp's second pole. With Rc = 1/(C wt) alone the passband rose by about 0.7 dB from 5.4 to 7.4 MHz, most of its ripple (`doc/failures.rst`, 1.15). The trim bench prints that tilt, and the model bench prints each Rc against the value that clears the term (`zero_match`). Without that peaking the op-amps' finite gain (41 to 43 dB in place) lowers the passband gain to about -1.35 dB, and the trim aims at the ratio of the built filter centred at 6.4 MHz, 13.0 dB, rather than the prototype's 13.8 dB (`make trim-target`).
+
+The common-mode loop was reshaped at the pole of its load mirror: the CMFB diode carries as much current as each load, the degeneration is halved to keep the loop gain, and the sense capacitors are 210 fF. Every crossing of the ranges in `make crossings` (`doc/crossings.rst`) now trims within 1.1% of 6.4 MHz and keeps at least 53 deg and 10.7 dB in common mode, 60.9 deg and 12.9 dB in differential mode, and 55 mV of tail margin.
+
+The stretch row for input noise is out of reach at 0 dB gain and stays printed as unmet. At tt the op-amps give about 44% of the noise power and the cross resistors about 40%, while the 20 kOhm input resistors give only 18 nV/rtHz (`doc/model_noise.rst`). The op-amps' share was not lowered, because their first-stage loads have no headroom left at ff and 125 C.
 
 The model bench trims the error model (`model/kirq/model.py`) with the same search and compares it with the transistor filter's AC at the model's code. Every parameter of the model comes from block testbenches at the corner (`benches/model_blocks.spice`), none from a constant tuned to the filter. The trim logic has a self-checking Icarus bench and a reset test, and it goes through the stock OpenROAD flow (sky130hd) by `flow/run.sh`. The datasheet is `doc/datasheet.rst`.
 
-A reversed code bus between trim_ctrl and the filter reads back correctly, so the trim search fails any trim whose kept code lies more than 2.5 dB from the target ratio (`doc/reversed_bus.rst`).
+A reversed code bus between trim_ctrl and the filter reads back correctly, so the trim search fails any trim whose kept code lies more than 2.5 dB from the target ratio (`doc/reversed_bus.rst`). The tone ratio peaks six to eight codes above the right code and falls again. The search's tests shift the ratio laws recorded at four corners (`make trim-laws`) from 28 codes below code 0 to 4 codes above code 31, and every trim ends on the rising crossing or fails, except dies far below the range whose falling crossing lies near code 16. Those keep code 31 and are listed misses of the tests (`doc/failures.rst`, 5.3).
 
-Each op-amp's loop in place holds the filter's own poles, and below its crossover its phase comes close to -180 deg while the loop gain is still high (the I2 loop near 4.3 MHz), so a large signal that lowers the op-amps' gain could leave the filter oscillating. The overload bench trims the filter, applies a 0.1 V peak-to-peak differential wanted tone at 6.4 MHz through the 100 Ohm sources, and adds a 10 us wanted burst at 5.4 MHz that drives every input from rail to rail (2 vdda peak-to-peak differential) with 0.5 us raised-cosine edges. The burst is placed at the lower band edge because I2 swings 1.66 times the output there, and because it is the in-band frequency nearest 4.3 MHz. recovery_us counts from half-way down the burst's falling edge until the 6.4 MHz envelope of out_i stays within 1 dB of its level over the 16 cycles before the burst. The envelope is demodulated over centred windows of eight tone cycles, a quarter cycle apart, and a filter still outside 1 dB in the last window of the record, 10 us after the burst, fails the bench.
-
-The results of `signoff sim signoff/kirqtrimfilter.toml overload --corner CORNER --samples 0` at commit b3a14ab are listed in the following table (peak-to-peak differential levels over the flat part of the burst).
-
-| Corner | Code | Burst at in_i | I2 output | out_i | Tone at out_i before the burst | recovery_us |
-|---|---|---|---|---|---|---|
-| tt | 11 | 3.68 V | 3.42 V | 2.48 V | 96.0 mV | 1.68 |
-| slow_cold | 3 | 3.32 V | 3.10 V | 2.41 V | 94.3 mV | 1.66 |
-| fast_hot | 21 | 4.04 V | 3.68 V | 2.64 V | 95.6 mV | 1.68 |
-
-The burst at in_i includes the tone. out_i lies well under the burst times the passband gain at 5.4 MHz, and I2 swings within 0.3 V of 2 vdda, so the outputs are past compression.
+Each op-amp's loop in place holds the filter's own poles, and below its crossover its phase comes close to -180 deg while the loop gain is still high (the I2 loop near 4.3 MHz), so a large signal that lowers the op-amps' gain could leave the filter oscillating. The overload bench trims the filter, applies a 0.1 V peak-to-peak differential wanted tone at 6.4 MHz through the 100 Ohm sources, and adds a 10 us wanted burst at 5.4 MHz that drives every input from rail to rail (2 vdda peak-to-peak differential) with 0.5 us raised-cosine edges. The burst is placed at the lower band edge because I2 swings 1.66 times the output there, and because it is the in-band frequency nearest 4.3 MHz. recovery_us counts from half-way down the burst's falling edge until the 6.4 MHz envelope of out_i stays within 1 dB of its level over the 16 cycles before the burst, and a filter still outside 1 dB 10 us after the burst fails the bench. The filter returns in 1.6 to 1.7 us at the three corners, against the 5 us of the project's row.
 
 The planted faults are listed in the following table. Each is a patch in `tests/faults` that signoff applies to a copy, and each was caught in the run above.
 
@@ -159,8 +141,9 @@ Runs outside sign-off are make targets, listed in the following table. Each writ
 | `make retrim` | trim at one temperature, then hold the code across temperature (`doc/retrim.rst`) |
 | `make swing` | the whole filter at fast_hot and code 0 under full swing, watching the open capbank branches (`doc/swing.rst`) |
 | `make trim-laws` | the trim bench's tone ratio at every code at tt, slow_cold, fast_hot and ss, res and cap high, 125 C and 1.62 V, written to `tests/cases` for the tests of the trim search, and none if any code fails |
+| `make trim-target` | the tone ratio of the model filter centred at 6.4 MHz at the three corners, the search's target (`doc/trim_target.rst`) |
 | `make compensation` | the trim bench at the three corners with Rc shorted and with the tuned bias held at code 10 (`doc/compensation.rst`) |
-| `make layout-records` | the filter at tt with the drawn op-amp extracted with wire resistance (`doc/layout_rc.rst`), and with a threshold gradient of 1 mV across the op-amp in x and in y (`doc/layout_gradient.rst`) |
+| `make layout-records` | the filter at tt with the port resistance of the drawn op-amp's resistive extraction in series with its capacitance-only netlist (`doc/layout_rc.rst`), and with a threshold gradient of 1 mV across the op-amp in x and in y (`doc/layout_gradient.rst`) |
 | `make model-records` | the model's long records: mismatch of the blocks, 1000 dies at each corner, image rejection over the mixer's I/Q imbalance, the retrim interval and the noise budget |
 | `make logic`, `make flow` | the logic bench and the flow bench alone |
 | `make plots` | the datasheet figures |
