@@ -1,6 +1,6 @@
-.. Written by benches/layout_records.py rc (make layout-records) at 51c4b68; do not edit.
+.. Written by benches/layout_records.py rc (make layout-records) at 82ab003; do not edit.
 
-.. list-table:: Filter at tt with the drawn op-amp extracted with and without wire resistance
+.. list-table:: Filter at tt with the drawn op-amp without and with its port resistance
    :header-rows: 1
 
    * - extraction
@@ -13,8 +13,7 @@
      - gm_db
      - cm_pm_deg
      - cm_gm_db
-   * - capacitance only
-     -  fingers merged
+   * - capacitance only with fingers merged
      - 6.375
      - 0.4582
      - 88.63

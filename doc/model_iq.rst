@@ -10,31 +10,31 @@
      - 2 deg
      - 5 deg
    * - 0
-     - 61.8
-     - 46.0
-     - 40.6
-     - 34.9
-     - 27.1
-   * - 0.5
-     - 49.6
-     - 44.8
-     - 40.2
+     - 61.1
+     - 45.9
+     - 40.5
      - 34.8
      - 27.1
+   * - 0.5
+     - 49.4
+     - 44.7
+     - 40.2
+     - 34.7
+     - 27.0
    * - 1
-     - 44.8
+     - 44.6
      - 42.6
-     - 39.4
+     - 39.3
      - 34.5
      - 27.0
    * - 2
-     - 39.4
+     - 39.3
      - 38.7
      - 37.1
      - 33.6
-     - 26.9
+     - 26.8
    * - 5
-     - 32.0
+     - 31.9
      - 31.8
      - 31.5
      - 30.2

@@ -34,20 +34,20 @@
      - 0.429
      - 0.303
    * - Rc of I1
-     - w=5.73 l=1.36
+     - w=5.73 l=1.85
      - 400 instances, 5 seeds
-     - 1.129
-     - 0.799
+     - 0.973
+     - 0.688
    * - Rc of I2
-     - w=5.73 l=2.54
+     - w=5.73 l=2.92
      - 400 instances, 5 seeds
-     - 0.822
-     - 0.581
+     - 0.759
+     - 0.537
    * - Rc of I3
-     - w=5.73 l=1.34
+     - w=5.73 l=2.86
      - 400 instances, 5 seeds
-     - 1.118
-     - 0.790
+     - 0.747
+     - 0.528
    * - Capacitor bank of I1
      - cnom=4.94p, code 10
      - 100 instances, 5 seeds
@@ -66,20 +66,20 @@
    * - Op-amp wt of I1 in place
      - code 10
      - 8 of 8 seeds
-     - 4.26
-     - 4.26
+     - 3.83
+     - 3.83
    * - Op-amp wt of I2 in place
      - code 10
      - 8 of 8 seeds
-     - 4.11
-     - 4.11
+     - 5.12
+     - 5.12
    * - Op-amp wt of I3 in place
      - code 10
      - 8 of 8 seeds
-     - 4.42
-     - 4.42
+     - 3.63
+     - 3.63
 
-The wt of the three stages are correlated over the seeds (coefficients 0.71 to 0.83), mostly through the shared bias, but every die draws the wt of each node on its own, which overstates the spread between the nodes.
+The wt of the three stages are correlated over the seeds (coefficients 0.48 to 0.52), mostly through the shared bias, but every die draws the wt of each node on its own, which overstates the spread between the nodes.
 
 .. list-table:: Global spread of the passives at tt, each kit corner taken as 3 sigma, from the error model (make model-records)
    :header-rows: 1

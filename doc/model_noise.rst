@@ -12,26 +12,26 @@
      - 16.8
      - 20.1
    * - Termination and ladder
-     - 32.7
-     - 30.2
-     - 36.2
+     - 33.5
+     - 31.0
+     - 37.1
    * - Cross resistors
-     - 63.7
-     - 58.8
-     - 70.5
+     - 65.1
+     - 60.1
+     - 72.1
    * - Rc with switches
-     - 11.0
-     - 10.2
-     - 12.0
+     - 12.8
+     - 11.9
+     - 14.1
    * - Op-amps
-     - 67.2
-     - 54.8
-     - 84.9
+     - 68.3
+     - 55.7
+     - 86.3
    * - Isolation and load
-     - 3.0
-     - 2.8
      - 3.3
+     - 3.1
+     - 3.6
    * - Total
-     - 100.5
-     - 88.1
-     - 118.5
+     - 102.7
+     - 90.0
+     - 121.0

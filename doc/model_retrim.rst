@@ -14,57 +14,57 @@
      - Retrimmed ripple (dB)
    * - -40
      - 11
-     - 6.5770
-     - +2.76
-     - 0.737
+     - 6.5476
+     - +2.31
+     - 0.620
      - 12
-     - 6.4204
-     - +0.32
-     - 0.690
+     - 6.3919
+     - -0.13
+     - 0.508
    * - 0
      - 11
-     - 6.4755
-     - +1.18
-     - 0.644
+     - 6.4467
+     - +0.73
+     - 0.502
      - 11
-     - 6.4755
-     - +1.18
-     - 0.644
+     - 6.4467
+     - +0.73
+     - 0.502
    * - 27
      - 11
-     - 6.3954
-     - -0.07
-     - 0.771
+     - 6.3670
+     - -0.52
+     - 0.500
      - 11
-     - 6.3954
-     - -0.07
-     - 0.771
+     - 6.3670
+     - -0.52
+     - 0.500
    * - 50
      - 11
-     - 6.3200
-     - -1.25
-     - 0.781
+     - 6.2922
+     - -1.68
+     - 0.666
      - 10
-     - 6.4776
-     - +1.21
-     - 0.657
+     - 6.4490
+     - +0.77
+     - 0.499
    * - 85
      - 11
-     - 6.1941
-     - -3.22
-     - 1.036
+     - 6.1669
+     - -3.64
+     - 1.772
      - 10
-     - 6.3485
-     - -0.80
-     - 0.787
+     - 6.3205
+     - -1.24
+     - 0.557
    * - 125
      - 11
-     - 6.0351
-     - -5.70
-     - 4.154
-     - 9
-     - 6.3434
-     - -0.88
-     - 0.781
+     - 6.0086
+     - -6.12
+     - 4.540
+     - 8
+     - 6.4812
+     - +1.27
+     - 0.533
 
-With the code held, a line fitted over -40 to 125 C gives a centre drift of -0.0515% per degree, so the centre error of the held code reaches 1% after a change of 19 C.
+With the code held, a line fitted over -40 to 125 C gives a centre drift of -0.0512% per degree, so the centre error of the held code reaches 1% after a change of 20 C.
