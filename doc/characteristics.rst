@@ -1,6 +1,6 @@
 .. Written by doc/results.py (make results) from the sign-off run; do not edit.
 
-.. list-table:: Characteristics from ``signoff run signoff/kirqtrimfilter.toml`` at commit 8df82ae, 2026-12-22
+.. list-table:: Characteristics from ``signoff run signoff/kirqtrimfilter.toml`` at commit 82ab003, 2026-12-22
    :header-rows: 1
 
    * - Parameter
@@ -13,113 +13,113 @@
      - Source
    * - Centre frequency after trim
      - tt, slow_cold, fast_hot
-     - 6.404
-     - 6.404
-     - 6.429
+     - 6.375
+     - 6.375
+     - 6.4
      - 6.208 to 6.592
      - MHz
      - extracted opamp and bias_tuned, other blocks schematic
    * - Passband ripple, 5.4 to 7.4 MHz, after trim
      - tt, slow_cold, fast_hot
-     - 0.6959
-     - 0.8917
-     - 0.9218
+     - 0.4582
+     - 0.4582
+     - 0.4645
      - at most 1.5
      - dB
      - extracted opamp and bias_tuned, other blocks schematic
    * - Image rejection over the passband, after trim
      - tt, slow_cold, fast_hot
-     - 61.25
-     - 61.45
-     - 61.45
+     - 60.53
+     - 60.7
+     - 60.7
      - at least 30
      - dB
      - extracted opamp and bias_tuned, other blocks schematic
    * - Image rejection over the passband, mismatch samples
      - tt, 20 mismatch samples
-     - 47.54
-     - 54.49
-     - 61.06
+     - 46.04
+     - 53.3
+     - 60.44
      - at least 30
      - dB
      - extracted opamp and bias_tuned, other blocks schematic
    * - Differential supply rejection over the passband, after trim
      - tt, slow_cold, fast_hot
-     - 45.51
-     - 47.14
-     - 47.85
+     - 85.23
+     - 88.63
+     - 94.08
      - at least 35
      - dB
      - extracted opamp and bias_tuned, other blocks schematic
    * - Differential supply rejection over the passband, mismatch samples
      - tt, 20 mismatch samples
-     - 39.71
-     - 43.88
-     - 56.59
+     - 44.04
+     - 48.26
+     - 54.26
      - at least 35
      - dB
      - extracted opamp and bias_tuned, other blocks schematic
    * - Supply current after trim
      - tt
-     - 7.033
-     - 7.033
-     - 7.033
+     - 7.464
+     - 7.464
+     - 7.464
      - at most 12
      - mA
      - extracted opamp and bias_tuned, other blocks schematic
    * - Input-referred noise density at 6.4 MHz, from .noise
      - tt, slow_cold, fast_hot
-     - 87.93
-     - 99.94
-     - 117.6
+     - 90.15
+     - 102.5
+     - 120.5
      - at most 30 (stretch)
      - nV/rtHz
      - extracted opamp and bias_tuned, other blocks schematic
    * - Wanted against image tone after start-up trim, typical corner
      - tt
-     - 65.81
-     - 65.81
-     - 65.81
+     - 64.94
+     - 64.94
+     - 64.94
      - at least 30
      - dB
      - extracted opamp and bias_tuned, other blocks schematic
    * - Wanted against image tone after start-up trim
      - tt, slow_cold, fast_hot
-     - 65.62
-     - 65.81
-     - 65.83
+     - 64.75
+     - 64.94
+     - 64.97
      - at least 30
      - dB
      - extracted opamp and bias_tuned, other blocks schematic
    * - Differential loop phase margin of each op-amp in its integrator, codes 0 and 31
      - tt, slow_cold, fast_hot
-     - 61.53
-     - 64.91
-     - 67.72
+     - 60.36
+     - 63.08
+     - 66.24
      - at least 55
      - deg
      - extracted opamp and bias_tuned, other blocks schematic
    * - Common-mode loop phase margin of each op-amp in its integrator, codes 0 and 31
      - tt, slow_cold, fast_hot
-     - 57.59
-     - 60.82
-     - 60.82
+     - 61.3
+     - 63.54
+     - 63.54
      - at least 45
      - deg
      - extracted opamp and bias_tuned, other blocks schematic
    * - Start-up time of each constant-gm bias, codes 0 and 31
      - tt, slow_cold, fast_hot
-     - 0.2643
-     - 0.2643
-     - 0.633
+     - 0.2031
+     - 0.2739
+     - 0.6259
      - at most 10
      - us
      - extracted opamp and bias_tuned, other blocks schematic
    * - Model against transistor passband gain, 5.4 to 7.4 MHz
      - one run
-     - 0.104
-     - 0.1272
-     - 0.2662
+     - 0.08004
+     - 0.1516
+     - 0.294
      - at most 0.5
      - dB
      - model against the transistors
@@ -155,7 +155,7 @@
      - at least 0
      - ns
      - routed trim_ctrl, OpenROAD
-   * - Routing and DRC violations of the trim logic
+   * - Routing, DRC and antenna violations and unrouted nets of the trim logic
      - one run
      - 0
      - 0
@@ -165,22 +165,30 @@
      - routed trim_ctrl, OpenROAD
    * - Differential loop gain margin of each op-amp in its integrator, to 5 GHz, codes 0 and 31
      - tt, slow_cold, fast_hot
-     - 11.98
-     - 13.42
-     - 14.29
+     - 12.42
+     - 13.99
+     - 14.96
      - at least 10
      - dB
      - extracted opamp and bias_tuned, other blocks schematic
    * - Common-mode loop gain margin of each op-amp in its integrator, to 5 GHz, codes 0 and 31
      - tt, slow_cold, fast_hot
-     - 11.52
-     - 14.49
-     - 15.59
+     - 13.26
+     - 16.23
+     - 17.6
      - at least 10
      - dB
      - extracted opamp and bias_tuned, other blocks schematic
+   * - Recovery from an in-band overload burst, 0 dB
+     - tt, slow_cold, fast_hot
+     - 1.644
+     - 1.657
+     - 1.668
+     - at most 5
+     - us
+     - extracted opamp and bias_tuned, other blocks schematic
 
-.. list-table:: Other figures of ``signoff run signoff/kirqtrimfilter.toml`` at commit 8df82ae, 2026-12-22
+.. list-table:: Other figures of ``signoff run signoff/kirqtrimfilter.toml`` at commit 82ab003, 2026-12-22
    :header-rows: 1
 
    * - Figure
@@ -196,56 +204,80 @@
      - -
      - extracted opamp and bias_tuned, other blocks schematic
    * - Passband gain at 6.4 MHz, after trim
-     - -0.3532
-     - -0.5124
-     - -0.3799
+     - -1.348
+     - -1.493
+     - -1.367
+     - dB
+     - extracted opamp and bias_tuned, other blocks schematic
+   * - Passband tilt, gain at 7.4 MHz less gain at 5.4 MHz
+     - 0.05492
+     - -0.01036
+     - 0.1299
      - dB
      - extracted opamp and bias_tuned, other blocks schematic
    * - Gain of the +6.0 MHz tone after the co-simulated trim
-     - -0.7165
-     - -0.9162
-     - -0.7283
+     - -1.525
+     - -1.699
+     - -1.537
      - dB
      - extracted opamp and bias_tuned, other blocks schematic
+   * - out_i during the overload burst, peak-to-peak differential
+     - 2.307
+     - 2.153
+     - 2.454
+     - V
+     - extracted opamp and bias_tuned, other blocks schematic
    * - wt of the I1 op-amp in place, at the kept code
-     - 223.6
-     - 219.6
-     - 228.7
+     - 225.3
+     - 220.5
+     - 231.1
      - MHz
      - model bench, from block benches
    * - wt of the I2 op-amp in place, at the kept code
-     - 236.4
-     - 230.8
-     - 243.6
+     - 238.2
+     - 231.7
+     - 246.3
      - MHz
      - model bench, from block benches
    * - wt of the I3 op-amp in place, at the kept code
-     - 182.7
-     - 180.3
-     - 184.1
+     - 183.8
+     - 180.9
+     - 185.5
      - MHz
      - model bench, from block benches
    * - Excess phase of the I1 op-amp at 6.4 MHz
-     - 4.765
-     - 4.21
-     - 5.021
+     - 4.61
+     - 4.1
+     - 4.823
      - deg
      - model bench, from block benches
    * - Excess phase of the I3 op-amp at 6.4 MHz
-     - 9.854
-     - 9.267
-     - 9.703
+     - 9.36
+     - 8.847
+     - 9.147
      - deg
      - model bench, from block benches
+   * - Rc of I1 over the Rc that clears its s^2 term
+     - 0.9952
+     - 1.039
+     - 0.9589
+     - -
+     - model bench, from block benches
+   * - Rc of I3 over the Rc that clears its s^2 term
+     - 0.9962
+     - 1.038
+     - 0.9561
+     - -
+     - model bench, from block benches
    * - Passband ripple of the trimmed model
-     - 0.771
-     - 0.6341
-     - 0.7912
+     - 0.5004
+     - 0.5033
+     - 0.5032
      - dB
      - model bench, from block benches
    * - Input-referred noise at 6.4 MHz, model
-     - 100.5
-     - 88.14
-     - 118.5
+     - 102.7
+     - 90.04
+     - 121
      - nV/rtHz
      - model bench, from block benches

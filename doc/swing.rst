@@ -37,53 +37,53 @@ in the following table, and the side levels are those of the shorted bank.
      - Lowest side (V)
      - Highest side (V)
    * - o1i
-     - 0.744
-     - 0.744
-     - 0.739
-     - 0.059
-     - 0.003
-     - 0.774
-     - 1.144
+     - 0.681
+     - 0.681
+     - 0.678
+     - 0.046
+     - 0.002
+     - 0.786
+     - 1.125
    * - o2i
-     - 0.671
-     - 0.671
-     - 0.675
-     - -0.044
+     - 0.701
+     - 0.700
+     - 0.703
+     - -0.027
      - 0.003
-     - 0.789
-     - 1.127
+     - 0.778
+     - 1.130
    * - o3i
-     - 0.741
-     - 0.740
-     - 0.740
-     - 0.015
-     - 0.022
-     - 0.774
-     - 1.144
+     - 0.654
+     - 0.653
+     - 0.653
+     - 0.012
+     - 0.017
+     - 0.792
+     - 1.118
    * - o1q
-     - 0.744
-     - 0.744
-     - 0.739
-     - 0.059
-     - 0.003
-     - 0.774
-     - 1.144
+     - 0.681
+     - 0.681
+     - 0.678
+     - 0.046
+     - 0.002
+     - 0.786
+     - 1.125
    * - o2q
-     - 0.671
-     - 0.671
-     - 0.675
-     - -0.044
+     - 0.701
+     - 0.700
+     - 0.703
+     - -0.027
      - 0.003
-     - 0.789
-     - 1.127
+     - 0.778
+     - 1.130
    * - o3q
-     - 0.741
-     - 0.740
-     - 0.740
-     - 0.015
-     - 0.022
-     - 0.774
-     - 1.144
+     - 0.654
+     - 0.653
+     - 0.653
+     - 0.012
+     - 0.017
+     - 0.791
+     - 1.118
 
 3. Inner nodes
 ==============
@@ -106,53 +106,53 @@ in the following table with its lowest and highest level.
      - Range (V)
    * - i1i
      - xbankp.mid4
-     - 34.58
-     - 0.102 to 0.487
+     - 28.68
+     - 0.114 to 0.463
      - xbankp.mid0
      - 0.00
-     - 0.774 to 1.144
+     - 0.786 to 1.125
    * - i2i
      - xbankn.mid4
-     - 28.35
-     - 0.115 to 0.457
+     - 31.09
+     - 0.108 to 0.468
      - xbankn.mid4
      - 0.00
-     - 0.791 to 1.123
+     - 0.779 to 1.126
    * - i3i
-     - xbankp.mid4
-     - 31.16
-     - 0.107 to 0.487
+     - xbankn.mid4
+     - 23.62
+     - 0.124 to 0.454
      - xbankp.mid0
      - 0.00
-     - 0.773 to 1.144
+     - 0.791 to 1.118
    * - i1q
      - xbankp.mid4
-     - 50.08
-     - 0.078 to 0.479
+     - 44.38
+     - 0.089 to 0.453
      - xbankp.mid4
      - 0.00
-     - 0.776 to 1.139
+     - 0.788 to 1.120
    * - i2q
      - xbankp.mid4
-     - 25.95
-     - 0.119 to 0.460
+     - 28.48
+     - 0.113 to 0.470
      - xbankp.mid0
      - 0.00
-     - 0.789 to 1.127
+     - 0.778 to 1.130
    * - i3q
      - xbankn.mid4
-     - 31.34
-     - 0.107 to 0.485
-     - xbankn.mid1
+     - 23.85
+     - 0.124 to 0.454
+     - xbankn.mid2
      - 0.00
-     - 0.774 to 1.143
+     - 0.792 to 1.118
    * - all
      - xbankp.mid4
-     - 50.08
-     - 0.078 to 0.479
+     - 44.38
+     - 0.089 to 0.453
      - xbankn.mid4
      - 0.00
-     - 0.791 to 1.123
+     - 0.779 to 1.126
 
 55 of the 60 inner nodes of the floating bank drift by 20 mV or more, against
 0 of the shorted bank.
@@ -176,23 +176,23 @@ with code 11 held is given in the following table.
    * - ff:high:125:1.98, trimmed
      - floating
      - 0
-     - 6.3798
-     - 0.895
+     - 6.3509
+     - 0.605
    * - ff:high:125:1.98, trimmed
      - shorted
      - 0
-     - 6.3679
-     - 0.890
+     - 6.3391
+     - 0.598
    * - tt:nom:27:1.8, held
      - floating
      - 11
-     - 6.4044
-     - 0.890
+     - 6.3754
+     - 0.458
    * - tt:nom:27:1.8, held
      - shorted
      - 11
-     - 6.4041
-     - 0.892
+     - 6.3752
+     - 0.458
 
 5. Run time
 ===========
@@ -206,11 +206,11 @@ The CPU time of each run, on one thread, is given in the following table.
      - Floating (s)
      - Shorted (s)
    * - swing
-     - 35
-     - 45
+     - 164
+     - 191
    * - crossing
-     - 8
-     - 7
+     - 44
+     - 42
    * - held
-     - 3
-     - 5
+     - 18
+     - 20

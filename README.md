@@ -35,56 +35,74 @@ The op-amp and bias_tuned are drawn by Magic Tcl scripts from the kit's device g
 Every filter row below is taken after the start-up trim, on transistors, with the extracted op-amp and bias_tuned and the other blocks schematic (signoff prints such a row as met "on the schematic", because some of its cells are schematic). The model row compares the model with those transistors, the logic rows come from the RTL in Icarus, and the flow rows from the routed trim_ctrl. The tone bench trims through trim_ctrl, co-simulated in Icarus. The table was written by `doc/results.py` from the sign-off run named under it. A row is met only where signoff says so, and only SIGNOFF PASS signs the design off.
 
 <!-- results -->
-Rows of `signoff run signoff/kirqtrimfilter.toml` at commit 8df82ae, 2026-12-22, verdict SIGNOFF PASS:
+Rows of `signoff run signoff/kirqtrimfilter.toml` at commit 82ab003, 2026-12-22, verdict SIGNOFF PASS:
 
 | Row | Limit | Worst | Unit | Corner | Netlist | Status |
 |---|---|---|---|---|---|---|
-| Centre frequency after trim | at least 6.208, at most 6.592 | 6.429 | MHz | slow_cold | extracted opamp and bias_tuned, other blocks schematic | met on the schematic |
-| Passband ripple, 5.4 to 7.4 MHz, after trim | at most 1.5 | 0.92177 | dB | fast_hot | extracted opamp and bias_tuned, other blocks schematic | met on the schematic |
-| Image rejection over the passband, after trim | at least 30 | 61.254 | dB | slow_cold | extracted opamp and bias_tuned, other blocks schematic | met on the schematic |
-| Image rejection over the passband, mismatch samples | at least 30 | 47.544 | dB | tt sample 9 | extracted opamp and bias_tuned, other blocks schematic | met on the schematic |
-| Differential supply rejection over the passband, after trim | at least 35 | 45.511 | dB | fast_hot | extracted opamp and bias_tuned, other blocks schematic | met on the schematic |
-| Differential supply rejection over the passband, mismatch samples | at least 35 | 39.708 | dB | tt sample 5 | extracted opamp and bias_tuned, other blocks schematic | met on the schematic |
-| Supply current after trim | at most 12 | 7.0335 | mA | tt | extracted opamp and bias_tuned, other blocks schematic | met on the schematic |
-| Input-referred noise density at 6.4 MHz, from .noise | at most 30 | 117.61 | nV/rtHz | fast_hot | extracted opamp and bias_tuned, other blocks schematic | missed on the schematic (stretch) |
-| Wanted against image tone after start-up trim, typical corner | at least 30 | 65.807 | dB | tt | extracted opamp and bias_tuned, other blocks schematic | met on the schematic |
-| Wanted against image tone after start-up trim | at least 30 | 65.616 | dB | fast_hot | extracted opamp and bias_tuned, other blocks schematic | met on the schematic |
-| Differential loop phase margin of each op-amp in its integrator, codes 0 and 31 | at least 55 | 61.532 | deg | fast_hot | extracted opamp and bias_tuned, other blocks schematic | met on the schematic |
-| Common-mode loop phase margin of each op-amp in its integrator, codes 0 and 31 | at least 45 | 57.592 | deg | fast_hot | extracted opamp and bias_tuned, other blocks schematic | met on the schematic |
-| Start-up time of each constant-gm bias, codes 0 and 31 | at most 10 | 0.63297 | us | fast_hot | extracted opamp and bias_tuned, other blocks schematic | met on the schematic |
-| Model against transistor passband gain, 5.4 to 7.4 MHz | at most 0.5 | 0.26621 | dB | slow_cold | model against the transistors | met on the schematic |
+| Centre frequency after trim | at least 6.208, at most 6.592 | 6.3752 | MHz | tt | extracted opamp and bias_tuned, other blocks schematic | met on the schematic |
+| Passband ripple, 5.4 to 7.4 MHz, after trim | at most 1.5 | 0.46453 | dB | slow_cold | extracted opamp and bias_tuned, other blocks schematic | met on the schematic |
+| Image rejection over the passband, after trim | at least 30 | 60.525 | dB | slow_cold | extracted opamp and bias_tuned, other blocks schematic | met on the schematic |
+| Image rejection over the passband, mismatch samples | at least 30 | 46.04 | dB | tt sample 1 | extracted opamp and bias_tuned, other blocks schematic | met on the schematic |
+| Differential supply rejection over the passband, after trim | at least 35 | 85.234 | dB | slow_cold | extracted opamp and bias_tuned, other blocks schematic | met on the schematic |
+| Differential supply rejection over the passband, mismatch samples | at least 35 | 44.036 | dB | tt sample 8 | extracted opamp and bias_tuned, other blocks schematic | met on the schematic |
+| Supply current after trim | at most 12 | 7.4643 | mA | tt | extracted opamp and bias_tuned, other blocks schematic | met on the schematic |
+| Input-referred noise density at 6.4 MHz, from .noise | at most 30 | 120.54 | nV/rtHz | fast_hot | extracted opamp and bias_tuned, other blocks schematic | missed on the schematic (stretch) |
+| Wanted against image tone after start-up trim, typical corner | at least 30 | 64.936 | dB | tt | extracted opamp and bias_tuned, other blocks schematic | met on the schematic |
+| Wanted against image tone after start-up trim | at least 30 | 64.752 | dB | fast_hot | extracted opamp and bias_tuned, other blocks schematic | met on the schematic |
+| Differential loop phase margin of each op-amp in its integrator, codes 0 and 31 | at least 55 | 60.359 | deg | fast_hot | extracted opamp and bias_tuned, other blocks schematic | met on the schematic |
+| Common-mode loop phase margin of each op-amp in its integrator, codes 0 and 31 | at least 45 | 61.296 | deg | fast_hot | extracted opamp and bias_tuned, other blocks schematic | met on the schematic |
+| Start-up time of each constant-gm bias, codes 0 and 31 | at most 10 | 0.62586 | us | fast_hot | extracted opamp and bias_tuned, other blocks schematic | met on the schematic |
+| Model against transistor passband gain, 5.4 to 7.4 MHz | at most 0.5 | 0.29402 | dB | slow_cold | model against the transistors | met on the schematic |
 | Self-checking bench of the trim logic against its model | at most 0 | 0 |  | tt | RTL in Icarus | met |
 | Unknown outputs after reset, in Icarus | at most 0 | 0 |  | tt | RTL in Icarus | met |
 | Worst setup slack of the trim logic, slow and fast | at least 0 | 7.528 | ns | tt | routed trim_ctrl, OpenROAD | met |
 | Worst hold slack of the trim logic, slow and fast | at least 0 | 0.1945 | ns | tt | routed trim_ctrl, OpenROAD | met |
-| Routing and DRC violations of the trim logic | at most 0 | 0 |  | tt | routed trim_ctrl, OpenROAD | met |
-| Differential loop gain margin of each op-amp in its integrator, to 5 GHz, codes 0 and 31 | at least 10 | 11.983 | dB | fast_hot | extracted opamp and bias_tuned, other blocks schematic | met on the schematic |
-| Common-mode loop gain margin of each op-amp in its integrator, to 5 GHz, codes 0 and 31 | at least 10 | 11.522 | dB | fast_hot | extracted opamp and bias_tuned, other blocks schematic | met on the schematic |
+| Routing, DRC and antenna violations and unrouted nets of the trim logic | at most 0 | 0 |  | tt | routed trim_ctrl, OpenROAD | met |
+| Differential loop gain margin of each op-amp in its integrator, to 5 GHz, codes 0 and 31 | at least 10 | 12.422 | dB | fast_hot | extracted opamp and bias_tuned, other blocks schematic | met on the schematic |
+| Common-mode loop gain margin of each op-amp in its integrator, to 5 GHz, codes 0 and 31 | at least 10 | 13.264 | dB | fast_hot | extracted opamp and bias_tuned, other blocks schematic | met on the schematic |
+| Recovery from an in-band overload burst, 0 dB | at most 5 | 1.6677 | us | fast_hot | extracted opamp and bias_tuned, other blocks schematic | met on the schematic |
 
 Time of each bench in the same run, summed over its runs (one thread each):
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| fault cross_sign_i2 | 1 | 0.8 |
-| fault kick_detector_on_vssa | 3 | 0.4 |
-| fault miller_cap_half | 3 | 1.5 |
+| fault cross_sign_i2 | 1 | 4.0 |
+| fault kick_detector_on_vssa | 3 | 2.1 |
+| fault miller_cap_half | 3 | 7.2 |
 | fault trim_ctrl_single_stage | 1 | 0.0 |
-| flow | 1 | 0.5 |
-| idle | 1 | 0.1 |
+| flow | 1 | 2.2 |
+| idle | 1 | 1.8 |
 | logic | 1 | 0.0 |
-| loop | 3 | 1.5 |
-| model | 3 | 1.1 |
-| startup | 3 | 0.4 |
-| tone | 3 | 2.5 |
-| trim | 23 | 3.5 |
-| all | 46 | 12.3 |
+| loop | 3 | 15.0 |
+| model | 3 | 2.4 |
+| overload | 3 | 5.4 |
+| startup | 3 | 5.8 |
+| tone | 3 | 21.4 |
+| trim | 23 | 50.6 |
+| all | 49 | 118.1 |
 <!-- end results -->
 
-@@RELEASE@@
+The run above is the clean-clone run of `.ci/run` at commit 82ab003. Other runs (`make plots`, `make swing`, `make model-records`) shared the machine during it, so its bench minutes are longer than on an idle machine. `signoff/pending` holds no row.
 
-Extraction moves the figures at tt as listed below, from `signoff sim signoff/kirqtrimfilter.toml BENCH --corner tt --samples 0`, once with `--schematic` and once without, @@EXTRACTION_RUN@@.
+Extraction moves the figures at tt as listed below, from `signoff sim signoff/kirqtrimfilter.toml BENCH --corner tt --samples 0`, once with `--schematic` and once without, the extracted figures from the run above and the schematic ones from a run at commit 51c4b68, whose netlists commit 82ab003 keeps unchanged.
 
-@@EXTRACTION_TABLE@@
+| Figure | Schematic | Extracted | Change |
+|---|---|---|---|
+| trim.ripple_db | 0.699 | 0.458 | -0.24 dB |
+| trim.tilt_db | -0.29 | 0.05 | +0.35 dB |
+| trim.psrr_db | 221.8 | 88.6 | -133 dB |
+| trim.gain_db | -1.84 | -1.35 | +0.49 dB |
+| trim.fc_mhz | 6.3711 | 6.3752 | +0.06% |
+| loop.pm_deg, least | 65.0 | 63.1 | -1.9 deg |
+| loop.gm_db, least | 15.3 | 14.0 | -1.3 dB |
+| loop.cm_pm_deg, least | 67.3 | 63.5 | -3.8 deg |
+| loop.cm_gm_db, least | 18.6 | 16.2 | -2.4 dB |
+| idle.idd_ma | 7.82 | 7.46 | -4.5% |
+| tone.image_rejection_db | 64.3 | 64.9 | +0.6 dB |
+| overload.recovery_us | 1.65 | 1.66 | +0.01 us |
+| startup.settle_us, most | 0.26 | 0.27 | +0.01 us |
+
+Rc is sized for the drawn op-amp in place, whose wt is lower than the schematic's, so the schematic is slightly over-compensated and tilts down.
 
 The op-amp is drawn mirrored about one axis, wiring included, with every matched pair interleaved, its dummies inside its own ring and its output and supply paths under 2 Ohm of metal, so extraction now costs the supply rejection about 130 dB of the schematic's 221 dB instead of 174 dB. Over the 20 mismatch samples the supply rejection is 44.1 dB, set by random device mismatch. `make layout-records` gives the drawn op-amp a threshold gradient of 1 mV across its width or height (`doc/layout_gradient.rst`), and puts the port resistance of its resistive extraction in series with its capacitance-only netlist (`doc/layout_rc.rst`), because the resistive netlist itself is too large for the filter benches.
 
@@ -106,7 +124,7 @@ The planted faults are listed in the following table. Each is a patch in `tests/
 |---|---|---|---|
 | cross_sign_i2 | kirqtrimfilter | the I2 cross resistors take +V2q instead of -V2q | function_typical |
 | kick_detector_on_vssa | kirqtrimfilter | the kick detector's gate on vssa instead of ncm, in the schematic and the layout | bias_startup, at every corner |
-| miller_cap_half | kirqtrimfilter | Cc drawn with the 11.9 um sides of 0.28 pF, in the schematic and the layout; the model bench's wt of I1 rises from 224 to 371 MHz at tt | phase_margin |
+| miller_cap_half | kirqtrimfilter | Cc drawn with the 11.9 um sides of 0.28 pF, in the schematic and the layout, so wt about doubles | phase_margin |
 | trim_ctrl_single_stage | kirqtrimfilter | cal_en taken from cal_req through one flop instead of two | logic_bench |
 | bias_xm1_source | bias_tuned | the source of the core's XM1 drawn on rs instead of vssa | LVS |
 
