@@ -14,8 +14,12 @@ module trim_ctrl_reset_tb;
     logic       cal_req;
     logic       trim_we;
     logic [4:0] trim_wdata;
+    logic       gain_we;
+    logic [1:0] gain_wdata;
     logic [4:0] trim_code;
     logic       cal_en;
+    logic [1:0] gain;
+    logic [2:0] gain_en;
 
     trim_ctrl dut (
         .clk        (clk),
@@ -23,8 +27,12 @@ module trim_ctrl_reset_tb;
         .cal_req    (cal_req),
         .trim_we    (trim_we),
         .trim_wdata (trim_wdata),
+        .gain_we    (gain_we),
+        .gain_wdata (gain_wdata),
         .trim_code  (trim_code),
-        .cal_en     (cal_en)
+        .cal_en     (cal_en),
+        .gain       (gain),
+        .gain_en    (gain_en)
     );
 
     int     unknown_outputs = 0;
@@ -35,11 +43,17 @@ module trim_ctrl_reset_tb;
         for (int bit_index = 0; bit_index < 5; bit_index++)
             if ($isunknown(trim_code[bit_index]))
                 found++;
+        for (int bit_index = 0; bit_index < 2; bit_index++)
+            if ($isunknown(gain[bit_index]))
+                found++;
+        for (int bit_index = 0; bit_index < 3; bit_index++)
+            if ($isunknown(gain_en[bit_index]))
+                found++;
         if ($isunknown(cal_en))
             found++;
         if (found > 0)
-            $display("UNKNOWN %t %s: trim_code %b cal_en %b", $realtime, where, trim_code,
-                     cal_en);
+            $display("UNKNOWN %t %s: trim_code %b cal_en %b gain %b gain_en %b", $realtime,
+                     where, trim_code, cal_en, gain, gain_en);
         unknown_outputs += found;
     endtask
 
@@ -47,6 +61,8 @@ module trim_ctrl_reset_tb;
         cal_req    = ($random(seed) & 3) != 0;
         trim_we    = $random(seed) & 1;
         trim_wdata = $random(seed);
+        gain_we    = $random(seed) & 1;
+        gain_wdata = $random(seed);
     endtask
 
     initial begin
