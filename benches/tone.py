@@ -27,13 +27,16 @@ DATA_AT     = 2e-9
 PORT_AT     = 25e-9
 POLL_AT     = 15e-9
 RESET       = (10e-9, 60e-9)
-RESET_READ  = 80e-9
+RELEASE     = 2
+RESET_READ  = 120e-9
+GAIN_BITS   = 2
 
 
 class ToneBench(Bench):
     def __init__(self):
         super().__init__(cosim=True)
         probes = [f"v(trim_code{bit})" for bit in range(BITS)] + ["v(logic_cal_en)"]
+        probes += [f"v(gain{bit})" for bit in range(GAIN_BITS)]
         self.run("save v(out_ip) v(out_in) " + " ".join(probes))
 
         self.transient = Transient(self.session, STEP, LENGTH)
@@ -61,6 +64,9 @@ class ToneBench(Bench):
 
     def cal_en(self):
         return self.high("logic_cal_en")
+
+    def gain(self):
+        return sum(1 << bit for bit in range(GAIN_BITS) if self.high(f"gain{bit}"))
 
     # ------------------------------------------------------------------------
     # Clock bursts
@@ -92,16 +98,25 @@ class ToneBench(Bench):
     # ------------------------------------------------------------------------
     # Trim sequence
     # ------------------------------------------------------------------------
+    # Two clock edges after rst_n rises release the reset synchroniser, so
+    # that cal_req takes its usual two edges in the first burst.
     def reset(self):
         low, high = RESET
         self.rst_n.set(low, 0.0, EDGE)
         self.rst_n.set(high, self.vccd, EDGE)
+        for cycle in range(RELEASE):
+            rise = high + CYCLE / 2 + cycle * CYCLE
+            self.clk.set(rise, self.vccd, EDGE)
+            self.clk.set(rise + CYCLE / 2, 0.0, EDGE)
         self.transient.run_to(RESET_READ)
         self.note("rst_n released", high)
         code = self.read_back()
         if code != RESET_CODE or self.cal_en():
             raise trim.TrimError(f"trim_code reads {code} after reset, not {RESET_CODE}, "
                                  f"or cal_en is high")
+        gain = self.gain()
+        if gain != 0:
+            raise trim.TrimError(f"gain reads {gain} after reset, not 0")
         self.advance()
 
     def request(self, on):
@@ -181,8 +196,8 @@ def run(bench):
     bench.tones(signal=TONE)
     bench.note("wanted and image tones on")
     time, out_i, start, stop = bench.window()
-    if bench.read_back() != result.code or bench.cal_en():
-        raise trim.TrimError("code or trim mode moved during the tone measurement")
+    if bench.read_back() != result.code or bench.cal_en() or bench.gain() != 0:
+        raise trim.TrimError("code, trim mode or gain moved during the tone measurement")
     bench.note(f"tones measured from {start * 1e6:.3f} us", stop)
 
     report("image_rejection_db", measure.tone_image_rejection_db(time, out_i, start, stop))
