@@ -80,8 +80,8 @@ vssa.
      - clock of trim_ctrl, which may stop between writes
    * - rst_n
      - input
-     - asynchronous assertion, released with the write port's timing
-     - resets the code to 10 and cal_en low
+     - asynchronous, released through a two-flop synchroniser
+     - resets the code to 10, the gain to step 0 and cal_en low
    * - cal_req
      - input
      - asynchronous to clk
@@ -90,10 +90,20 @@ vssa.
      - input
      - synchronous to clk
      - code write, taken at a rising clk edge only while cal_en is high
+   * - gain_we, gain_wdata[1:0]
+     - input
+     - synchronous to clk
+     - gain step write (0, +6, +12 or +18 dB), taken at any rising clk edge
    * - trim_code[4:0], cal_en
      - output
      - synchronous to clk
      - the applied code, and trim mode, which closes the test switches
+   * - gain[1:0], gain_en[2:0]
+     - output
+     - synchronous to clk, from registers
+     - the applied gain step, and the thermometer enables that switch the
+       input resistor segments and a capacitor slice (gain_en[k] high when the
+       step exceeds k)
 
 3. Default conditions
 =====================
@@ -218,15 +228,20 @@ stock flow measures them once the clock tree is built.
      - 20.0
      -
      - ns
-   * - trim_we, trim_wdata and rst_n release after the rising edge
+   * - trim_we, trim_wdata, gain_we and gain_wdata after the rising edge
      - 1.0
      - 10.0
      - ns
-   * - trim_code and cal_en valid after the rising edge, for the baseband's own
-       setup
+   * - trim_code, cal_en, gain and gain_en valid after the rising edge, for
+       the baseband's own setup
      - 0.0
      - 10.0
      - ns
+   * - rising edges of clk ignored after rst_n rises, while the synchroniser
+       releases the reset
+     - 2
+     - 3
+     - clk cycles
    * - cal_req to cal_en, and cal_req falling to cal_en low
      - 2
      - 3
