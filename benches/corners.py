@@ -5,7 +5,8 @@ import subprocess
 from pathlib import Path
 
 ROOT  = Path(__file__).resolve().parent.parent
-CELLS = ("opamp", "bias_tuned", "bias_fixed", "capbank", "trim_driver", "vcm_gen", "test_switch")
+CELLS = ("opamp", "bias_tuned", "bias_fixed", "capbank", "gain_slice", "input_bank", "trim_driver",
+         "vcm_gen", "test_switch")
 DRAWN = ("opamp", "bias_tuned")
 
 

@@ -14,4 +14,4 @@ Rlqp   out_qp adccm 20k
 Rlqn   out_qn adccm 20k
 
 Xf in_ip in_in in_qp in_qn out_ip out_in out_qp out_qn tst_p tst_n vcm
-+ code4 code3 code2 code1 code0 cal_en vdda vssa kirqtrimfilter
++ code4 code3 code2 code1 code0 cal_en gain_en2 gain_en1 gain_en0 vdda vssa kirqtrimfilter

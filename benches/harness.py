@@ -14,6 +14,7 @@ from kirq import measure, trim                    # noqa: E402
 from kirq.ngspice import Session, SpiceError      # noqa: E402
 
 BITS          = 5
+STEPS         = 4
 SOURCE_OHMS   = 100.0
 LOGIC_OHMS    = 1.0e3
 SWEEP         = "ac lin 201 4e6 9e6"
@@ -68,12 +69,18 @@ Vcode2 scode2 0 dc 0 pwl(0 0 1 0)
 Vcode1 scode1 0 dc 0 pwl(0 0 1 0)
 Vcode0 scode0 0 dc 0 pwl(0 0 1 0)
 Vcal   scal   0 dc 0 pwl(0 0 1 0)
+Vgain2 sgain2 0 dc 0 pwl(0 0 1 0)
+Vgain1 sgain1 0 dc 0 pwl(0 0 1 0)
+Vgain0 sgain0 0 dc 0 pwl(0 0 1 0)
 Rcode4 scode4 code4 {logic}
 Rcode3 scode3 code3 {logic}
 Rcode2 scode2 code2 {logic}
 Rcode1 scode1 code1 {logic}
 Rcode0 scode0 code0 {logic}
 Rcal   scal   cal_en {logic}
+Rgain2 sgain2 gain_en2 {logic}
+Rgain1 sgain1 gain_en1 {logic}
+Rgain0 sgain0 gain_en0 {logic}
 """
 
 LOGIC_DECK  = ROOT / "benches" / "trim_logic.spice"
@@ -149,6 +156,13 @@ class Bench:
         for bit in range(BITS):
             after = None if step_to is None else self.bit_level(step_to, bit)
             self.level(f"vcode{bit}", self.bit_level(code, bit), after)
+
+    # gain step 0 to 3 as trim_ctrl decodes it, enable k high above step k
+    def set_gain(self, step):
+        if not 0 <= step < STEPS:
+            raise ValueError(f"gain step {step} is not one of 0 to {STEPS - 1}")
+        for enable in range(STEPS - 1):
+            self.level(f"vgain{enable}", self.vccd if step > enable else 0.0)
 
     def read_code(self):
         self.run("op")

@@ -39,7 +39,7 @@ def drawn_values():
         return [values[key] for key in keys]
 
     values = {}
-    values["wseg"], values["lseg"] = geometry(top, "XRini_p")
+    values["wseg"], values["lseg"] = geometry(top, "XR11i_pa")
     values["wtst"], values["ltst"] = geometry(switch, "XRP")
     values["wiso"], values["liso"] = geometry(top, "XRisoip")
     values["wrc"], _ = geometry(integrator.replace("{lrc}", "0"), "XRcp")

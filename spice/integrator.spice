@@ -4,8 +4,10 @@
 
 * A current into sum_p drives out_p negative. Rc sits between the op-amp
 * output and the capacitor bank, so the code switches stay at virtual ground.
+* The plates are ports, so that the first stages can hang the gain slices
+* beside their banks.
 
-.subckt integrator sum_p sum_n out_p out_n vcm ibt ibf
+.subckt integrator sum_p sum_n out_p out_n plate_p plate_n vcm ibt ibf
 + t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa cnom=4.94p lrc=1.36
 
 Xamp   sum_n sum_p amp_p amp_n ncm vcm ibt ibf vdda vssa opamp
