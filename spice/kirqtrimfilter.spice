@@ -41,7 +41,7 @@ Xi3q s3qp s3qn o3qp o3qn p3qp p3qn vcm ibt6 ibf6 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 
 * I1 and Q1: 2 Vin - V1 - V2 and the cross term
 * ----------------------------------------------------------------------------
 
-* Rin is 20.0, 10.0, 5.0 and 2.5 kOhm at 0, +6, +12 and +18 dB
+* Rin is 20.0, 9.94, 4.90 and 2.38 kOhm at 0, +6, +12 and +18 dB, tt
 Xini_p   in_in s1ip g0 g1 g2 vdda vssa input_bank
 Xini_n   in_ip s1in g0 g1 g2 vdda vssa input_bank
 Xinq_p   in_qn s1qp g0 g1 g2 vdda vssa input_bank

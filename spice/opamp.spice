@@ -28,10 +28,10 @@ XM4    xp   cmfb vdda vdda sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 nf=20 ad=14.5
 * Second stage and compensation
 * ----------------------------------------------------------------------------
 
-XM5    outp xn   vdda vdda sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 nf=16 ad=9.28 as=10.4 pd=68.6 ps=77.2 ; 450 uA, narrow for source-gate room over XM3
-XM6    outn xp   vdda vdda sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 nf=16 ad=9.28 as=10.4 pd=68.6 ps=77.2 ; matched to XM5
-XM7    outp ibf  vssa vssa sky130_fd_pr__nfet_01v8 w=90 l=1 nf=18 ad=13.1 as=14.5 pd=95.2 ps=106       ; 22.5x, 450 uA sink
-XM8    outn ibf  vssa vssa sky130_fd_pr__nfet_01v8 w=90 l=1 nf=18 ad=13.1 as=14.5 pd=95.2 ps=106       ; matched to XM7
+XM5    outp xn   vdda vdda sky130_fd_pr__pfet_01v8_lvt w=96 l=0.35 nf=24 ad=13.9 as=15.1 pd=103 ps=112 ; 700 uA, narrow for source-gate room over XM3
+XM6    outn xp   vdda vdda sky130_fd_pr__pfet_01v8_lvt w=96 l=0.35 nf=24 ad=13.9 as=15.1 pd=103 ps=112 ; matched to XM5
+XM7    outp ibf  vssa vssa sky130_fd_pr__nfet_01v8 w=140 l=1 nf=28 ad=20.3 as=21.8 pd=148 ps=159       ; 35x, 700 uA, IM3 at the band edge
+XM8    outn ibf  vssa vssa sky130_fd_pr__nfet_01v8 w=140 l=1 nf=28 ad=20.3 as=21.8 pd=148 ps=159       ; matched to XM7
 
 XRzp   xn   zp   vssa sky130_fd_pr__res_high_po w=1.41 l=2.00                                      ; 740 Ohm, zero lifts the phase margin at code 0
 XRzn   xp   zn   vssa sky130_fd_pr__res_high_po w=1.41 l=2.00
