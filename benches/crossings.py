@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# crossings.py   Trim and loop benches at the crossings of the ranges
+# crossings.py   Trim, gain and loop benches at the crossings
 # ----------------------------------------------------------------------------
 import os
 import re
@@ -23,8 +23,11 @@ CROSSINGS = ("ss:high:125:1.62", "ff:high:125:1.62", "ff:low:125:1.62",
              "ss:high:-40:1.98:1.62", "ff:low:125:1.62:1.98")
 
 NAMES  = ("code", "fc_mhz", "centre_error_pct", "ripple_db", "irr_db", "gain_db",
-          "pm_deg", "cm_pm_deg", "gm_db", "cm_gm_db", "tail_margin_mv", "driver_delay_ns")
-LOWEST = ("irr_db", "pm_deg", "cm_pm_deg", "gm_db", "cm_gm_db", "tail_margin_mv")
+          "gain_step_error_db", "gain_fc_error_pct", "gain_ripple_db", "gain_irr_db",
+          "gain_noise_top_nv", "pm_deg", "cm_pm_deg", "gm_db", "cm_gm_db", "tail_margin_mv",
+          "driver_delay_ns")
+LOWEST = ("irr_db", "gain_irr_db", "pm_deg", "cm_pm_deg", "gm_db", "cm_gm_db", "tail_margin_mv")
+GAIN   = ("step_error_db", "fc_error_pct", "ripple_db", "irr_db", "noise_top_nv")
 
 
 def supplies(spec):
@@ -61,15 +64,15 @@ def loop(spec, model, cells, folder):
     return FIGURE.findall(margins.stdout)
 
 
-def trim(spec, model, cells):
+def command(name, spec, model, cells):
     vdda, vccd = supplies(spec)
     environment = {**os.environ, "SIGNOFF_HEADER": str(model), "SIGNOFF_NETLIST": str(cells),
                    "SIGNOFF_VDD": str(vdda), "SIGNOFF_VCCD": str(vccd)}
-    run = subprocess.run([sys.executable, str(ROOT / "benches" / "trim.py")], cwd=ROOT,
+    run = subprocess.run([sys.executable, str(ROOT / "benches" / f"{name}.py")], cwd=ROOT,
                          capture_output=True, text=True, env=environment)
     figures = FIGURE.findall(run.stdout)
     if run.returncode or not figures:
-        raise RuntimeError(f"trim bench failed at {spec}: {run.stderr[-400:]}")
+        raise RuntimeError(f"{name} bench failed at {spec}: {run.stderr[-400:]}")
     return figures
 
 
@@ -88,7 +91,9 @@ def crossing(spec):
     folder = folder_of(spec)
     model, cells = header(spec, folder), FOLDER / "cells.spice"
     try:
-        figures = trim(spec, model, cells)
+        figures = command("trim", spec, model, cells)
+        figures += [(f"gain_{name}", value) for name, value in command("gain", spec, model, cells)
+                    if name in GAIN]
     except RuntimeError as error:
         return spec, {"failed": str(error).splitlines()[-1]}
     figures += loop(spec, model, cells, folder)

@@ -7,6 +7,20 @@ from harness import STEPS, Bench, SpiceError, fail, measure, report, response_fi
 
 NOISE   = "noise v(out_ip,out_in) vip lin 3 6.3e6 6.5e6"
 STEP_DB = 20 * np.log10(2)
+SWING   = 0.6
+NODES   = [f"xf.o{stage}{channel}" for stage in "123" for channel in "iq"]
+
+
+# largest input, peak-to-peak differential, that keeps every integrator output
+# within SWING over the passband or its image
+def largest_input(bench, **drive):
+    bench.set_drive(**drive)
+    frequency, _, _ = bench.sweep()
+    inside = (frequency >= measure.PASSBAND[0]) & (frequency <= measure.PASSBAND[1])
+    peak = max(float(np.max(np.abs(bench.vector(f"v({node}p)") - bench.vector(f"v({node}n)"))[inside]))
+               for node in NODES)
+    bench.set_drive()
+    return SWING / peak
 
 
 def input_noise(bench, figures):
@@ -33,10 +47,13 @@ def main():
         bench.read_code()
         figures = response_figures(bench)
         figures["noise_nv"] = input_noise(bench, figures)
+        figures["input_vpp"] = largest_input(bench, wanted=1.0)
+        figures["image_input_vpp"] = largest_input(bench, image=1.0)
         rows.append(figures)
-        for name in ("gain_db", "fc_mhz", "ripple_db", "irr_db", "psrr_db", "noise_nv"):
-            report(f"{name[:-3] if name.endswith('_db') else name.rsplit('_', 1)[0]}{step}_"
-                   f"{name.rsplit('_', 1)[1]}", figures[name])
+        for name in ("gain_db", "fc_mhz", "ripple_db", "irr_db", "psrr_db", "noise_nv",
+                     "input_vpp", "image_input_vpp"):
+            head, unit = name.rsplit("_", 1)
+            report(f"{head}{step}_{unit}", figures[name])
 
     steps = [later["gain_db"] - earlier["gain_db"] for earlier, later in zip(rows, rows[1:])]
     for step, value in enumerate(steps, start=1):

@@ -8,8 +8,8 @@ A review of the first transistor filter added L1 to L6, a review of the
 revised plan V1 to V4, and L7 was found while building the co-simulated trim.
 M1 to M7 were found while building the model, the logic bench and the flow.
 A review of the signed-off design added S1 to S12, and a review of the plan
-for the repairs and the gain steps G1 to G7, of which G6 is taken here and
-the rest come with the gain steps and the 16 MHz mode.
+for the repairs and the gain steps G1 to G7. G5 belongs to the 16 MHz mode,
+which is not built.
 Each finding below is kept with its failing case, its severity, the fix taken
 and the bench, row or test that covers it.
 
@@ -368,11 +368,60 @@ The findings of both readings are listed in the following table.
      - minor
      - The tail mirror moved to 5 um fingers at the same ratio.
      - ``make crossings`` (``tail_margin_mv``)
+   * - G1
+     - At +18 dB the input adds 0.35 mS at the I1 and Q1 summing nodes, which
+       acts as 0.22 pF on C1 through Gp/wt and lowers the centre by 0.81%.
+       On the trim residual and 25 C of drift that reaches 6.159 MHz.
+     - major
+     - Three slices of each I1 and Q1 bank (0.63, 1.26 and 2.52% of C1, behind
+       Rc) open with the enables. The centre moves by at most 0.35% over the
+       steps at the three corners.
+     - gain bench (``gain_centre_frequency``), ``make retrim`` at +18 dB
+   * - G2
+     - I2 swings 1.66 times I3 at 5.4 and 7.4 MHz, 1.0 V peak-to-peak for a
+       0.6 V output, and IM3 at the band edge reaches about -58 dBc.
+     - major
+     - I2 is scaled down by 1.66 (C2 up, Rx2, Rc2, R21 and R23 down). This
+       alone gave -59.7 dBc at tt, so the second stages also run 700 uA and
+       the input switches are four times wider (design failure 9.2).
+     - linearity bench at 7.0 and 7.4 MHz (``intermodulation``)
+   * - G3
+     - Gain switches of 100 Ohm add about 2.2 pF at each first summing node
+       at +18 dB, 0.28 dB of ripple and 0.27 dB of step error.
+     - major
+     - Every segment has its own switch of one size, the always-connected one
+       included. The switches are 100 Ohm at tt, 0.5% of a segment, because
+       their nonlinearity set the IM3 at ss and -40 C. The added segments are
+       drawn stronger by group against the op-amps' finite gain and the
+       mixer's 100 Ohm (design failure 9.1).
+     - gain bench (``gain_step``, ``gain_ripple``) with the switches in the
+       netlist and the 100 Ohm source
+   * - G4
+     - An image burst at 0 dB passes only 0.12 of itself to I1 and overloads
+       nothing.
+     - major
+     - The overload bench bursts in band at 0 dB and at the image at +18 dB,
+       where I1 is driven from rail to rail.
+     - overload bench (``overload_recovery``)
+   * - G5
+     - Keeping C and Rc in the 16 MHz mode puts Rc C wt at 2.5.
+     - major
+     - Not built. The planned mode scales every C and Cc by 0.4 and keeps the
+       resistors.
+     - none yet, reviewed again with the mode
    * - G6
      - A rising-pair rule would fail a good die at the top clamp.
      - minor
      - No rising-pair rule.
      - ``tests/test_trim.py`` (top clamp at right code 31.4, both end codes)
+   * - G7
+     - rst_n released 0.1 ns before an edge with gain_we high and gain_wdata
+       at 3 can leave the gain at 1 or 2.
+     - minor
+     - rst_n is asserted asynchronously and released through two flops, and
+       every register of trim_ctrl is cleared by the synchronised reset.
+     - logic bench (a write in the cycle of reset release), the flow's
+       recovery and removal checks
 
 2. Found sound
 ==============

@@ -487,3 +487,46 @@ edited constraint reused the results of the last run. ``flow/run.sh``
 removes this design's results before each run. The stock Makefile also reads
 the SDC period as picoseconds for ABC, so the configuration gives
 ``ABC_CLOCK_PERIOD_IN_PS`` itself.
+
+9. Gain steps
+=============
+
+9.1 Steps short by the op-amps' finite gain
+-------------------------------------------
+
+With eight equal segments and the mixer's 100 Ohm source, the three steps
+read 5.95, 5.89 and 5.76 dB at tt and 5.93, 5.85 and 5.69 dB at fast_hot,
+so the +18 dB step missed its 0.3 dB (the gain bench on the netlist of
+8c4816c with its segments drawn equal). About half is the 100 Ohm
+source. The rest is the op-amp's finite gain a0 (about 120 at tt): the I1
+integrator sees a loss conductance of G/a0, where G is the total conductance
+at its summing node, and that grows with the input conductance. The slices
+take out Gp/wt, which acts as a capacitance, but not this real part. The
+added segments are now drawn 1.3, 3.4 and 8.1% stronger by group, so that
+each step reads 6.02 dB midway between ss, -40 C and ff, 125 C. The worst
+step error at the three corners is then 0.11 dB.
+
+9.2 IM3 at the upper band edge
+------------------------------
+
+Two tones at 7.0 and 7.4 MHz, sized for 0.6 V peak-to-peak at the output,
+gave -58.1 dBc of IM3 at tt, with I2 at 0.99 V peak-to-peak. Scaling I2 down
+by 1.66 brought I2 to 0.60 V but the output only to -59.7 dBc, because I1
+and I3 at the same swing gave about -64 dBc each. At ss, -40 C and 1.62 V the
+output read -53.9 dBc. There the input switches (w = 8 um, 1.7 kOhm) carried
+the whole input current with a resistance that moves with the drain voltage,
+and widening them four times gave -59.1 dBc on the schematic op-amp. Twice
+the second-stage current gave 7 dB at tt and nothing at ss, -40 C until the
+switches were widened. The second stages now run 700 uA instead of 450 uA,
+with the input switches at w = 32 um, and the extracted filter reads -62.0,
+-65.2 and -66.5 dBc at slow_cold, tt and fast_hot at 0 dB. The supply
+current at tt rose from 7.46 to 10.47 mA.
+
+9.3 Noise after the I2 scaling
+------------------------------
+
+R21, R23 and Rx2 are 1.66 times lower after the I2 scaling, and their
+current noise into I1, I2 and I3 rose with it. The input noise at 0 dB and
+tt went from 102 to 115 nV/rtHz, and at +12 dB from 28.9 to 31.9 nV/rtHz, so
+the specification's 30 nV/rtHz is met at the +18 dB step (18.2 nV/rtHz) and
+no longer at +12 dB.
