@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 from corners import header, netlist, supply       # noqa: E402
-from harness import Bench, db, response_figures   # noqa: E402
+from harness import STEPS, Bench, db, response_figures   # noqa: E402
 from kirq import ladder, model, trim               # noqa: E402
 from model_blocks import BlockBench, corner_model  # noqa: E402
 
@@ -45,6 +45,28 @@ def responses():
     axis.legend(loc="center", fontsize=8)
     figure.tight_layout()
     figure.savefig(FIGURES / "response.png")
+
+
+# every gain step at the code trimmed at 0 dB, tt
+def steps():
+    spec = "tt:nom:27:1.8"
+    bench = Bench(header=header(spec, FOLDER), netlist=netlist(FOLDER), vdd=supply(spec))
+    code = bench.trim_ac().code
+    figure, axis = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    for step in range(STEPS):
+        bench.set_gain(step)
+        bench.read_code()
+        result = response_figures(bench)
+        axis.plot(result["frequency"] / 1e6, result["wanted_db"], label=f"+{6 * step} dB step")
+    axis.axvspan(5.4, 7.4, color="0.92")
+    axis.set_ylim(-60, 25)
+    axis.set_xlabel("frequency (MHz)")
+    axis.set_ylabel("out_i per input (dB)")
+    axis.set_title(f"Wanted response at every gain step, tt, code {code}")
+    axis.grid(True, color="0.85")
+    axis.legend(loc="lower center", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(FIGURES / "steps.png")
 
 
 # the loop bench itself, at tt and code 0, for I1 and I3 on the drawn op-amp
@@ -159,6 +181,7 @@ def residuals():
 def main():
     FIGURES.mkdir(parents=True, exist_ok=True)
     responses()
+    steps()
     loops()
     model_figures()
     residuals()
