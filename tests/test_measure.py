@@ -137,6 +137,103 @@ def test_bad_sweeps_are_refused(case):
 
 
 # ----------------------------------------------------------------------------
+# Intermodulation and compression
+# ----------------------------------------------------------------------------
+LINEARITY   = read_toml("linearity.toml")
+TWO_TONES   = LINEARITY["two_tones"]
+COMPRESSION = LINEARITY["compression"]
+
+
+def intermodulation_record(tones=tuple(TWO_TONES["tones"]), levels=tuple(TWO_TONES["levels"]),
+                           products_dbc=tuple(TWO_TONES["products_dbc"])):
+    """Two tones with 2 f1 - f2 and 2 f2 - f1 at the given levels against f1 and f2."""
+    time = np.concatenate([[0], np.cumsum(np.random.default_rng(5).uniform(0.5, 1.5, TWO_TONES["points"]))])
+    time = time * TWO_TONES["length"] / time[-1]
+    first, second = tones
+    frequencies = (first, second, 2 * first - second, 2 * second - first)
+    amplitudes = (levels[0], levels[1], levels[0] * 10 ** (products_dbc[0] / 20),
+                  levels[1] * 10 ** (products_dbc[1] / 20))
+    wave = 0.9 + sum(amplitude * np.sin(2 * np.pi * frequency * time + 0.7 * index)
+                     for index, (frequency, amplitude) in enumerate(zip(frequencies, amplitudes)))
+    return time, wave
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_intermodulation_takes_the_worse_product_in_either_order(order):
+    products = tuple(TWO_TONES["products_dbc"][::order])
+    time, wave = intermodulation_record(products_dbc=products)
+    result = measure.intermodulation(time, wave, TWO_TONES["tones"], *TWO_TONES["window"])
+    assert result == pytest.approx(products, abs=0.05)
+    assert measure.im3_dbc(time, wave, TWO_TONES["tones"], *TWO_TONES["window"]) == pytest.approx(
+        max(products), abs=0.05)
+
+
+def test_intermodulation_with_the_tones_swapped():
+    time, wave = intermodulation_record()
+    result = measure.intermodulation(time, wave, TWO_TONES["tones"][::-1], *TWO_TONES["window"])
+    assert result == pytest.approx(TWO_TONES["products_dbc"][::-1], abs=0.05)
+    assert result.worst_dbc == pytest.approx(max(TWO_TONES["products_dbc"]), abs=0.05)
+
+
+def test_each_product_is_held_against_the_tone_beside_it():
+    levels = tuple(TWO_TONES["uneven"])
+    time, wave = intermodulation_record(levels=levels)
+    result = measure.intermodulation(time, wave, TWO_TONES["tones"], *TWO_TONES["window"])
+    assert result == pytest.approx(TWO_TONES["products_dbc"], abs=0.05)
+
+
+def test_intermodulation_needs_whole_cycles():
+    time, wave = intermodulation_record()
+    with pytest.raises(ValueError, match="whole number"):
+        measure.im3_dbc(time, wave, TWO_TONES["tones"], TWO_TONES["window"][0], TWO_TONES["short_stop"])
+
+
+def test_bad_two_tone_records_are_refused():
+    time, wave = intermodulation_record()
+    tones = TWO_TONES["tones"]
+    start, stop = TWO_TONES["window"]
+    garbled = wave.copy()
+    garbled[len(garbled) // 3] = np.nan
+    sparse = slice(None, None, 20)
+    cases = [(None, wave, tones), (time, None, tones), (time, garbled, tones),
+             (time, wave[:-1], tones), (time[sparse], wave[sparse], tones),
+             (time[:2], wave[:2], tones), (time, np.full(time.size, "x"), tones),
+             (time[::-1], wave, tones), (time, wave, tones[:1]), (time, wave, None),
+             (time, wave, (tones[0], tones[0])), (time, wave, (1.0e6, tones[1])),
+             (time, np.full_like(wave, 0.9), tones)]
+    for record_time, record_wave, record_tones in cases:
+        with pytest.raises(ValueError):
+            measure.intermodulation(record_time, record_wave, record_tones, start, stop)
+    with pytest.raises(ValueError, match="outside the run"):
+        measure.intermodulation(time, wave, tones, start, stop + 1e-6)
+
+
+def compressed_record(knee=COMPRESSION["knee"]):
+    time = np.linspace(0, COMPRESSION["length"], COMPRESSION["points"])
+    growth = COMPRESSION["growth_db_us"] * 1e6 * np.log(10) / 20
+    drive = COMPRESSION["start_level"] * np.exp(growth * time)
+    envelope = drive / np.sqrt(1 + (drive / knee) ** 2)
+    return time, envelope * np.sin(2 * np.pi * COMPRESSION["tone"] * time + 0.3), growth
+
+
+def test_compression_point_of_a_soft_limit():
+    time, wave, growth = compressed_record()
+    point = measure.compression_point(time, wave, COMPRESSION["tone"], growth, *COMPRESSION["span"])
+    assert point.seconds == pytest.approx(COMPRESSION["seconds"], abs=0.03e-6)
+    assert point.level == pytest.approx(COMPRESSION["level"], rel=0.01)
+
+
+def test_a_linear_ramp_has_no_compression_point():
+    time, wave, growth = compressed_record(knee=1e6)
+    with pytest.raises(ValueError, match="never falls"):
+        measure.compression_point(time, wave, COMPRESSION["tone"], growth, *COMPRESSION["span"])
+    with pytest.raises(ValueError, match="not positive"):
+        measure.compression_point(time, wave, COMPRESSION["tone"], 0.0, *COMPRESSION["span"])
+    with pytest.raises(ValueError, match="fewer than two"):
+        measure.compression_point(time, wave, COMPRESSION["tone"], growth, 3e-6, 3.5e-6)
+
+
+# ----------------------------------------------------------------------------
 # Loop margins
 # ----------------------------------------------------------------------------
 LOOP_SWEEP     = LOOPS["sweep"]

@@ -4,6 +4,7 @@
 from typing import NamedTuple
 
 import numpy as np
+from scipy.interpolate import CubicSpline
 
 PASSBAND      = (5.4e6, 7.4e6)
 CENTRE        = 6.4e6
@@ -198,6 +199,110 @@ def trim_ratio_db(time, out_i, t_start, t_stop):
 
 def tone_image_rejection_db(time, out_i, t_start, t_stop):
     return tone_ratio_db(time, out_i, t_start, t_stop, BENCH_TONES)
+
+
+# ----------------------------------------------------------------------------
+# Two-tone intermodulation and compression
+# ----------------------------------------------------------------------------
+COMPRESSION_DB      = 1.0
+COMPRESSION_CYCLES  = 4
+
+
+class Intermodulation(NamedTuple):
+    first_dbc: float
+    second_dbc: float
+
+    @property
+    def worst_dbc(self):
+        return max(self.first_dbc, self.second_dbc)
+
+
+class Compression(NamedTuple):
+    seconds: float
+    level: float
+
+
+def _uniform(time, voltage, t_start, t_stop):
+    """The window resampled on a uniform grid of as many points, last point left out."""
+    times, _ = window(time, voltage, t_start, t_stop)
+    count = times.size - 1
+    grid = t_start + (t_stop - t_start) * np.arange(count) / count
+    # a cubic spline, because linear interpolation of a few tens of points a
+    # cycle would add errors near -50 dBc on an uneven simulator grid
+    record = CubicSpline(_axis("time", time), _vector("voltage", voltage, len(time)).astype(float))
+    return times, grid, record(grid)
+
+
+def _hann_level(grid, signal, weights, frequency):
+    projection = np.sum(weights * signal * np.exp(-2j * np.pi * frequency * grid))
+    return float(2 * abs(projection) / weights.sum())
+
+
+def intermodulation(time, voltage, tones, t_start, t_stop):
+    """Third-order products of two tones, each against the tone beside it:
+    2 f1 - f2 against f1 and 2 f2 - f1 against f2, in dBc."""
+    if tones is None or len(tones) != 2:
+        raise ValueError(f"two tones are needed, got {tones}")
+    first, second = (float(tone) for tone in tones)
+    if first == second:
+        raise ValueError(f"both tones are at {first:g} Hz")
+    products = (2 * first - second, 2 * second - first)
+
+    times, grid, signal = _uniform(time, voltage, t_start, t_stop)
+    for frequency in (first, second) + products:
+        check_cycles(times, frequency)
+
+    # periodic Hann, so a tone of whole cycles leaks into its two neighbour bins only
+    weights = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(grid.size) / grid.size)
+    signal = signal - np.sum(weights * signal) / weights.sum()
+    levels = [_hann_level(grid, signal, weights, frequency)
+              for frequency in (first, second) + products]
+    for frequency, level in zip((first, second), levels):
+        if level < TONE_FLOOR:
+            raise ValueError(f"no {frequency:g} Hz tone in the record")
+    with np.errstate(divide="ignore"):
+        return Intermodulation(float(20 * np.log10(levels[2] / levels[0])),
+                               float(20 * np.log10(levels[3] / levels[1])))
+
+
+def im3_dbc(time, voltage, tones, t_start, t_stop):
+    return intermodulation(time, voltage, tones, t_start, t_stop).worst_dbc
+
+
+def compression_point(time, voltage, frequency, growth, t_start, t_stop,
+                      compression_db=COMPRESSION_DB, cycles=COMPRESSION_CYCLES):
+    """Time at which a tone driven as exp(growth * t) has fallen compression_db
+    below its linear growth, the first window of the span being taken as linear,
+    and the tone amplitude at that time."""
+    time = _axis("time", time)
+    voltage = _vector("voltage", voltage, time.size).astype(float)
+    if not growth > 0:
+        raise ValueError(f"growth {growth:g} /s is not positive")
+
+    # with the growth divided out, a linear output is a steady tone
+    steady = voltage * np.exp(-growth * (time - t_start))
+    length = cycles / frequency
+    stride = length / 2
+    count = int(np.floor((t_stop - t_start - length) / stride + 1e-6)) + 1
+    if count < 2:
+        raise ValueError(f"span {t_start:g} to {t_stop:g} s holds fewer than two "
+                         f"windows of {cycles} cycles")
+    centres = t_start + length / 2 + stride * np.arange(count)
+    envelope = tone_envelope(time, steady, frequency, centres, cycles)
+    if envelope[0] < TONE_FLOOR:
+        raise ValueError(f"no {frequency:g} Hz tone at the start of the span")
+    with np.errstate(divide="ignore"):
+        gain_db = 20 * np.log10(envelope / envelope[0])
+
+    below = np.nonzero(gain_db <= -compression_db)[0]
+    if below.size == 0:
+        raise ValueError(f"gain never falls by {compression_db:g} dB, the least being "
+                         f"{gain_db.min():.2f} dB at {centres[np.argmin(gain_db)]:.4g} s")
+    index = below[0]
+    above, under = gain_db[index - 1], gain_db[index]
+    crossing = centres[index - 1] + stride * (above + compression_db) / (above - under)
+    level = envelope[0] * 10 ** (-compression_db / 20) * np.exp(growth * (crossing - t_start))
+    return Compression(float(crossing), float(level))
 
 
 # ----------------------------------------------------------------------------
