@@ -10,7 +10,7 @@ from concurrent.futures import ProcessPoolExecutor
 import numpy as np
 
 from corners import CELLS, DRAWN, ROOT, header
-from crossings import loop, trim
+from crossings import command, loop
 
 FOLDER   = ROOT / "build" / "layout_records"
 CORNER   = "tt:nom:27:1.8"
@@ -191,7 +191,7 @@ def figures(variant, opamp, benches):
     model, netlist = header(CORNER, folder / "models"), cells(folder, opamp)
     found = {}
     if "trim" in benches:
-        found.update((name, float(value)) for name, value in trim(CORNER, model, netlist))
+        found.update((name, float(value)) for name, value in command("trim", CORNER, model, netlist))
     if "loop" in benches:
         for name, value in loop(CORNER, model, netlist, folder):
             found[name] = min(float(value), found.get(name, float("inf")))

@@ -186,8 +186,8 @@ set y [resistors nulling $y \
 set y [draw::fingers bf XMbf $nfet 0 [expr {$y + 0.8}] [w XMbf] [l XMbf] [flanked XMbf] \
     {XMbf {ibf ibf vssa}} {vssa ibf} {ibf} heavy {vssa}]
 
-# outp, outn 0.97 um, 41.7 um and 4.1 um, 43 and 4 sq, 1.00 Ohm
-# vssa       0.97 um, 24.7 um and 3.9 um, 26 and 4 sq, 0.64 Ohm
+# outp, outn 0.97 um, 63.6 um and 4.1 um, 66 and 4 sq, 1.46 Ohm
+# vssa       0.97 um, 37.7 um and 3.9 um, 39 and 4 sq, 0.92 Ohm
 set y [draw::fingers sinks sinks $nfet 0 [expr {$y + 0.5}] [w XM7] [l XM7] [interleave XM7 XM8] \
     {XM7 {outp ibf vssa} XM8 {outn ibf vssa}} {vssa outp outn vssa} {ibf} heavy {vssa outp outn}]
 
@@ -195,9 +195,9 @@ set y [draw::fingers sinks sinks $nfet 0 [expr {$y + 0.5}] [w XM7] [l XM7] [inte
 # Second-stage drivers, first-stage loads and CMFB loads in one n-well
 # ----------------------------------------------------------------------------
 
-# outp, outn 0.72 um, 18.3 um and 16.5 um, 25 and 23 sq, 1.28 Ohm, and the
+# outp, outn 0.72 um, 26.9 um and 16.5 um, 37 and 23 sq, 1.52 Ohm, and the
 #            trunk 2.0 um metal3, 9 um between sinks and drivers, 0.21 Ohm
-# vdda       0.72 um, 11.1 um and 20.0 um, 15 and 28 sq, 1.24 Ohm
+# vdda       0.72 um, 16.3 um and 20.0 um, 23 and 28 sq, 1.41 Ohm
 set well [expr {$y + 1.0}]
 set y [draw::fingers drivers drivers $plvt 0 [expr {$well + 1.0}] [w XM5] [l XM5] [interleave XM5 XM6] \
     {XM5 {outp xn vdda} XM6 {outn xp vdda}} {vdda outp outn vdda} {vdda xn xp vdda} heavy {vdda outp outn}]
