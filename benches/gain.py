@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 import numpy as np
 
-from harness import STEPS, Bench, SpiceError, fail, measure, report, response_figures, trim
+from harness import SOURCE_OHMS, STEPS, Bench, SpiceError, fail, measure, report, response_figures, trim
 
 NOISE   = "noise v(out_ip,out_in) vip lin 3 6.3e6 6.5e6"
 STEP_DB = 20 * np.log10(2)
@@ -35,6 +35,17 @@ def input_noise(bench, figures):
     return measure.input_noise_nv(frequency, onoise, gain_db)
 
 
+# resistance seen from in_ip at 6.4 MHz, behind its 100 Ohm source
+def input_resistance(bench):
+    bench.set_drive(wanted=1.0)
+    bench.sweep()
+    frequency = np.real(bench.vector("frequency"))
+    pin = bench.vector("v(in_ip)")
+    current = (bench.vector("v(sip2)") - pin) / SOURCE_OHMS
+    bench.set_drive()
+    return float(np.interp(measure.CENTRE, frequency, np.real(pin / current)))
+
+
 def main():
     bench = Bench()
     result = bench.trim_ac()
@@ -47,11 +58,12 @@ def main():
         bench.read_code()
         figures = response_figures(bench)
         figures["noise_nv"] = input_noise(bench, figures)
+        figures["input_kohm"] = input_resistance(bench) / 1e3
         figures["input_vpp"] = largest_input(bench, wanted=1.0)
         figures["image_input_vpp"] = largest_input(bench, image=1.0)
         rows.append(figures)
         for name in ("gain_db", "fc_mhz", "ripple_db", "irr_db", "psrr_db", "noise_nv",
-                     "input_vpp", "image_input_vpp"):
+                     "input_kohm", "input_vpp", "image_input_vpp"):
             head, unit = name.rsplit("_", 1)
             report(f"{head}{step}_{unit}", figures[name])
 

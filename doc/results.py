@@ -18,6 +18,7 @@ README = ROOT / "README.md"
 CONFIG = ROOT / "signoff" / "kirqtrimfilter.toml"
 LIMITS = ROOT / "signoff" / "kirqtrimfilter.limits.toml"
 TABLE  = ROOT / "doc" / "characteristics.rst"
+STEPS_TABLE = ROOT / "doc" / "gain_steps.rst"
 START  = "<!-- results -->"
 END    = "<!-- end results -->"
 CORNERS = ("tt", "slow_cold", "fast_hot")
@@ -187,6 +188,40 @@ def printed(bench, corner):
     return figures
 
 
+# the gain bench's and the linearity bench's figures of every step
+STEP_FIGURES = (("Gain at 6.4 MHz", "dB", lambda gain, linear, step: gain[f"gain{step}_db"]),
+                ("Step from the step below", "dB",
+                 lambda gain, linear, step: gain[f"step{step}_db"] if step else None),
+                ("Input resistance per side at 6.4 MHz", "kOhm",
+                 lambda gain, linear, step: gain[f"input{step}_kohm"]),
+                ("Largest wanted input, 0.6 V at every integrator", "V pk-pk",
+                 lambda gain, linear, step: gain[f"input{step}_vpp"]),
+                ("Largest image input, 0.6 V at every integrator", "V pk-pk",
+                 lambda gain, linear, step: gain[f"image_input{step}_vpp"]),
+                ("Input-referred noise at 6.4 MHz", "nV/rtHz",
+                 lambda gain, linear, step: gain[f"noise{step}_nv"]),
+                ("IM3, worst of mid-band and upper band edge", "dBc",
+                 lambda gain, linear, step: max(linear[f"im3_step{step}_mid_dbc"],
+                                                linear[f"im3_step{step}_edge_dbc"])))
+
+
+def gain_steps(run_name):
+    gain = {corner: printed("gain", corner) for corner in CORNERS}
+    linear = {corner: printed("linearity", corner) for corner in CORNERS}
+    out = [".. Written by doc/results.py (make results) from the sign-off run; do not edit.", "",
+           f".. list-table:: Gain steps from {run_name}", "   :header-rows: 1", "",
+           "   * - " + "\n     - ".join(("Parameter", "Step", "Min", "Typ", "Max", "Unit"))]
+    for about, unit, pick in STEP_FIGURES:
+        for step in range(4):
+            found = [pick(gain[corner], linear[corner], step) for corner in CORNERS]
+            if found[0] is None:
+                continue
+            cells = [about, f"+{6 * step} dB", f"{min(found):.4g}", f"{found[0]:.4g}",
+                     f"{max(found):.4g}", unit]
+            out.append("   * - " + "\n     - ".join(cells))
+    return "\n".join(out) + "\n"
+
+
 def main():
     text = README.read_text()
     if START not in text or END not in text:
@@ -195,6 +230,7 @@ def main():
     _, tail = rest.split(END, 1)
     README.write_text(f"{head}{START}\n{table()}\n{END}{tail}")
     TABLE.write_text(characteristics(run_label()))
+    STEPS_TABLE.write_text(gain_steps(run_label()))
 
 
 if __name__ == "__main__":
