@@ -12,11 +12,13 @@ from kirq.ngspice import Session
 
 FIT_SWEEP   = "ac lin 13 5e6 8e6"
 NOISE       = "noise v(nzop,nzon) vnzp lin 3 6.3e6 6.5e6"
+GAIN_SWEEP  = "ac lin 3 6.3e6 6.5e6"
 
 STAGE_SOURCES = [f"vs{stage}{side}" for stage in (1, 2, 3) for side in "pn"]
 BANK_SOURCES  = [f"vvg{stage}" for stage in (1, 2, 3)]
 INPUT_SOURCES = ["vnzp", "vnzn"]
-RESISTORS     = {"input": "xrseg", "ladder": "xrseg", "test": "xrtst",
+GAIN_SOURCES  = ["vgain"]
+RESISTORS     = {"ladder": "xrseg", "ladder2": "xrseg2", "test": "xrtst",
                  "cross1": "xrx1", "cross2": "xrx2", "cross3": "xrx3",
                  "isolation": "xriso", "zero1": "xrc1", "zero2": "xrc2", "zero3": "xrc3"}
 
@@ -27,6 +29,7 @@ RESISTORS     = {"input": "xrseg", "ladder": "xrseg", "test": "xrtst",
 def drawn_values():
     top = (ROOT / "spice" / "kirqtrimfilter.spice").read_text()
     switch = (ROOT / "spice" / "test_switch.spice").read_text()
+    bank = (ROOT / "spice" / "input_bank.spice").read_text()
     integrator = (ROOT / "spice" / "integrator.spice").read_text()
 
     def geometry(text, instance, keys=("w", "l")):
@@ -40,6 +43,9 @@ def drawn_values():
 
     values = {}
     values["wseg"], values["lseg"] = geometry(top, "XR11i_pa")
+    values["wseg2"], values["lseg2"] = geometry(top, "XR21i_pa")
+    values["win"], values["lin"] = geometry(bank, "XR0")
+    values["cnoms"], = geometry(top, "Xsli_p", ("cnom",))
     values["wtst"], values["ltst"] = geometry(switch, "XRP")
     values["wiso"], values["liso"] = geometry(top, "XRisoip")
     values["wrc"], _ = geometry(integrator.replace("{lrc}", "0"), "XRcp")
@@ -101,6 +107,25 @@ class BlockBench:
             current = float(np.real(self.vector(f"v.{instance}.va#branch"))[0])
             values[kind] = 0.1 / -current
         return values
+
+    def gain_values(self):
+        """Input bank conductance, slice capacitance and their summing-node load at each gain step."""
+        self.sources(GAIN_SOURCES, 1)
+        self.run(GAIN_SWEEP)
+        self.sources(GAIN_SOURCES, 0)
+        omega = 2 * np.pi * np.real(self.vector("frequency"))[1]
+
+        def current(name):
+            return complex(self.vector(f"v.{name}#branch")[1])
+
+        conductance, slices, load = [], [], []
+        for step in range(model.STEPS):
+            bank, bank_sum = current(f"xib{step}.vin"), current(f"xib{step}.vsum")
+            plate, slice_sum = current(f"xsl{step}.vpl"), current(f"xsl{step}.vvg")
+            conductance.append(bank.real)
+            slices.append(plate.imag / omega)
+            load.append((bank_sum - bank + slice_sum - plate).imag / omega)
+        return conductance, slices, load
 
     def opamp_gains(self):
         gains = []
@@ -178,9 +203,12 @@ class Blocks(dict):
 def corner_model(bench):
     resistance = bench.resistance()
     resistance["ladder"] *= 2
+    resistance["ladder2"] *= 2
     zero = [resistance.pop(f"zero{stage}") for stage in (1, 2, 3)]
     isolation = resistance.pop("isolation")
+    conductance, slices, load = bench.gain_values()
     blocks = model.Blocks(resistance=resistance, stages=Blocks(bench, zero),
-                          temperature=bench.temperature, source_resistance=SOURCE_OHMS,
-                          isolation=isolation)
+                          branches=model.group_branches(conductance), slices=tuple(slices),
+                          input_capacitance=tuple(load), temperature=bench.temperature,
+                          source_resistance=SOURCE_OHMS, isolation=isolation)
     return model.Filter(blocks=blocks, code=trim.FIRST_PROBE)

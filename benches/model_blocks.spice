@@ -39,24 +39,25 @@ Rsp6f  ibf6 vssa 10k
 * ----------------------------------------------------------------------------
 * Integrators in place
 * ----------------------------------------------------------------------------
-* Each output carries its filter load: the 40 kOhm that closes the DC loop,
-* and the other ladder and cross resistors, which end at summing nodes and
-* so at the buffered vcm. The op-amp gain is v(oK) over the summing-node voltage.
+* Each output carries its filter load: the two ladder resistors that it
+* drives (lld, shorter for I2), one of them closing the DC loop, and the cross
+* resistor, which end at summing nodes and so at the buffered vcm. The op-amp
+* gain is v(oK) over the summing-node voltage.
 
-.subckt model_segment a b vssa
-XRa a m vssa sky130_fd_pr__res_high_po w={wseg} l={lseg}
-XRb m b vssa sky130_fd_pr__res_high_po w={wseg} l={lseg}
+.subckt model_segment a b vssa w=1 l=1
+XRa a m vssa sky130_fd_pr__res_high_po w={w} l={l}
+XRb m b vssa sky130_fd_pr__res_high_po w={w} l={l}
 .ends model_segment
 
 .subckt model_stage src_p src_n o_p o_n vcm ref ibt ibf t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa
-+ cnom=1p lrc=1 lx=1
++ cnom=1p lrc=1 lx=1 wld=1 lld=1
 Xint   s_p s_n o_p o_n pl_p pl_n vcm ibt ibf t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa integrator cnom={cnom} lrc={lrc}
-XRinp  src_p s_p vssa model_segment
-XRinn  src_n s_n vssa model_segment
-XRfbp  o_p   s_p vssa model_segment
-XRfbn  o_n   s_n vssa model_segment
-XRldp  o_p   ref vssa model_segment
-XRldn  o_n   ref vssa model_segment
+XRinp  src_p s_p vssa model_segment w={wseg} l={lseg}
+XRinn  src_n s_n vssa model_segment w={wseg} l={lseg}
+XRfbp  o_p   s_p vssa model_segment w={wld} l={lld}
+XRfbn  o_n   s_n vssa model_segment w={wld} l={lld}
+XRldp  o_p   ref vssa model_segment w={wld} l={lld}
+XRldn  o_n   ref vssa model_segment w={wld} l={lld}
 XRxp   o_p   ref vssa sky130_fd_pr__res_high_po w=1.41 l={lx}
 XRxn   o_n   ref vssa sky130_fd_pr__res_high_po w=1.41 l={lx}
 .ends model_stage
@@ -68,9 +69,9 @@ Vs2n   src2n ref dc 0 ac 0.5 180
 Vs3p   src3p ref dc 0 ac 0.5
 Vs3n   src3n ref dc 0 ac 0.5 180
 
-Xst1   src1p src1n o1p o1n vcm ref ibt1 ibf1 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa model_stage cnom={cnom1} lrc={lrc1} lx={lx1}
-Xst2   src2p src2n o2p o2n vcm ref ibt2 ibf2 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa model_stage cnom={cnom2} lrc={lrc2} lx={lx2}
-Xst3   src3p src3n o3p o3n vcm ref ibt3 ibf3 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa model_stage cnom={cnom3} lrc={lrc3} lx={lx3}
+Xst1   src1p src1n o1p o1n vcm ref ibt1 ibf1 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa model_stage cnom={cnom1} lrc={lrc1} lx={lx1} wld={wseg} lld={lseg}
+Xst2   src2p src2n o2p o2n vcm ref ibt2 ibf2 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa model_stage cnom={cnom2} lrc={lrc2} lx={lx2} wld={wseg2} lld={lseg2}
+Xst3   src3p src3n o3p o3n vcm ref ibt3 ibf3 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa model_stage cnom={cnom3} lrc={lrc3} lx={lx3} wld={wseg} lld={lseg}
 
 * I3 also drives the outputs through Riso into the ADC driver
 XRisp  o3p  l3p vssa sky130_fd_pr__res_high_po w={wiso} l={liso}
@@ -97,8 +98,8 @@ XRnzp  nzop nzpl vssa sky130_fd_pr__res_high_po w={wrc} l={lrc1}
 XRnzn  nzon nznl vssa sky130_fd_pr__res_high_po w={wrc} l={lrc1}
 Xnzbp  nzpl ref t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa capbank cnom={cnom1}
 Xnzbn  nznl ref t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa capbank cnom={cnom1}
-XRnlp  nzop ref vssa model_segment
-XRnln  nzon ref vssa model_segment
+XRnlp  nzop ref vssa model_segment w={wseg} l={lseg}
+XRnln  nzon ref vssa model_segment w={wseg} l={lseg}
 
 * ----------------------------------------------------------------------------
 * Capacitor banks
@@ -115,6 +116,36 @@ Vpl3   pl3  0 dc {vdd/2}
 Xcb3   pl3  vg3 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa capbank cnom={cnom3}
 
 * ----------------------------------------------------------------------------
+* Input banks and gain slices at each gain step
+* ----------------------------------------------------------------------------
+* Each bank sits between two zero-volt sources at the buffered vcm, as between
+* the mixer and the virtual ground. Vgain drives every summing side, so that
+* i(Vin) is the transfer admittance and i(Vsum) the whole admittance there.
+.subckt model_bank drive ref en0 en1 en2 vdda vssa
+Vin    in    ref 0
+Vsum   drive sum 0
+Xbank  in sum en0 en1 en2 vdda vssa input_bank
+.ends model_bank
+
+Vgain  gdrive ref dc 0 ac 0
+Xib0   gdrive ref vssa vssa vssa vdda vssa model_bank                               ; 0 dB
+Xib1   gdrive ref vdda vssa vssa vdda vssa model_bank                               ; +6 dB
+Xib2   gdrive ref vdda vdda vssa vdda vssa model_bank                               ; +12 dB
+Xib3   gdrive ref vdda vdda vdda vdda vssa model_bank                               ; +18 dB
+
+* slices of I1, the plate held at AC ground as for the capacitor banks
+.subckt model_slices drive ref g0 g1 g2 gb0 gb1 gb2 vdda vssa cnom=1p
+Vpl    plate ref 0
+Vvg    drive vg  0
+Xsl    plate vg g0 g1 g2 gb0 gb1 gb2 vdda vssa gain_slice cnom={cnom}
+.ends model_slices
+
+Xsl0   gdrive ref vssa vssa vssa vdda vdda vdda vdda vssa model_slices cnom={cnoms} ; 0 dB
+Xsl1   gdrive ref vdda vssa vssa vssa vdda vdda vdda vssa model_slices cnom={cnoms} ; +6 dB
+Xsl2   gdrive ref vdda vdda vssa vssa vssa vdda vdda vssa model_slices cnom={cnoms} ; +12 dB
+Xsl3   gdrive ref vdda vdda vdda vssa vssa vssa vdda vssa model_slices cnom={cnoms} ; +18 dB
+
+* ----------------------------------------------------------------------------
 * Resistors at the common-mode level
 * ----------------------------------------------------------------------------
 * 100 mV across each one, centred on vdd/2
@@ -125,6 +156,7 @@ XR  a b vssa sky130_fd_pr__res_high_po w={w} l={l}
 .ends model_resistor
 
 Xrseg  vssa model_resistor w={wseg} l={lseg}
+Xrseg2 vssa model_resistor w={wseg2} l={lseg2}
 Xrtst  vssa model_resistor w={wtst} l={ltst}
 Xrx1   vssa model_resistor w={wseg} l={lx1}
 Xrx2   vssa model_resistor w={wseg} l={lx2}

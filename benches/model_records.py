@@ -44,7 +44,8 @@ DECK_SEEDS       = tuple(range(1, 6))
 BENCH_SEEDS      = tuple(range(1, 9))
 RESISTOR_COUNT   = 80
 BANK_COUNT       = 20
-RESISTOR_SHAPES  = {"segment": ("wseg", "lseg"), "test": ("wtst", "ltst"),
+RESISTOR_SHAPES  = {"input": ("win", "lin"), "segment": ("wseg", "lseg"), "segment2": ("wseg2", "lseg2"),
+                    "test": ("wtst", "ltst"),
                     "cross1": ("wseg", "lx1"), "cross2": ("wseg", "lx2"), "cross3": ("wseg", "lx3"),
                     "zero1": ("wrc", "lrc1"), "zero2": ("wrc", "lrc2"), "zero3": ("wrc", "lrc3")}
 PASSIVES         = {"high": "tt:high:27:1.8", "low": "tt:low:27:1.8"}
@@ -75,31 +76,36 @@ def limits():
 def block_values(header_path, vccd, temperature, codes, cells):
     bench = BlockBench(header=str(header_path), netlist=str(cells), vccd=vccd, temperature=temperature)
     resistance = bench.resistance()
+    gain = bench.gain_values()
     zero = [resistance[f"zero{stage}"] for stage in (1, 2, 3)]
     stages = {code: bench.stage_values(code, zero) for code in codes}
     bench.session.clear()
-    return resistance, stages
+    return resistance, gain, stages
 
 
 class Served:
     """Block values already simulated, read by corner_model as a bench."""
 
-    def __init__(self, resistance, stages, temperature):
+    def __init__(self, resistance, gain, stages, temperature):
         self.values = resistance
+        self.gain = gain
         self.stages = stages
         self.temperature = temperature
 
     def resistance(self):
         return dict(self.values)
 
+    def gain_values(self):
+        return self.gain
+
     def stage_values(self, code, zero_resistance):
         return self.stages[code]
 
 
 def assemble(parts, temperature):
-    resistance = parts[0][0]
-    stages = {code: values for _, chunk in parts for code, values in chunk.items()}
-    lazy = corner_model(Served(resistance, stages, temperature))
+    resistance, gain, _ = parts[0]
+    stages = {code: values for *_, chunk in parts for code, values in chunk.items()}
+    lazy = corner_model(Served(resistance, gain, stages, temperature))
     fixed = {code: lazy.blocks.stages[code] for code in CODES}
     return replace(lazy, blocks=replace(lazy.blocks, stages=fixed)), resistance
 
@@ -156,15 +162,15 @@ def mismatch_samples(header_path):
 
 def seeded_unity_gain(header_path, cells):
     try:
-        _, stages = block_values(header_path, 1.8, 27.0, [BANK_CODE], cells)
+        *_, stages = block_values(header_path, 1.8, 27.0, [BANK_CODE], cells)
     except (SpiceError, ValueError) as error:
         return str(error).splitlines()[0]
     return [stage.opamp.wt for stage in stages[BANK_CODE]]
 
 
 def passive_corner(header_path, cells):
-    resistance, stages = block_values(header_path, 1.8, 27.0, [BANK_CODE], cells)
-    return resistance["input"], stages[BANK_CODE][0].capacitance
+    resistance, _, stages = block_values(header_path, 1.8, 27.0, [BANK_CODE], cells)
+    return resistance["ladder"], stages[BANK_CODE][0].capacitance
 
 
 # a device whose draws do not vary has no mismatch in the kit, marked None
@@ -183,21 +189,23 @@ def device_sigmas(samples, unity_gains):
 # Model dies
 # ----------------------------------------------------------------------------
 # Every element is a pair of sides, and its differential value averages them,
-# so a device sigma is divided by sqrt(2). Input, test and cross resistors are
-# one device a side, and termination and ladder elements are two segments in
-# series a side, a further sqrt(2). Each node's bank and Rc are pairs too. The
-# wt sigma is that of the whole op-amp in place and is applied unscaled.
+# so a device sigma is divided by sqrt(2). Test and cross resistors are one
+# device a side, and so is the input bank at 0 dB, one segment and its switch.
+# Termination and ladder elements are two segments in series a side, a further
+# sqrt(2). Each node's bank and Rc are pairs too. The wt sigma is that of the
+# whole op-amp in place and is applied unscaled.
 def element_sigmas(sigmas):
     def known(name):
         return sigmas[name] or 0.0
 
+    segments = {"ladder": "segment", "ladder2": "segment2"}
     resistor = {}
     for name in model.NAMES:
         kind = model.element_kind(name)
-        if name.startswith("input"):
-            resistor[name] = records.pair_sigma(known("segment"))
-        elif kind == "ladder":
-            resistor[name] = records.pair_sigma(known("segment"), segments=2)
+        if kind == "input":
+            resistor[name] = records.pair_sigma(known("input"))
+        elif kind in segments:
+            resistor[name] = records.pair_sigma(known(segments[kind]), segments=2)
         else:
             resistor[name] = records.pair_sigma(known(kind))
     nodes = {"capacitance": [records.pair_sigma(known(f"bank{stage}")) for stage in (1, 2, 3)],
@@ -316,11 +324,13 @@ def mismatch_document(results):
     values, sigmas, seeded = results["drawn"], results["sigmas"], results["seeded"]
     resistor_sigma, node_sigma = element_sigmas(sigmas)
     decks = len(DECK_SEEDS)
-    label = {"segment": "res_high_po segment", "test": "Test resistor",
+    label = {"input": "Input bank segment", "segment": "res_high_po segment",
+             "segment2": "res_high_po segment of the ladder from I2", "test": "Test resistor",
              **{f"cross{stage}": f"Cross resistor {stage}" for stage in (1, 2, 3)},
              **{f"zero{stage}": f"Rc of I{stage}" for stage in (1, 2, 3)}}
-    applied = {"segment": f"input {percent(resistor_sigma['input_i'], 3)}, termination and ladder "
-                          f"{percent(resistor_sigma['ladder21_i'], 3)}",
+    applied = {"input": f"{percent(resistor_sigma['input_i'], 3)} at 0 dB",
+               "segment": percent(resistor_sigma["ladder12_i"], 3),
+               "segment2": percent(resistor_sigma["ladder21_i"], 3),
                "test": percent(resistor_sigma["test"], 3),
                **{f"cross{stage}": percent(resistor_sigma[f"cross{stage}_i"], 3) for stage in (1, 2, 3)},
                **{f"zero{stage}": percent(node_sigma["zero"][stage - 1], 3) for stage in (1, 2, 3)}}
@@ -554,7 +564,7 @@ def simulate():
         unity_gains = np.array([wt for wt in seeded.values() if not isinstance(wt, str)])
         sigmas = device_sigmas(samples, unity_gains)
 
-        passives = {"typical": (tt_resistance["input"], nominal["tt"].blocks.stages[BANK_CODE][0].capacitance),
+        passives = {"typical": (tt_resistance["ladder"], nominal["tt"].blocks.stages[BANK_CODE][0].capacitance),
                     **{name: job.result() for name, job in passive_jobs.items()}}
         spread = {kind: records.corner_sigmas(*(passives[name][column] for name in ("typical", "high", "low")))
                   for column, kind in enumerate(("resistor", "capacitor"))}

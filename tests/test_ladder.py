@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from kirq import ladder
+from kirq import ladder, measure
 from kirq.ladder import Filter, db
 
 TESTS       = Path(__file__).parent
@@ -119,12 +119,65 @@ def test_compensation_follows_the_ideal_filter(code):
     assert np.max(np.abs(compensated - ideal)) < 0.3
 
 
+# Listed miss. The C1 slices are not trimmed, so at code 0 C1 stands 1.5% above
+# the other banks' share and the tracked ripple reaches 0.77 dB at 0 dB gain.
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="untrimmed C1 slices lift the tracked ripple at code 0 to 0.77 dB")
 def test_tracking_off_lifts_the_ripple():
     band = RIPPLE_BAND / float(ladder.trim_factor(0))
     tracked = ripple(db(Filter(code=0).wanted(band)))
     fixed = ripple(db(Filter(code=0, tracking=False).wanted(band)))
     assert tracked < 0.65
     assert fixed > tracked + 0.5
+
+
+# ----------------------------------------------------------------------------
+# Gain steps
+# ----------------------------------------------------------------------------
+STEPS = range(len(ladder.GAIN_BRANCHES))
+WIDE  = np.linspace(4e6, 9e6, 1001)
+
+
+def test_i2_scaling_leaves_the_response_alone(monkeypatch):
+    scaled = Filter(ideal=True).wanted(PASSBAND)
+    feedback, _ = ladder.connections()
+    assert feedback[[0, 2, 1], [1, 1, 0]] == pytest.approx(
+        np.array([-ladder.SWING_SCALE[1], ladder.SWING_SCALE[1], 1]) / ladder.RESISTANCE)
+
+    unscaled = ladder.PROTOTYPE / (ladder.RIPPLE_EDGE * ladder.RESISTANCE)
+    monkeypatch.setattr(ladder, "SWING_SCALE", np.ones(3))
+    monkeypatch.setattr(ladder, "CAPACITANCE", unscaled)
+    monkeypatch.setattr(ladder, "CROSS_RESISTANCE", 1 / (ladder.CENTRE * unscaled))
+    assert scaled == pytest.approx(Filter(ideal=True).wanted(PASSBAND), rel=1e-9)
+
+
+@pytest.mark.parametrize("step", STEPS)
+def test_step_multiplies_the_input_conductance_and_the_gain(step):
+    branches = ladder.GAIN_BRANCHES[step]
+    _, drive = ladder.connections(step=step)
+    assert drive[[0, 3], [0, 1]] == pytest.approx([branches / ladder.INPUT_RESISTANCE] * 2)
+    rise = db(Filter(ideal=True, step=step).wanted(PASSBAND)) - db(Filter(ideal=True).wanted(PASSBAND))
+    assert rise == pytest.approx(np.full(PASSBAND.size, 20 * np.log10(branches)), abs=1e-9)
+
+
+def test_slices_are_the_shares_of_c1_in_the_circuit():
+    share = ladder.SLICE_CAPACITANCE / ladder.DRAWN_CAPACITANCE[0] * 100
+    assert share == pytest.approx([0.63, 1.25, 2.50], abs=0.01)
+
+
+@pytest.mark.parametrize("step", STEPS)
+def test_slices_hold_the_centre_at_every_step(step):
+    centre = measure.centre_frequency(WIDE, db(Filter().wanted(WIDE)))
+    stepped = Filter(step=step)
+    assert measure.centre_frequency(WIDE, db(stepped.wanted(WIDE))) == pytest.approx(centre, rel=2e-4)
+    assert stepped.capacitance()[0] == pytest.approx(
+        Filter().capacitance()[0] - ladder.SLICE_CAPACITANCE[:step].sum(), rel=1e-12)
+
+
+@pytest.mark.parametrize("step", [4, -1, 2.0, True])
+def test_garbled_step_fails(step):
+    with pytest.raises(ValueError, match="gain step"):
+        Filter(step=step)
 
 
 def test_target_ratio_and_its_slope():

@@ -22,15 +22,17 @@ def ideal_stages(scale=1.0):
                  for value in ladder.CAPACITANCE)
 
 
-def ideal_blocks(stages=None):
-    resistance = {"input": ladder.INPUT_RESISTANCE, "ladder": ladder.RESISTANCE,
+def ideal_blocks(stages=None, **settings):
+    resistance = {"ladder": ladder.RESISTANCE, "ladder2": ladder.RESISTANCE / ladder.SWING_SCALE[1],
                   "test": ladder.TEST_RESISTANCE}
     for stage, value in enumerate(ladder.CROSS_RESISTANCE, start=1):
         resistance[f"cross{stage}"] = value
-    return model.Blocks(resistance=resistance,
-                        stages=stages or {ladder.NOMINAL_CODE: ideal_stages()},
-                        temperature=KELVIN - model.KELVIN, isolation=1e-9,
-                        load_resistance=1e15, load_capacitance=0.0)
+    blocks = model.Blocks(resistance=resistance,
+                          stages=stages or {ladder.NOMINAL_CODE: ideal_stages()},
+                          branches=(ladder.INPUT_RESISTANCE,) * model.STEPS,
+                          temperature=KELVIN - model.KELVIN, isolation=1e-9,
+                          load_resistance=1e15, load_capacitance=0.0)
+    return replace(blocks, **settings)
 
 
 def db(value):
@@ -162,13 +164,105 @@ def test_fit_refuses_a_garbled_gain(gain):
 
 
 # ----------------------------------------------------------------------------
+# Gain steps
+# ----------------------------------------------------------------------------
+BRANCHES = np.array([1, 2, 4, 8])
+SLICES   = (0.22e-12, 0.19e-12, 0.12e-12, 0.0)
+LOADS    = (0.26e-12, 0.31e-12, 0.39e-12, 0.57e-12)
+
+
+def test_steps_connect_the_bank_groups_in_thermometer_order():
+    assert np.cumsum(model.GROUP_BRANCHES).tolist() == BRANCHES.tolist()
+
+
+@pytest.mark.parametrize("step", range(model.STEPS))
+def test_step_multiplies_the_input_conductance(step):
+    blocks = ideal_blocks()
+    _, drive, _ = model.Filter(blocks, ladder.NOMINAL_CODE).conductances()
+    _, stepped, _ = model.Filter(blocks, ladder.NOMINAL_CODE, step=step).conductances()
+    assert stepped[[0, 3], [0, 1]] == pytest.approx(BRANCHES[step] * drive[[0, 3], [0, 1]], rel=1e-12)
+    assert np.delete(stepped, [0, 3], axis=0) == pytest.approx(np.delete(drive, [0, 3], axis=0))
+
+
+@pytest.mark.parametrize("step", range(model.STEPS))
+def test_step_raises_the_passband_by_its_branches(step):
+    filter_model = model.Filter(ideal_blocks(), ladder.NOMINAL_CODE)
+    stepped = replace(filter_model, step=step)
+    rise = db(stepped.wanted(SWEEP)[0]) - db(filter_model.wanted(SWEEP)[0])
+    assert rise == pytest.approx(np.full(SWEEP.size, 20 * np.log10(BRANCHES[step])), abs=1e-6)
+
+
+def test_each_group_has_its_own_branch_resistance():
+    branches = (20.1e3, 19.9e3, 19.7e3, 19.4e3)
+    blocks = ideal_blocks(branches=branches, source_resistance=100.0)
+    for step in range(model.STEPS):
+        counts = model.GROUP_BRANCHES[:step + 1]
+        expected = 1 / sum(count / branch for count, branch in zip(counts, branches)) + 100.0
+        filter_model = model.Filter(blocks, ladder.NOMINAL_CODE, step=step)
+        assert filter_model.resistance("input_q") == pytest.approx(expected, rel=1e-12)
+
+
+def test_group_branches_invert_the_bank_conductance():
+    branches = (20.1e3, 19.9e3, 19.7e3, 19.4e3)
+    blocks = ideal_blocks(branches=branches)
+    conductance = [1 / model.Filter(blocks, ladder.NOMINAL_CODE, step=step).input_resistance()
+                   for step in range(model.STEPS)]
+    assert model.group_branches(conductance) == pytest.approx(branches, rel=1e-12)
+
+
+@pytest.mark.parametrize("conductance", [[5e-5, 1e-4, 2e-4], [5e-5, 5e-5, 2e-4, 4e-4],
+                                         [5e-5, 1e-4, np.nan, 4e-4], [0.0, 1e-4, 2e-4, 4e-4]],
+                         ids=["three_steps", "flat", "nan", "zero"])
+def test_group_branches_refuse_a_bank_that_does_not_rise(conductance):
+    with pytest.raises(ValueError, match="conductance"):
+        model.group_branches(conductance)
+
+
+@pytest.mark.parametrize("step", range(model.STEPS - 1))
+def test_slice_makes_c1_smaller_by_its_value_at_its_step(step):
+    filter_model = model.Filter(ideal_blocks(slices=SLICES), ladder.NOMINAL_CODE, step=step)
+    before = [stage.capacitance for stage in filter_model.stages()]
+    after = [stage.capacitance for stage in replace(filter_model, step=step + 1).stages()]
+    opened = SLICES[step] - SLICES[step + 1]
+    assert np.subtract(before, after) == pytest.approx([opened, 0, 0, opened, 0, 0], abs=1e-24)
+
+
+def test_slices_and_bank_load_reach_only_the_first_stages():
+    bare = model.Filter(ideal_blocks(), ladder.NOMINAL_CODE)
+    loaded = model.Filter(ideal_blocks(slices=SLICES, input_capacitance=LOADS), ladder.NOMINAL_CODE)
+    s = 2j * np.pi * np.array([6.4e6])
+    capacitance = np.subtract([stage.capacitance for stage in loaded.stages()],
+                              [stage.capacitance for stage in bare.stages()])
+    summing = (loaded.summing(s) - bare.summing(s))[0] / s[0]
+    assert capacitance == pytest.approx([SLICES[0], 0, 0, SLICES[0], 0, 0], abs=1e-24)
+    assert summing == pytest.approx([LOADS[0], 0, 0, LOADS[0], 0, 0], abs=1e-24)
+
+
+@pytest.mark.parametrize("step", [4, -1, 1.0, True, "1", None])
+def test_garbled_step_fails(step):
+    with pytest.raises(ValueError, match="gain step"):
+        model.Filter(ideal_blocks(), ladder.NOMINAL_CODE, step=step)
+
+
+@pytest.mark.parametrize("name, value", [("branches", (20e3,) * 3), ("branches", (20e3, 0.0, 20e3, 20e3)),
+                                         ("branches", (20e3, np.nan, 20e3, 20e3)),
+                                         ("slices", (0.1e-12, 0.2e-12, 0.0, 0.0)),
+                                         ("input_capacitance", (0.1e-12, -0.1e-12, 0.2e-12, 0.3e-12))],
+                         ids=["three", "zero", "nan", "rising_slices", "negative_load"])
+def test_garbled_gain_blocks_fail(name, value):
+    with pytest.raises(ValueError, match=name):
+        ideal_blocks(**{name: value})
+
+
+# ----------------------------------------------------------------------------
 # Missing and garbled parameters
 # ----------------------------------------------------------------------------
-def test_missing_resistance_fails():
+@pytest.mark.parametrize("kind", ["cross2", "ladder2"])
+def test_missing_resistance_fails(kind):
     blocks = ideal_blocks()
     resistance = dict(blocks.resistance)
-    del resistance["cross2"]
-    with pytest.raises(ValueError, match="cross2"):
+    del resistance[kind]
+    with pytest.raises(ValueError, match=kind):
         replace(blocks, resistance=resistance)
 
 
@@ -204,6 +298,16 @@ def test_input_resistor_noise_is_that_of_the_pair():
     sources = filter_model.noise_sources([6.4e6])
     referred = sources["input_i"] / np.abs(filter_model.wanted([6.4e6])[0]) ** 2
     expected = 8 * model.BOLTZMANN * KELVIN * ladder.INPUT_RESISTANCE
+    assert referred[0] == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("step", range(model.STEPS))
+def test_input_noise_falls_with_the_input_resistance(step):
+    # only the input pairs are noisy, so the density is 8kT of the bank's resistance
+    filter_model = model.Filter(ideal_blocks(), ladder.NOMINAL_CODE, step=step)
+    sources = filter_model.noise_sources([6.4e6])
+    referred = (sources["input_i"] + sources["input_q"]) / np.abs(filter_model.wanted([6.4e6])[0]) ** 2
+    expected = 2 * 8 * model.BOLTZMANN * KELVIN * ladder.INPUT_RESISTANCE / BRANCHES[step]
     assert referred[0] == pytest.approx(expected, rel=1e-9)
 
 

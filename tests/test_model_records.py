@@ -201,11 +201,12 @@ def test_noise_groups_add_powers_by_source():
 def test_noise_groups_cover_every_source_in_operation():
     stage = model.Stage(capacitance=1e-12, switch_resistance=1.0, zero_resistance=100.0,
                         opamp=model.Opamp(a0=100.0, wt=1.5e9, p2=5e8), noise=5e-9)
-    resistance = dict.fromkeys(("input", "ladder", "test", "cross1", "cross2", "cross3"), 1e4)
-    blocks = model.Blocks(resistance=resistance, stages={10: (stage,) * 3})
-    filter_model = model.Filter(blocks=blocks, code=10)
-    sources = {name: power[0] for name, power in filter_model.noise_sources([6.4e6]).items()}
-    assert sum(records.noise_groups(sources).values()) == pytest.approx(sum(sources.values()))
+    resistance = dict.fromkeys(("ladder", "ladder2", "test", "cross1", "cross2", "cross3"), 1e4)
+    blocks = model.Blocks(resistance=resistance, stages={10: (stage,) * 3}, branches=(2e4,) * model.STEPS)
+    for step in range(model.STEPS):
+        filter_model = model.Filter(blocks=blocks, code=10, step=step)
+        sources = {name: power[0] for name, power in filter_model.noise_sources([6.4e6]).items()}
+        assert sum(records.noise_groups(sources).values()) == pytest.approx(sum(sources.values()))
 
 
 @pytest.mark.parametrize("sources", [{}, None, {"mystery": 1.0}, {"input_i": -1.0},
@@ -249,11 +250,13 @@ def sigmas(**values):
 
 
 def test_element_sigmas_scale_each_device_to_its_pair():
-    resistor, nodes = model_records.element_sigmas(sigmas(segment=0.002, cross2=0.004, zero1=0.01,
-                                                          bank3=0.0002, wt2=0.04))
-    assert resistor["input_q"] == pytest.approx(0.002 / np.sqrt(2))
+    resistor, nodes = model_records.element_sigmas(sigmas(input=0.003, segment=0.002, segment2=0.0026,
+                                                          cross2=0.004, zero1=0.01, bank3=0.0002, wt2=0.04))
+    assert resistor["input_q"] == pytest.approx(0.003 / np.sqrt(2))
     assert resistor["termination3_i"] == pytest.approx(0.001)
-    assert resistor["ladder23_q"] == pytest.approx(0.001)
+    assert resistor["ladder12_q"] == pytest.approx(0.001)
+    assert resistor["ladder23_q"] == pytest.approx(0.0013)
+    assert resistor["ladder21_i"] == pytest.approx(0.0013)
     assert resistor["cross2_q"] == pytest.approx(0.004 / np.sqrt(2))
     assert resistor["cross1_i"] == 0.0
     assert nodes["zero"] == pytest.approx(np.array([1, 0, 0, 1, 0, 0]) * 0.01 / np.sqrt(2))

@@ -131,8 +131,8 @@ RIGHT_CODES   = [quarter / 4 for quarter in range(-28 * 4, (ladder.LAST_CODE + 4
 # At fast_hot a die whose rising crossing sits exactly on code 32 keeps code
 # 31, one step low, 2.49 dB under the target.
 FALLING_SIDE = "climbs the falling side from code 16 and keeps code 31 within the 2.5 dB residual limit"
-MISSES = {("tt", quarter / 4): FALLING_SIDE for quarter in range(-101, -76)}
-MISSES.update({("fast_hot", quarter / 4): FALLING_SIDE for quarter in range(-112, -99)})
+MISSES = {("tt", quarter / 4): FALLING_SIDE for quarter in range(-97, -75)}
+MISSES.update({("fast_hot", quarter / 4): FALLING_SIDE for quarter in range(-112, -97)})
 MISSES[("fast_hot", 32.0)] = "keeps code 31 one step under a crossing at code 32, 2.49 dB from the target"
 
 

@@ -71,12 +71,17 @@ LOAD_CAPACITANCE     = 10.0e-12
 UNITY_GAIN           = 2 * np.pi * 250e6
 NOMINAL_CODE         = 10
 LAST_CODE            = 31
+SWING_SCALE          = np.array([1.0, 1.66, 1.0])
+GAIN_BRANCHES        = np.array([1, 2, 4, 8])
 
 PASSBAND_TONE        = 6.4e6
 STOPBAND_TONE        = 8.4e6
 TARGET_RATIO_DB      = 13.8
 
-CAPACITANCE          = PROTOTYPE / (RIPPLE_EDGE * RESISTANCE)
+# I2 swings 1.66 times the other stages at the band edges. Its output is
+# scaled down by SWING_SCALE: C2 is that much larger, and every resistor that
+# I2 drives that much lower, so the currents into every node are unchanged.
+CAPACITANCE          = PROTOTYPE / (RIPPLE_EDGE * RESISTANCE) * SWING_SCALE
 CROSS_RESISTANCE     = 1 / (CENTRE * CAPACITANCE)
 
 # ----------------------------------------------------------------------------
@@ -91,7 +96,14 @@ def trim_factor(code):
     return 0.75 + 0.025 * np.asarray(code)
 
 
-def connections(rho=1.0):
+def check_step(step):
+    if isinstance(step, (bool, np.bool_)) or not isinstance(step, (int, np.integer)) \
+            or not 0 <= step < len(GAIN_BRANCHES):
+        raise ValueError(f"gain step {step!r} is not one of 0 to {len(GAIN_BRANCHES) - 1}")
+    return int(step)
+
+
+def connections(rho=1.0, step=0):
     """Signed conductances into the six summing nodes (I1 I2 I3 Q1 Q2 Q3).
 
     The ideal filter is C s y = feedback @ y + drive @ (in_i, in_q, tst).
@@ -99,18 +111,18 @@ def connections(rho=1.0):
     resistance = RESISTANCE * rho
     ladder = np.array([[-1, -1, 0],
                        [1, 0, -1],
-                       [0, 1, -1]]) / resistance
+                       [0, 1, -1]]) * SWING_SCALE / resistance
     cross = np.diag(1 / (CROSS_RESISTANCE * rho))
     feedback = np.block([[ladder, -cross], [cross, ladder]])
 
     drive = np.zeros((6, 3))
-    drive[0, 0] = drive[3, 1] = 1 / (INPUT_RESISTANCE * rho)
+    drive[0, 0] = drive[3, 1] = GAIN_BRANCHES[check_step(step)] / (INPUT_RESISTANCE * rho)
     drive[0, 2] = 1 / (TEST_RESISTANCE * rho)
     return feedback, drive
 
 
-def node_conductance(rho=1.0, with_test=True):
-    feedback, drive = connections(rho)
+def node_conductance(rho=1.0, with_test=True, step=0):
+    feedback, drive = connections(rho, step)
     if not with_test:
         drive = drive[:, :2]
     return np.abs(feedback).sum(axis=1) + np.abs(drive).sum(axis=1)
@@ -124,6 +136,11 @@ def node_conductance(rho=1.0, with_test=True):
 SUMMING_CONDUCTANCE  = node_conductance(with_test=False)[:3]
 DRAWN_CAPACITANCE    = CAPACITANCE - SUMMING_CONDUCTANCE / UNITY_GAIN
 ZERO_RESISTANCE      = 1 / (DRAWN_CAPACITANCE * UNITY_GAIN)
+
+# Each gain step adds input conductance at I1 and Q1, and C1 sheds the same
+# G/wt through a slice that is opened at that step and above. The slices are
+# part of DRAWN_CAPACITANCE at step 0 and are not trimmed.
+SLICE_CAPACITANCE    = np.diff(GAIN_BRANCHES) / (INPUT_RESISTANCE * UNITY_GAIN)
 
 
 # ----------------------------------------------------------------------------
@@ -140,6 +157,10 @@ class Filter:
     iq_mismatch: float = 0.0
     a0: float | None = None
     ideal: bool = False
+    step: int = 0
+
+    def __post_init__(self):
+        check_step(self.step)
 
     @property
     def rc_factor(self):
@@ -152,8 +173,12 @@ class Filter:
         return UNITY_GAIN * self.wt_scale
 
     def capacitance(self):
-        drawn = CAPACITANCE if self.ideal else DRAWN_CAPACITANCE
-        channel = drawn * self.kappa * trim_factor(self.code)
+        if self.ideal:
+            channel = CAPACITANCE * self.kappa * trim_factor(self.code)
+        else:
+            slices = np.array([SLICE_CAPACITANCE.sum(), 0.0, 0.0])
+            connected = np.array([SLICE_CAPACITANCE[self.step:].sum(), 0.0, 0.0])
+            channel = ((DRAWN_CAPACITANCE - slices) * trim_factor(self.code) + connected) * self.kappa
         return np.concatenate([channel, channel * (1 + self.iq_mismatch)])
 
     def zero_resistance(self):
@@ -172,8 +197,8 @@ class Filter:
     def outputs(self, frequency, drive_vector):
         """Complex (out_i, out_q) for one drive vector, shape (2, len(f))."""
         s = 2j * np.pi * np.atleast_1d(np.asarray(frequency, dtype=float))
-        feedback, drive = connections(self.rho)
-        total = node_conductance(self.rho)
+        feedback, drive = connections(self.rho, self.step)
+        total = node_conductance(self.rho, step=self.step)
         capacitance = self.capacitance()
         zero = self.zero_resistance()
 

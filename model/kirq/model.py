@@ -13,6 +13,11 @@ KELVIN    = 273.15
 STAGES    = 3
 NODES     = 2 * STAGES
 
+# Input bank branches that each gain step adds, as the thermometer enables
+# connect them: step k has groups 0 to k, so 1, 2, 4 and 8 branches.
+GROUP_BRANCHES = (1, 1, 2, 4)
+STEPS          = len(GROUP_BRANCHES)
+
 # ----------------------------------------------------------------------------
 # Topology
 # ----------------------------------------------------------------------------
@@ -50,9 +55,13 @@ ELEMENTS = _elements()
 NAMES    = tuple(element[0] for element in ELEMENTS)
 
 
+# I2 swings less than the other stages, so the ladder resistors that it
+# drives are drawn shorter, like its cross resistor.
 def element_kind(name):
     """Block bench value that an element is drawn as."""
     kind = name.rsplit("_", 1)[0] if name != "test" else name
+    if kind in ("ladder21", "ladder23"):
+        return "ladder2"
     if kind.startswith(("termination", "ladder")):
         return "ladder"
     return kind
@@ -203,9 +212,18 @@ class Stage:
 
 @dataclass(frozen=True)
 class Blocks:
-    """Block bench values at one corner; stages[code] holds I1 I2 I3."""
+    """Block bench values at one corner; stages[code] holds I1 I2 I3.
+
+    branches is the input bank's branch resistance (segment and switch) of
+    each group. slices and input_capacitance are, at each gain step, the C1
+    slices still connected beside each I1 and Q1 bank and the capacitance
+    that the input bank and the slices put on those summing nodes.
+    """
     resistance: dict
     stages: dict
+    branches: tuple
+    slices: tuple = (0.0,) * STEPS
+    input_capacitance: tuple = (0.0,) * STEPS
     temperature: float = 27.0
     source_resistance: float = 0.0
     isolation: float = 250.0
@@ -213,7 +231,7 @@ class Blocks:
     load_capacitance: float = 10e-12
 
     def __post_init__(self):
-        kinds = {element_kind(name) for name in NAMES}
+        kinds = {element_kind(name) for name in NAMES} - {"input"}
         missing = sorted(kinds - set(self.resistance))
         if missing:
             raise ValueError(f"no resistance for {', '.join(missing)}")
@@ -223,6 +241,24 @@ class Blocks:
         for code, stages in self.stages.items():
             if len(stages) != STAGES:
                 raise ValueError(f"code {code} has {len(stages)} stages, not {STAGES}")
+
+        for name in ("branches", "slices", "input_capacitance"):
+            values = np.asarray(getattr(self, name), dtype=float)
+            if values.shape != (STEPS,) or not np.all(np.isfinite(values)):
+                raise ValueError(f"{name} {getattr(self, name)} is not one value for each of {STEPS} steps")
+        if min(self.branches) <= 0:
+            raise ValueError(f"branches {self.branches} must be positive")
+        if np.any(np.diff(self.slices) > 0) or min(self.input_capacitance) < 0:
+            raise ValueError(f"slices {self.slices} must fall with the step and "
+                             f"input_capacitance {self.input_capacitance} must not be negative")
+
+
+def group_branches(conductance):
+    """Branch resistance of each input bank group from the bank's conductance at each step."""
+    added = np.diff(np.asarray(conductance, dtype=float), prepend=0.0)
+    if added.shape != (STEPS,) or not np.all(np.isfinite(added)) or np.any(added <= 0):
+        raise ValueError(f"input bank conductance {conductance} does not rise with every step")
+    return tuple(float(count / value) for count, value in zip(GROUP_BRANCHES, added))
 
 
 # ----------------------------------------------------------------------------
@@ -249,6 +285,12 @@ class Filter:
     code: int
     die: Die = Die()
     trim_mode: bool = False
+    step: int = 0
+
+    def __post_init__(self):
+        if isinstance(self.step, (bool, np.bool_)) or not isinstance(self.step, (int, np.integer)) \
+                or not 0 <= self.step < STEPS:
+            raise ValueError(f"gain step {self.step!r} is not one of 0 to {STEPS - 1}")
 
     def at(self, code, trim_mode=None):
         return replace(self, code=code,
@@ -258,10 +300,15 @@ class Filter:
     # Element values
     # ------------------------------------------------------------------------
     def resistance(self, name):
-        value = self.blocks.resistance[element_kind(name)]
-        if name.startswith("input"):
-            value += self.blocks.source_resistance
+        kind = element_kind(name)
+        value = self.input_resistance() if kind == "input" else self.blocks.resistance[kind]
         return value * (1 + self.die.resistor.get(name, 0.0))
+
+    def input_resistance(self):
+        """Input bank at the gain step, its connected branches in parallel, and the mixer's source."""
+        groups = zip(GROUP_BRANCHES[:self.step + 1], self.blocks.branches)
+        conductance = sum(count / branch for count, branch in groups)
+        return 1 / conductance + self.blocks.source_resistance
 
     def conductances(self):
         """Feedback F, drive D and node total, with the test path while trimming."""
@@ -280,10 +327,17 @@ class Filter:
         return feedback, drive, total
 
     def stages(self):
+        """Integrators at every node, the first stages with the slices and the input bank's load."""
         if self.code not in self.blocks.stages:
             raise ValueError(f"no block values at code {self.code}")
-        return self.blocks.stages[self.code] * 2
+        first, *others = self.blocks.stages[self.code]
+        first = replace(first, capacitance=first.capacitance + self.blocks.slices[self.step],
+                        summing_capacitance=first.summing_capacitance
+                        + self.blocks.input_capacitance[self.step])
+        return (first, *others) * 2
 
+    # The slice switches, about 200 Ohm behind 0.22 pF at tt, add under 0.2%
+    # to the branch's s^2 term, so a slice is taken as a bare capacitance.
     def branch(self, s):
         """Admittance of Rc, switches and bank at every node, shape (f, 6)."""
         columns = []
