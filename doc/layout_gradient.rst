@@ -1,4 +1,4 @@
-.. Written by benches/layout_records.py gradient (make layout-records) at 51c4b68; do not edit.
+.. Written by benches/layout_records.py gradient (make layout-records) at f21329f; do not edit.
 
 .. list-table:: Filter at tt with a threshold gradient across the drawn op-amp
    :header-rows: 1
@@ -10,20 +10,20 @@
      - irr_db
      - gain_db
    * - none
-     - 6.375
-     - 0.4582
-     - 88.63
+     - 6.378
+     - 0.4384
+     - 94.5
      - 60.7
-     - -1.348
+     - -1.482
    * - 1 mV across x
-     - 6.375
-     - 0.4582
-     - 79.57
+     - 6.378
+     - 0.4384
+     - 81.13
      - 60.7
-     - -1.348
+     - -1.482
    * - 1 mV across y
-     - 6.375
-     - 0.4578
-     - 88.66
-     - 60.71
-     - -1.345
+     - 6.378
+     - 0.4364
+     - 94.57
+     - 60.7
+     - -1.479

@@ -1,4 +1,4 @@
-.. Written by benches/layout_records.py rc (make layout-records) at 82ab003; do not edit.
+.. Written by benches/layout_records.py rc (make layout-records) at f21329f; do not edit.
 
 .. list-table:: Filter at tt with the drawn op-amp without and with its port resistance
    :header-rows: 1
@@ -14,22 +14,22 @@
      - cm_pm_deg
      - cm_gm_db
    * - capacitance only with fingers merged
-     - 6.375
-     - 0.4582
-     - 88.63
+     - 6.378
+     - 0.4384
+     - 94.5
      - 60.7
-     - -1.348
-     - 63.15
-     - 13.99
-     - 63.54
-     - 16.23
+     - -1.482
+     - 67.1
+     - 12.84
+     - 65.33
+     - 16
    * - with the port resistance of the resistive extraction
-     - 6.375
-     - 0.457
-     - 88.35
-     - 60.71
-     - -1.339
-     - 62.92
-     - 13.08
-     - 63.37
-     - 16.09
+     - 6.378
+     - 0.4314
+     - 93.92
+     - 60.7
+     - -1.473
+     - 66.4
+     - 12.75
+     - 65.1
+     - 16.01

@@ -25,17 +25,18 @@
 
 * Rc clears the whole s^2 term of each integrator, not only C/wt. The
 * summing node's own capacitance (0.6 to 0.8 pF, mostly the op-amp's Miller
-* input) and the second pole add to it, and left alone they tilt the passband
+* input, and at I1 0.27 to 0.57 pF more from the input switches and slices)
+* and the second pole add to it, and left alone they tilt the passband
 * up by about 0.7 dB. The model bench prints zero_match, Rc over its matched
 * value, from the extracted op-amp in place. I3 needs the most, because its
 * output also drives Riso and the pin load.
 
-Xi1i s1ip s1in o1ip o1in p1ip p1in vcm ibt1 ibf1 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa integrator cnom=4.71p lrc=1.85 ; Rc 178 Ohm, 4.4% of C1 in the slices
+Xi1i s1ip s1in o1ip o1in p1ip p1in vcm ibt1 ibf1 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa integrator cnom=4.71p lrc=1.68 ; Rc 168 Ohm, 4.4% of C1 in the slices
 Xi2i s2ip s2in o2ip o2in p2ip p2in vcm ibt2 ibf2 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa integrator cnom=5.67p lrc=1.25 ; Rc 144 Ohm, I2 scaled down by 1.66
-Xi3i s3ip s3in o3ip o3in p3ip p3in vcm ibt3 ibf3 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa integrator cnom=4.97p lrc=2.86 ; Rc 235 Ohm
-Xi1q s1qp s1qn o1qp o1qn p1qp p1qn vcm ibt4 ibf4 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa integrator cnom=4.71p lrc=1.85
+Xi3i s3ip s3in o3ip o3in p3ip p3in vcm ibt3 ibf3 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa integrator cnom=4.97p lrc=2.28 ; Rc 202 Ohm
+Xi1q s1qp s1qn o1qp o1qn p1qp p1qn vcm ibt4 ibf4 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa integrator cnom=4.71p lrc=1.68
 Xi2q s2qp s2qn o2qp o2qn p2qp p2qn vcm ibt5 ibf5 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa integrator cnom=5.67p lrc=1.25
-Xi3q s3qp s3qn o3qp o3qn p3qp p3qn vcm ibt6 ibf6 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa integrator cnom=4.97p lrc=2.86
+Xi3q s3qp s3qn o3qp o3qn p3qp p3qn vcm ibt6 ibf6 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa integrator cnom=4.97p lrc=2.28
 
 * ----------------------------------------------------------------------------
 * I1 and Q1: 2 Vin - V1 - V2 and the cross term
