@@ -1,6 +1,6 @@
 .. Written by doc/results.py (make results) from the sign-off run; do not edit.
 
-.. list-table:: Characteristics from ``signoff run signoff/kirqtrimfilter.toml`` at commit 82ab003, 2026-12-22
+.. list-table:: Characteristics from ``signoff run signoff/kirqtrimfilter.toml`` at commit 2da86d4, 2026-12-22
    :header-rows: 1
 
    * - Parameter
@@ -13,113 +13,113 @@
      - Source
    * - Centre frequency after trim
      - tt, slow_cold, fast_hot
-     - 6.375
-     - 6.375
-     - 6.4
+     - 6.387
+     - 6.387
+     - 6.403
      - 6.208 to 6.592
      - MHz
      - extracted opamp and bias_tuned, other blocks schematic
    * - Passband ripple, 5.4 to 7.4 MHz, after trim
      - tt, slow_cold, fast_hot
-     - 0.4582
-     - 0.4582
-     - 0.4645
+     - 0.4327
+     - 0.4327
+     - 0.5428
      - at most 1.5
      - dB
      - extracted opamp and bias_tuned, other blocks schematic
    * - Image rejection over the passband, after trim
      - tt, slow_cold, fast_hot
-     - 60.53
-     - 60.7
-     - 60.7
+     - 60.73
+     - 60.9
+     - 60.9
      - at least 30
      - dB
      - extracted opamp and bias_tuned, other blocks schematic
    * - Image rejection over the passband, mismatch samples
      - tt, 20 mismatch samples
-     - 46.04
-     - 53.3
-     - 60.44
+     - 44.73
+     - 53.96
+     - 57.81
      - at least 30
      - dB
      - extracted opamp and bias_tuned, other blocks schematic
    * - Differential supply rejection over the passband, after trim
      - tt, slow_cold, fast_hot
-     - 85.23
-     - 88.63
-     - 94.08
+     - 87.74
+     - 94.51
+     - 94.51
      - at least 35
      - dB
      - extracted opamp and bias_tuned, other blocks schematic
    * - Differential supply rejection over the passband, mismatch samples
      - tt, 20 mismatch samples
-     - 44.04
-     - 48.26
-     - 54.26
+     - 41.46
+     - 45.39
+     - 52.46
      - at least 35
      - dB
      - extracted opamp and bias_tuned, other blocks schematic
    * - Supply current after trim
      - tt
-     - 7.464
-     - 7.464
-     - 7.464
+     - 10.47
+     - 10.47
+     - 10.47
      - at most 12
      - mA
      - extracted opamp and bias_tuned, other blocks schematic
    * - Input-referred noise density at 6.4 MHz, from .noise
      - tt, slow_cold, fast_hot
-     - 90.15
-     - 102.5
-     - 120.5
+     - 103.1
+     - 114.1
+     - 134.7
      - at most 30 (stretch)
      - nV/rtHz
      - extracted opamp and bias_tuned, other blocks schematic
    * - Wanted against image tone after start-up trim, typical corner
      - tt
-     - 64.94
-     - 64.94
-     - 64.94
+     - 65
+     - 65
+     - 65
      - at least 30
      - dB
      - extracted opamp and bias_tuned, other blocks schematic
    * - Wanted against image tone after start-up trim
      - tt, slow_cold, fast_hot
-     - 64.75
-     - 64.94
-     - 64.97
+     - 64.78
+     - 65
+     - 65.03
      - at least 30
      - dB
      - extracted opamp and bias_tuned, other blocks schematic
    * - Differential loop phase margin of each op-amp in its integrator, codes 0 and 31
      - tt, slow_cold, fast_hot
-     - 60.36
-     - 63.08
-     - 66.24
+     - 65.77
+     - 67.41
+     - 71.78
      - at least 55
      - deg
      - extracted opamp and bias_tuned, other blocks schematic
    * - Common-mode loop phase margin of each op-amp in its integrator, codes 0 and 31
      - tt, slow_cold, fast_hot
-     - 61.3
-     - 63.54
-     - 63.54
+     - 62.37
+     - 65.27
+     - 65.27
      - at least 45
      - deg
      - extracted opamp and bias_tuned, other blocks schematic
    * - Start-up time of each constant-gm bias, codes 0 and 31
      - tt, slow_cold, fast_hot
-     - 0.2031
-     - 0.2739
-     - 0.6259
+     - 0.2018
+     - 0.2776
+     - 0.769
      - at most 10
      - us
      - extracted opamp and bias_tuned, other blocks schematic
    * - Model against transistor passband gain, 5.4 to 7.4 MHz
      - one run
-     - 0.08004
-     - 0.1516
-     - 0.294
+     - 0.06474
+     - 0.1185
+     - 0.378
      - at most 0.5
      - dB
      - model against the transistors
@@ -141,17 +141,17 @@
      - RTL in Icarus
    * - Worst setup slack of the trim logic, slow and fast
      - one run
-     - 7.528
-     - 7.528
-     - 7.528
+     - 7.539
+     - 7.539
+     - 7.539
      - at least 0
      - ns
      - routed trim_ctrl, OpenROAD
    * - Worst hold slack of the trim logic, slow and fast
      - one run
-     - 0.1945
-     - 0.1945
-     - 0.1945
+     - 0.1327
+     - 0.1327
+     - 0.1327
      - at least 0
      - ns
      - routed trim_ctrl, OpenROAD
@@ -165,30 +165,78 @@
      - routed trim_ctrl, OpenROAD
    * - Differential loop gain margin of each op-amp in its integrator, to 5 GHz, codes 0 and 31
      - tt, slow_cold, fast_hot
-     - 12.42
-     - 13.99
-     - 14.96
+     - 12.52
+     - 12.84
+     - 13.6
      - at least 10
      - dB
      - extracted opamp and bias_tuned, other blocks schematic
    * - Common-mode loop gain margin of each op-amp in its integrator, to 5 GHz, codes 0 and 31
      - tt, slow_cold, fast_hot
-     - 13.26
-     - 16.23
-     - 17.6
+     - 13.7
+     - 16
+     - 17.57
      - at least 10
      - dB
      - extracted opamp and bias_tuned, other blocks schematic
-   * - Recovery from an in-band overload burst, 0 dB
+   * - Recovery from an in-band burst at 0 dB and an image burst at +18 dB
      - tt, slow_cold, fast_hot
-     - 1.644
-     - 1.657
-     - 1.668
+     - 1.684
+     - 1.689
+     - 1.695
      - at most 5
      - us
      - extracted opamp and bias_tuned, other blocks schematic
+   * - Worst error of the three gain steps against 6.02 dB, at 6.4 MHz
+     - tt, slow_cold, fast_hot
+     - 0.04285
+     - 0.04285
+     - 0.1146
+     - at most 0.3
+     - dB
+     - extracted opamp and bias_tuned, other blocks schematic
+   * - Worst centre frequency error over the four gain steps
+     - tt, slow_cold, fast_hot
+     - 0.122
+     - 0.2002
+     - 0.2687
+     - at most 3
+     - %
+     - extracted opamp and bias_tuned, other blocks schematic
+   * - Worst passband ripple over the four gain steps
+     - tt, slow_cold, fast_hot
+     - 0.4327
+     - 0.4327
+     - 0.5428
+     - at most 1.5
+     - dB
+     - extracted opamp and bias_tuned, other blocks schematic
+   * - Worst image rejection over the four gain steps
+     - tt, slow_cold, fast_hot
+     - 60.54
+     - 60.68
+     - 60.68
+     - at least 30
+     - dB
+     - extracted opamp and bias_tuned, other blocks schematic
+   * - Input-referred noise at 6.4 MHz at the +18 dB step, from .noise
+     - tt, slow_cold, fast_hot
+     - 15.39
+     - 17.51
+     - 20.87
+     - at most 30
+     - nV/rtHz
+     - extracted opamp and bias_tuned, other blocks schematic
+   * - IM3 against one tone, two tones at 0.6 V peak-to-peak differential output, mid-band and upper band edge, every gain step
+     - tt, slow_cold, fast_hot
+     - -65.85
+     - -64.56
+     - -61.69
+     - at most -60
+     - dBc
+     - extracted opamp and bias_tuned, other blocks schematic
 
-.. list-table:: Other figures of ``signoff run signoff/kirqtrimfilter.toml`` at commit 82ab003, 2026-12-22
+.. list-table:: Other figures of ``signoff run signoff/kirqtrimfilter.toml`` at commit 2da86d4, 2026-12-22
    :header-rows: 1
 
    * - Figure
@@ -204,80 +252,86 @@
      - -
      - extracted opamp and bias_tuned, other blocks schematic
    * - Passband gain at 6.4 MHz, after trim
-     - -1.348
-     - -1.493
-     - -1.367
+     - -1.186
+     - -1.626
+     - -1.163
      - dB
      - extracted opamp and bias_tuned, other blocks schematic
    * - Passband tilt, gain at 7.4 MHz less gain at 5.4 MHz
-     - 0.05492
-     - -0.01036
-     - 0.1299
+     - 0.04549
+     - -0.1273
+     - 0.1899
      - dB
      - extracted opamp and bias_tuned, other blocks schematic
    * - Gain of the +6.0 MHz tone after the co-simulated trim
-     - -1.525
-     - -1.699
-     - -1.537
+     - -1.446
+     - -1.809
+     - -1.501
      - dB
      - extracted opamp and bias_tuned, other blocks schematic
-   * - out_i during the overload burst, peak-to-peak differential
-     - 2.307
-     - 2.153
-     - 2.454
+   * - out_i during the in-band overload burst, peak-to-peak differential
+     - 3.035
+     - 2.651
+     - 3.158
+     - V
+     - extracted opamp and bias_tuned, other blocks schematic
+   * - I1 during the image burst at +18 dB, peak-to-peak differential
+     - 3.393
+     - 3.084
+     - 3.629
      - V
      - extracted opamp and bias_tuned, other blocks schematic
    * - wt of the I1 op-amp in place, at the kept code
-     - 225.3
-     - 220.5
-     - 231.1
+     - 240.4
+     - 234.3
+     - 248.2
      - MHz
      - model bench, from block benches
    * - wt of the I2 op-amp in place, at the kept code
-     - 238.2
-     - 231.7
-     - 246.3
+     - 233.2
+     - 228.5
+     - 239.7
      - MHz
      - model bench, from block benches
    * - wt of the I3 op-amp in place, at the kept code
-     - 183.8
-     - 180.9
-     - 185.5
+     - 206.9
+     - 202.4
+     - 211.6
      - MHz
      - model bench, from block benches
    * - Excess phase of the I1 op-amp at 6.4 MHz
-     - 4.61
-     - 4.1
-     - 4.823
+     - 3.168
+     - 2.684
+     - 3.43
      - deg
      - model bench, from block benches
    * - Excess phase of the I3 op-amp at 6.4 MHz
-     - 9.36
-     - 8.847
-     - 9.147
+     - 7.423
+     - 6.84
+     - 7.464
      - deg
      - model bench, from block benches
    * - Rc of I1 over the Rc that clears its s^2 term
-     - 0.9952
-     - 1.039
-     - 0.9589
+     - 0.9984
+     - 1.048
+     - 0.963
      - -
      - model bench, from block benches
    * - Rc of I3 over the Rc that clears its s^2 term
-     - 0.9962
-     - 1.038
-     - 0.9561
+     - 0.9966
+     - 1.037
+     - 0.9631
      - -
      - model bench, from block benches
    * - Passband ripple of the trimmed model
-     - 0.5004
-     - 0.5033
-     - 0.5032
+     - 0.4548
+     - 0.5678
+     - 0.4867
      - dB
      - model bench, from block benches
    * - Input-referred noise at 6.4 MHz, model
-     - 102.7
-     - 90.04
-     - 121
+     - 114.3
+     - 101.5
+     - 135.1
      - nV/rtHz
      - model bench, from block benches

@@ -24,14 +24,20 @@ bias with a fixed resistor feeds the second stages, so the second pole does
 not move with the code. The code is set at start-up by a search in the
 baseband, which writes it through the trim register trim_ctrl.
 
+The passband gain is set in four steps of 6 dB (0, +6, +12 and +18 dB) by the
+input resistance alone, from a gain register of its own in trim_ctrl. The
+input resistor is a current source into a virtual ground, so the shape of the
+filter does not depend on it, and the noise after it falls with the step.
+
 The signal path and the trim blocks are shown below.
 
 ::
 
-   in_i ->[Rin]-> I1I -> I2I -> I3I ->[Riso]-> out_i     trim_ctrl --code[4:0]--> trim_driver --> capbanks, bias_tuned
-   tst  ->[sw]--^  |Rx1   |Rx2   |Rx3                    bias_tuned --> first stages and CMFB
-   in_q ->[Rin]-> I1Q -> I2Q -> I3Q ->[Riso]-> out_q     bias_fixed --> second stages
-                                                         vcm_gen    --> CMFB references, vcm pin
+   in_i ->[input_bank]-> I1I -> I2I -> I3I ->[Riso]-> out_i   trim_ctrl --code[4:0]----> trim_driver --> capbanks, bias_tuned
+   tst  ->[sw]---------^  |Rx1   |Rx2   |Rx3                  trim_ctrl --gain_en[2:0]-> trim_driver --> input_banks, gain_slices
+   in_q ->[input_bank]-> I1Q -> I2Q -> I3Q ->[Riso]-> out_q   bias_tuned --> first stages and CMFB
+                                                              bias_fixed --> second stages
+                                                              vcm_gen    --> CMFB references, vcm pin
 
 2. Pins
 =======
@@ -58,9 +64,11 @@ vssa.
      - supply of trim_ctrl and of the code inputs of trim_driver
    * - in_ip, in_in, in_qp, in_qn
      - input
-     - common mode at vcm, 0.6 V peak-to-peak differential at most at each
-       integrator output
-     - I and Q inputs, each through 20.0 kOhm
+     - common mode at vcm, from a source of at most 100 Ohm a side, 0.6 V
+       peak-to-peak differential at most at each integrator output
+       (section 4.5)
+     - I and Q inputs, each through an input bank of 20.0, 9.94, 4.90 or
+       2.38 kOhm at tt, by the gain step
    * - out_ip, out_in, out_qp, out_qn
      - output
      - common mode at vcm
@@ -149,10 +157,10 @@ schematics with estimated wire loads and junction areas.
 --------------------
 
 With cal_en low the test switches are open and the code register holds its
-value. The passband gain at 6.4 MHz is -1.35 dB at tt into the specified load,
-of which 0.11 dB is the divider of Riso into 20 kOhm and most of the rest the
-op-amps' finite gain of 41 to 43 dB in place. The outputs rest at vcm, and the
-supply current is 7.5 mA at tt and code 11.
+value. The passband gain at 6.4 MHz is about -1.2 dB at tt and 0 dB into the
+specified load, of which 0.11 dB is the divider of Riso into 20 kOhm and most
+of the rest the op-amps' finite gain of about 41 dB in place. The outputs rest
+at vcm, and the supply current is 10.5 mA at tt and code 11 (section 5.1).
 
 4.2 Start-up trim
 -----------------
@@ -251,11 +259,14 @@ stock flow measures them once the clock tree is built.
      -
      -
 
-cal_req is the one asynchronous input. It is bounded to one clock period up
-to the first synchroniser stage and has no hold check. The flow bench of the
-sign-off run closes this timing on the routed trim_ctrl with 7.53 ns of
-setup slack and 0.19 ns of hold slack over its slow and fast corners, with a
-5% derate.
+cal_req and rst_n are the asynchronous inputs. Each is bounded to one clock
+period up to its first synchroniser stage and has no hold check. rst_n is
+asserted asynchronously and released through two flops, so a gain write on
+the edge that releases reset is either taken whole on a later edge or not at
+all, and the release of every other register is timed by the flow as
+recovery and removal. The flow bench of the sign-off run closes this timing
+on the routed trim_ctrl with 7.54 ns of setup slack and 0.13 ns of hold slack
+(a removal check) over its slow and fast corners, with a 5% derate.
 
 4.4 Retrim rule
 ---------------
@@ -263,11 +274,92 @@ setup slack and 0.19 ns of hold slack over its slow and fast corners, with a
 The code is frozen during reception, so a trim holds only over a limited
 change of temperature. ``make retrim`` trims at -40 C with res and cap low
 and at 125 C with res and cap high, then holds the code across temperature
-(tt, 1.8 V). The centre moves by about 0.05% per degree, and the trim leaves a
-residual of up to 1.7% at code 0. The baseband must therefore trim again after
-the die temperature has changed by more than 25 C since the last trim.
+(tt, 1.8 V), at 0 dB and at +18 dB. The centre moves by about 0.05% per
+degree, and the trim leaves a residual of up to 1.7% at code 0. The baseband
+must therefore trim again after the die temperature has changed by more than
+25 C since the last trim. The gain may change at any time between trims.
+
+The C1 slices are sized at code 10, so the +18 dB step moves the centre by
+-0.3% at code 26 and +0.4% at code 0 in the record below. The worst stack of
+residual, 25 C of drift and step is then the trim at 125 C (code 0) held to
+100 C at +18 dB, 6.548 MHz or +2.3%, and the trim at -40 C (code 26) held to
+-15 C at +18 dB, 6.324 MHz or -1.2%, both interpolated from the record and
+within the 3% centre limit.
 
 .. include:: retrim.rst
+
+4.5 Gain steps
+--------------
+
+The gain step is written through gain_we and gain_wdata at any rising edge of
+clk, in or out of trim mode, and read back on gain. trim_ctrl decodes it into
+three thermometer enables, which reach the input banks and the C1 slices
+through trim drivers on vdda. The steps are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - gain_wdata
+     - Step
+     - gain_en[2:0]
+     - Input segments connected
+     - Input resistance per side at tt
+     - C1 slices open
+   * - 0
+     - 0 dB, after reset
+     - 000
+     - 1
+     - 20.0 kOhm
+     - none
+   * - 1
+     - +6 dB
+     - 001
+     - 2
+     - 9.94 kOhm
+     - 0.63% of C1
+   * - 2
+     - +12 dB
+     - 011
+     - 4
+     - 4.90 kOhm
+     - 1.89% of C1
+   * - 3
+     - +18 dB
+     - 111
+     - 8
+     - 2.38 kOhm
+     - 4.41% of C1
+
+Each segment has a switch of its own at the summing-node end, the
+always-connected one included, so the steps are set by the segments alone.
+The added segments are drawn 1.3, 3.4 and 8.1% stronger by group, which
+cancels the loss that the op-amps' finite gain puts on the I1 summing node
+and the drop across the mixer's 100 Ohm at the higher steps (design failure
+9.1). The mixer must therefore drive 2.38 kOhm a side at +18 dB from at most
+100 Ohm a side. The extra input conductance acts on C1 through Gp/wt as
+0.22 pF at +18 dB, and a slice of each I1 and Q1 bank, behind Rc like the
+bank, is opened with the step to take it out.
+
+The start-up trim runs at 0 dB, and the gain then changes without a new trim,
+as an automatic gain control would change it. Every step is characterised in
+the following table at the code trimmed at 0 dB, by the gain bench and the
+linearity bench of the sign-off run. Typical is tt, and minimum and maximum
+are taken over the three corners. The largest inputs keep every integrator
+output within 0.6 V peak-to-peak differential over the passband, for a wanted
+input and for an image input. IM3 is taken with two tones sized for 0.6 V
+peak-to-peak at the output, at 6.2 and 6.6 MHz and at 7.0 and 7.4 MHz.
+
+.. include:: gain_steps.rst
+
+The noise after the input resistor is divided by the gain, so the
+specification's 30 nV/rtHz, out of reach at 0 dB, is met at the +18 dB step
+at every corner. At +12 dB it is just above 30 nV/rtHz. An image at 0 dB
+passes only about 0.12 of itself to I1, so no image that the pins can carry
+overloads the filter there, while at +18 dB about 0.6 V peak-to-peak of image
+fills I1. The overload bench therefore bursts at the image at +18 dB as well
+as in band at 0 dB.
+
+The wanted response at every step is drawn in figure 8.
 
 5. Electrical characteristics
 =============================
@@ -319,9 +411,9 @@ mixer, not the filter, sets the image rejection.
 .. include:: model_iq.rst
 
 The code trimmed at 27 C is held across temperature in the following table,
-against a retrim at each temperature. The model's centre drifts by 0.052% per
+against a retrim at each temperature. The model's centre drifts by 0.051% per
 degree, close to the 0.050% of the transistor record in section 4.4, and the
-held centre error reaches 1% after a change of 19 C. The 25 C retrim interval
+held centre moves by 1% after a change of about 20 C. The 25 C retrim interval
 of section 4.4 keeps the drift within 1.3%. Added to the largest trim
 residual, half a code step or 1.7% at code 0, it just reaches the 3% centre
 limit, and at mid-range codes (1.2% at code 11) it leaves 0.5%.
@@ -360,20 +452,22 @@ code 10 the centre is still set by the capacitors, but wt no longer follows
 At 6.4 MHz every summing node reaches the output as the input does, so each
 resistor's noise current counts in full. ngspice has no periodic noise
 analysis, so the figures are estimates from ``.noise`` with the code and the
-test switches static. The trim bench measures 90 to 121 nV/rtHz referred to
-the input over the corners, and the model gives the same at the same codes
-(section 5.1). The op-amps and the cross resistors set it, at about 44% and
-40% of the noise power at tt, while the 20 kOhm input resistors give only
-18 nV/rtHz. The stretch row of 30 nV/rtHz is therefore out of reach at this
-gain and is printed as unmet. The op-amps' share was not lowered, because the
+test switches static. The trim bench measures 103 to 135 nV/rtHz referred to
+the input over the corners at 0 dB, and the model gives the same at the same
+codes (section 5.1). The op-amps and the cross resistors set it, at about 48%
+and 38% of the noise power at tt, while the 20 kOhm input resistors give only
+18 nV/rtHz. The stretch row of 30 nV/rtHz is therefore out of reach at 0 dB
+and is printed as unmet. The noise after the input resistor is divided by the
+gain, so the row is met at the +18 dB step at every corner, while +12 dB stays
+just above it (section 4.5). The op-amps' share was not lowered, because the
 first-stage loads have no headroom left at ff and 125 C for a lower gm. The
 model's budget by source is in section 5.2.
 
 5.5 Crossings of the ranges
 ---------------------------
 
-``make crossings`` runs the trim bench, the loop bench, the op-amp's tail
-testbench and trim_driver's testbench once at each crossing of the ranges
+``make crossings`` runs the trim bench, the gain bench, the loop bench, the
+op-amp's tail testbench and trim_driver's testbench once at each crossing of the ranges
 outside the sign-off corners, with the drawn op-amp and bias. A crossing gives
 the MOS corner, the passive corner for res and cap together, the temperature,
 vdda and, where it differs, vccd.
@@ -381,13 +475,19 @@ vdda and, where it differs, vccd.
 .. include:: crossings.rst
 
 Every crossing trims within 1.1% of 6.4 MHz, and every one keeps at least
-53 deg and 10.7 dB in common mode, 60.9 deg and 12.9 dB in differential mode,
-and 55 mV of tail margin.
+53 deg and 11.0 dB in common mode, 65 deg and 12.9 dB in differential mode,
+and 55 mV of tail margin. The gain steps stay within 0.15 dB of 6.02 dB, the
+centre within 1.5% at every step, and the noise at +18 dB within
+21.5 nV/rtHz.
 
 6. Design values
 ================
 
-The component values of the filter are given in the following table. The
+The component values of the filter are given in the following table. I2 is
+scaled down by 1.66 against the prototype, because at 5.4 and 7.4 MHz it swings
+|1 + j1.33| = 1.66 times I3. Its capacitor is 1.66 times larger, and Rx2, Rc2
+and the two ladder resistors that I2 drives (24.1 kOhm) are 1.66 times lower,
+so the currents into every summing node are unchanged. The
 capacitors are designed smaller than the prototype by Gp/wt, so that the
 integrators with finite wt act as ideal ones with the prototype capacitance,
 and they are drawn a further 3% smaller, with Rs0, so that code 0 still
@@ -396,8 +496,8 @@ integrator, Rc C^2 (1 + 1/a0) = (C + Cs)/wt + (G + Gs)/(wt p2) + (C + Cs)/(a0 p2
 where Cs and Gs are the summing node's own admittance and p2 the op-amp's
 second pole in place. Rc = 1/(C wt) alone would leave the passband tilted up
 by about 0.7 dB. The values come from the model bench's block values of the
-drawn op-amp at tt, whose ``zero_match`` (Rc over its matched value) is 0.995
-to 0.996 there and 0.96 to 1.04 at the other corners.
+drawn op-amp at tt, whose ``zero_match`` (Rc over its matched value) is 0.997
+to 0.999 there (``signoff sim`` of the model bench at 2da86d4).
 
 .. list-table::
    :header-rows: 1
@@ -410,22 +510,22 @@ to 0.996 there and 0.96 to 1.04 at the other corners.
      - Summing-node conductance (mS)
    * - I1
      - 5.29
-     - 4.94
-     - 178
+     - 4.93 (4.71 and 0.22 in the slices)
+     - 168
      - 4.70
-     - 0.313
+     - 0.329 at 0 dB
    * - I2
-     - 3.64
-     - 3.40
-     - 239
-     - 6.84
-     - 0.196
+     - 6.04
+     - 5.67
+     - 144
+     - 4.12
+     - 0.293
    * - I3
      - 5.29
-     - 4.98
-     - 235
+     - 4.97
+     - 202
      - 4.70
-     - 0.263
+     - 0.279
 
 Each capacitor bank switches its branches on the op-amp's virtual-ground side.
 An open branch is shorted from its inner node to its plate by a minimum NMOS
@@ -441,7 +541,8 @@ carries as much current as each load, which puts the pole of the load mirror
 1.7 times higher than a 1:2 mirror would, and its pair is degenerated by
 4.7 kOhm. The common-mode sense has 210 fF of lead across each 40 kOhm sense
 resistor. The second
-stage carries about 450 uA a side from the fixed bias. Cc is 0.57 pF with a
+stage carries about 700 uA a side from the fixed bias, sized for IM3 at the
+upper band edge (design failure 9.2). Cc is 0.57 pF with a
 740 Ohm nulling resistor. A start-up path pulls the first-stage outputs low
 while the sensed output common mode is below about 0.5 V, so the filter cannot
 rest with its outputs at 0 V.
@@ -469,8 +570,8 @@ the device's ring. The output, supply and tail paths of the op-amp are drawn
 under 2 Ohm of metal from the farthest finger to the pin. In the tuned bias the
 Rs segments are chained in order with strapped heads, and each trimmed node
 falls straight into its switch, which keeps the Rs path under 2 Ohm of metal
-at every code. The drawn op-amp covers 12083 um2 and the tuned bias 11019 um2,
-from ``signoff run`` on their configurations at commit 51c4b68. Every net that
+at every code. The drawn op-amp covers 15703 um2 and the tuned bias 11019 um2,
+from ``signoff run`` on their configurations at commits 8c4816c and 51c4b68. Every net that
 a bench probes is labelled in the layout script.
 
 .. figure:: figures/opamp_layout.png
@@ -511,6 +612,11 @@ records of ``make model-records``.
 
    Figure 7. Trim residual over the model dies at each corner.
 
+.. figure:: figures/steps.png
+
+   Figure 8. Wanted response on out_i at every gain step at tt, at the code
+   trimmed at 0 dB.
+
 9. Verification status
 ======================
 
@@ -519,9 +625,9 @@ op-amp and tuned bias and the schematic of every other block, and the tone
 bench trims through trim_ctrl co-simulated in Icarus. The following are not
 verified.
 
-- The integrating capacitors, the resistors, the capacitor banks, the drivers,
-  vcm_gen, the test switches and bias_fixed are not drawn, and the wiring
-  between blocks is an estimate.
+- The integrating capacitors, the resistors, the capacitor banks, the input
+  banks, the gain slices, the drivers, vcm_gen, the test switches and
+  bias_fixed are not drawn, and the wiring between blocks is an estimate.
 - Wire resistance is not simulated in sign-off. ``make layout-records``
   extracts the drawn op-amp with resistance, but that netlist is too large
   for the filter benches, so its record puts each port's resistance in series
@@ -537,5 +643,3 @@ verified.
 - The model records hold mismatch and spread as the block testbenches gave
   them, with wt scaled as 1/(R C) for the global spread, and they are not
   repeated on the transistors beyond the 20 mismatch samples of sign-off.
-- The crossing at ff, res and cap low, 125 C and 1.62 V misses the project's
-  common-mode gain margin row (section 5.5).

@@ -22,61 +22,61 @@ Each die draws the mismatch of ``doc/model_mismatch.rst``, and at tt also the gl
      - 0
      - 0
    * - Kept code
-     - 3 to 21
+     - 3 to 22
      - 3 to 3
      - 21 to 21
    * - Trim residual (dB), mean
-     - 0.03
-     - 0.04
-     - 0.53
+     - -0.00
+     - 0.11
+     - 0.06
    * - Trim residual (dB), sigma
      - 0.86
-     - 0.14
-     - 0.14
+     - 0.16
+     - 0.16
    * - Trim residual (dB), worst
-     - -1.68
-     - 0.45
-     - 0.93
+     - -1.62
+     - 0.60
+     - 0.54
    * - Centre frequency (MHz), mean
-     - 6.3963
-     - 6.3915
-     - 6.3722
+     - 6.4017
+     - 6.3946
+     - 6.3977
    * - Centre frequency (MHz), sigma
-     - 0.0458
-     - 0.0075
-     - 0.0074
+     - 0.0452
+     - 0.0095
+     - 0.0095
    * - Centre frequency (MHz), worst
-     - 6.3127
-     - 6.3672
-     - 6.3484
+     - 6.4917
+     - 6.3643
+     - 6.3674
    * - Centre error (%), worst
-     - -1.36
+     - 1.43
+     - -0.56
      - -0.51
-     - -0.81
    * - Dies with the centre outside 6.208 to 6.592 MHz
      - 0
      - 0
      - 0
    * - Passband ripple (dB), mean
-     - 0.505
-     - 0.504
-     - 0.503
+     - 0.474
+     - 0.568
+     - 0.490
    * - Passband ripple (dB), sigma
-     - 0.054
-     - 0.050
-     - 0.049
+     - 0.044
+     - 0.055
+     - 0.031
    * - Passband ripple (dB), worst
-     - 0.739
-     - 0.680
-     - 0.676
+     - 0.671
+     - 0.765
+     - 0.601
    * - Dies with ripple above 1.5 dB
      - 0
      - 0
      - 0
    * - Image rejection (dB), mean
      - 53.6
-     - 53.5
-     - 53.5
+     - 53.6
+     - 53.6
    * - Image rejection (dB), worst
      - 44.2
      - 44.2

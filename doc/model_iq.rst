@@ -10,31 +10,31 @@
      - 2 deg
      - 5 deg
    * - 0
-     - 61.1
+     - 61.2
      - 45.9
      - 40.5
      - 34.8
      - 27.1
    * - 0.5
-     - 49.4
+     - 49.5
      - 44.7
      - 40.2
      - 34.7
      - 27.0
    * - 1
-     - 44.6
+     - 44.7
      - 42.6
      - 39.3
      - 34.5
      - 27.0
    * - 2
-     - 39.3
+     - 39.4
      - 38.7
      - 37.1
      - 33.6
      - 26.8
    * - 5
-     - 31.9
+     - 32.0
      - 31.8
      - 31.5
      - 30.2

@@ -8,78 +8,88 @@
      - Draws
      - Sigma (%)
      - Sigma of a model element (%)
+   * - Input bank segment
+     - w=1.41 l=85.2
+     - 400 instances, 5 seeds
+     - 0.189
+     - 0.134 at 0 dB
    * - res_high_po segment
      - w=1.41 l=85.6
      - 400 instances, 5 seeds
-     - 0.189
-     - input 0.134, termination and ladder 0.094
+     - 0.188
+     - 0.094
+   * - res_high_po segment of the ladder from I2
+     - w=1.41 l=51.1
+     - 400 instances, 5 seeds
+     - 0.243
+     - 0.121
    * - Test resistor
      - w=1.41 l=85.63
      - 400 instances, 5 seeds
-     - 0.188
-     - 0.133
+     - 0.184
+     - 0.130
    * - Cross resistor 1
-     - w=1.41 l=19.2
-     - 400 instances, 5 seeds
-     - 0.431
-     - 0.305
-   * - Cross resistor 2
-     - w=1.41 l=28.5
-     - 400 instances, 5 seeds
-     - 0.340
-     - 0.240
-   * - Cross resistor 3
      - w=1.41 l=19.2
      - 400 instances, 5 seeds
      - 0.429
      - 0.303
+   * - Cross resistor 2
+     - w=1.41 l=16.68
+     - 400 instances, 5 seeds
+     - 0.493
+     - 0.349
+   * - Cross resistor 3
+     - w=1.41 l=19.2
+     - 400 instances, 5 seeds
+     - 0.467
+     - 0.330
    * - Rc of I1
-     - w=5.73 l=1.85
+     - w=5.73 l=1.68
      - 400 instances, 5 seeds
-     - 0.973
-     - 0.688
+     - 1.002
+     - 0.708
    * - Rc of I2
-     - w=5.73 l=2.92
+     - w=5.73 l=1.25
      - 400 instances, 5 seeds
-     - 0.759
-     - 0.537
+     - 1.193
+     - 0.843
    * - Rc of I3
-     - w=5.73 l=2.86
+     - w=5.73 l=2.28
      - 400 instances, 5 seeds
-     - 0.747
-     - 0.528
+     - 0.870
+     - 0.615
    * - Capacitor bank of I1
-     - cnom=4.94p, code 10
+     - cnom=4.71p, code 10
      - 100 instances, 5 seeds
-     - 0.0098
-     - 0.0069
+     - 0.0105
+     - 0.0074
    * - Capacitor bank of I2
-     - cnom=3.40p, code 10
+     - cnom=5.67p, code 10
      - 100 instances, 5 seeds
-     - 0.0120
      - 0.0085
+     - 0.0060
    * - Capacitor bank of I3
-     - cnom=4.98p, code 10
+     - cnom=4.97p, code 10
      - 100 instances, 5 seeds
-     - 0.0104
+     - 0.0103
      - 0.0073
    * - Op-amp wt of I1 in place
      - code 10
      - 8 of 8 seeds
-     - 3.83
-     - 3.83
+     - 3.94
+     - 3.94
    * - Op-amp wt of I2 in place
      - code 10
      - 8 of 8 seeds
-     - 5.12
-     - 5.12
+     - 5.11
+     - 5.11
    * - Op-amp wt of I3 in place
      - code 10
      - 8 of 8 seeds
-     - 3.63
-     - 3.63
+     - 3.77
+     - 3.77
 
-The wt of the three stages are correlated over the seeds (coefficients 0.48 to 0.52), mostly through the shared bias, but every die draws the wt of each node on its own, which overstates the spread between the nodes.
+The wt of the three stages are correlated over the seeds (coefficients 0.45 to 0.53), mostly through the shared bias, but every die draws the wt of each node on its own, which overstates the spread between the nodes.
 
 .. list-table:: Global spread of the passives at tt, each kit corner taken as 3 sigma, from the error model (make model-records)
    :header-rows: 1
@@ -95,9 +105,9 @@ The wt of the three stages are correlated over the seeds (coefficients 0.48 to 0
      - 4.61
      - 4.91
    * - Capacitors (bank of I1, code 10)
-     - 1.1243
-     - 0.8826
-     - 4.14
-     - 3.91
+     - 1.1245
+     - 0.8825
+     - 4.15
+     - 3.92
 
 At tt every die draws one factor for all its resistors and, independently, another for all its capacitors from these split normal distributions. Its wt is scaled by 1/(R C) on the assumption that the constant-gm bias makes gm follow 1/R.

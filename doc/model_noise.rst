@@ -8,30 +8,30 @@
      - slow_cold
      - fast_hot
    * - Input resistors
-     - 18.2
-     - 16.8
+     - 18.3
+     - 17.0
      - 20.1
    * - Termination and ladder
-     - 33.5
-     - 31.0
-     - 37.1
+     - 36.7
+     - 34.4
+     - 40.5
    * - Cross resistors
-     - 65.1
-     - 60.1
-     - 72.1
+     - 70.4
+     - 66.1
+     - 77.9
    * - Rc with switches
-     - 12.8
-     - 11.9
-     - 14.1
+     - 13.2
+     - 12.5
+     - 14.4
    * - Op-amps
-     - 68.3
-     - 55.7
-     - 86.3
+     - 79.1
+     - 65.5
+     - 99.6
    * - Isolation and load
-     - 3.3
+     - 3.2
      - 3.1
      - 3.6
    * - Total
-     - 102.7
-     - 90.0
-     - 121.0
+     - 114.3
+     - 101.5
+     - 135.1

@@ -14,57 +14,57 @@
      - Retrimmed ripple (dB)
    * - -40
      - 11
-     - 6.5476
-     - +2.31
+     - 6.5599
+     - +2.50
      - 0.620
      - 12
-     - 6.3919
-     - -0.13
-     - 0.508
+     - 6.4054
+     - +0.08
+     - 0.457
    * - 0
      - 11
-     - 6.4467
-     - +0.73
-     - 0.502
+     - 6.4602
+     - +0.94
+     - 0.457
      - 11
-     - 6.4467
-     - +0.73
-     - 0.502
+     - 6.4602
+     - +0.94
+     - 0.457
    * - 27
      - 11
-     - 6.3670
-     - -0.52
-     - 0.500
+     - 6.3813
+     - -0.29
+     - 0.455
      - 11
-     - 6.3670
-     - -0.52
-     - 0.500
+     - 6.3813
+     - -0.29
+     - 0.455
    * - 50
      - 11
-     - 6.2922
-     - -1.68
-     - 0.666
+     - 6.3075
+     - -1.45
+     - 0.565
      - 10
-     - 6.4490
-     - +0.77
-     - 0.499
+     - 6.4630
+     - +0.98
+     - 0.460
    * - 85
      - 11
-     - 6.1669
-     - -3.64
-     - 1.772
+     - 6.1836
+     - -3.38
+     - 1.538
      - 10
-     - 6.3205
-     - -1.24
-     - 0.557
+     - 6.3362
+     - -1.00
+     - 0.467
    * - 125
      - 11
-     - 6.0086
-     - -6.12
-     - 4.540
-     - 8
-     - 6.4812
-     - +1.27
-     - 0.533
+     - 6.0275
+     - -5.82
+     - 4.159
+     - 9
+     - 6.3325
+     - -1.05
+     - 0.486
 
-With the code held, a line fitted over -40 to 125 C gives a centre drift of -0.0512% per degree, so the centre error of the held code reaches 1% after a change of 20 C.
+With the code held, a line fitted over -40 to 125 C gives a centre drift of -0.0506% per degree, so the centre error of the held code reaches 1% after a change of 20 C.

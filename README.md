@@ -7,11 +7,14 @@ kirqtrimfilter is a hard macro for a low-IF GNSS receiver in SKY130 at 1.8 V. It
 Each channel is a doubly terminated leapfrog ladder of three integrators, and cross resistors between the channels shift the low-pass prototype up to 6.4 MHz.
 
 ```
- in_i ->[Rin]-> I1I -> I2I -> I3I ->[Riso]-> out_i      code[4:0] -> trim_driver -> capbanks, bias_tuned
- tst  ->[sw]--^  |Rx1   |Rx2   |Rx3                     bias_tuned -> first stages and CMFB
- in_q ->[Rin]-> I1Q -> I2Q -> I3Q ->[Riso]-> out_q      bias_fixed -> second stages
-                                                        vcm_gen    -> CMFB references, vcm pin
+ in_i ->[input_bank]-> I1I -> I2I -> I3I ->[Riso]-> out_i   code[4:0]    -> trim_driver -> capbanks, bias_tuned
+ tst  ->[sw]---------^  |Rx1   |Rx2   |Rx3                  gain_en[2:0] -> trim_driver -> input_banks, gain_slices
+ in_q ->[input_bank]-> I1Q -> I2Q -> I3Q ->[Riso]-> out_q   bias_tuned   -> first stages and CMFB
+                                                            bias_fixed   -> second stages
+                                                            vcm_gen      -> CMFB references, vcm pin
 ```
+
+The passband gain is set in four steps of 6 dB (0, +6, +12 and +18 dB) by the input resistance alone, so the shape of the filter does not depend on the step.
 
 The blocks are listed in the following table, one hand-written SPICE subcircuit each.
 
@@ -21,12 +24,14 @@ The blocks are listed in the following table, one hand-written SPICE subcircuit 
 | bias_tuned | spice/bias_tuned.spice, layout/bias_tuned.tcl | constant-gm bias with Rs(N) = Rs0 c(N) and start-up, six first-stage currents |
 | bias_fixed | spice/bias_fixed.spice | constant-gm bias with a fixed resistor and start-up, six second-stage currents |
 | capbank | spice/capbank.spice | C(N) = C0 (0.75 + 0.025 N), code switches on the virtual-ground side, open branches shorted to the plate |
+| input_bank | spice/input_bank.spice | input resistor of one side as eight segments, one always connected and one, two and four more switched in by the gain enables, each with its own switch at the summing node |
+| gain_slice | spice/gain_slice.spice | three switched slices of C1 (0.63, 1.26 and 2.52%) beside each I1 and Q1 bank, opened with the gain step |
 | trim_driver | spice/trim_driver.spice | one code bit from the vccd logic into true and complement levels on vdda |
 | vcm_gen | spice/vcm_gen.spice | vdda/2 divider, MIM-decoupled |
 | test_switch | spice/test_switch.spice | 20 kOhm test resistors and switches at the I1I summing node |
 | integrator | spice/integrator.spice | op-amp, two Rc, two capbanks, common-mode sense and wire loads |
 | kirqtrimfilter | spice/kirqtrimfilter.spice | six integrators, ladder, cross and Riso resistors, biases, drivers |
-| trim_ctrl | rtl/trim_ctrl.sv | code register reset to 10, cal_req synchroniser to cal_en, writes only while cal_en is high |
+| trim_ctrl | rtl/trim_ctrl.sv | code register reset to 10 and written only while cal_en is high, cal_req synchroniser to cal_en, gain register written at any time and decoded into three thermometer enables, rst_n released through a two-flop synchroniser |
 
 The op-amp and bias_tuned are drawn by Magic Tcl scripts from the kit's device generators, and every filter bench simulates their extracted netlists (capacitance only, parallel fingers merged by `layout/merge.tcl`). The other blocks, the integrating capacitors and the resistors stay schematic. The drawn capacitors and Rs0 are 3% under their design values, so that code 0 still reaches the RC-high corners at 125 C, and the typical corner trims to code 11.
 
@@ -35,88 +40,104 @@ The op-amp and bias_tuned are drawn by Magic Tcl scripts from the kit's device g
 Every filter row below is taken after the start-up trim, on transistors, with the extracted op-amp and bias_tuned and the other blocks schematic (signoff prints such a row as met "on the schematic", because some of its cells are schematic). The model row compares the model with those transistors, the logic rows come from the RTL in Icarus, and the flow rows from the routed trim_ctrl. The tone bench trims through trim_ctrl, co-simulated in Icarus. The table was written by `doc/results.py` from the sign-off run named under it. A row is met only where signoff says so, and only SIGNOFF PASS signs the design off.
 
 <!-- results -->
-Rows of `signoff run signoff/kirqtrimfilter.toml` at commit 82ab003, 2026-12-22, verdict SIGNOFF PASS:
+Rows of `signoff run signoff/kirqtrimfilter.toml` at commit 2da86d4, 2026-12-22, verdict SIGNOFF PASS:
 
 | Row | Limit | Worst | Unit | Corner | Netlist | Status |
 |---|---|---|---|---|---|---|
-| Centre frequency after trim | at least 6.208, at most 6.592 | 6.3752 | MHz | tt | extracted opamp and bias_tuned, other blocks schematic | met on the schematic |
-| Passband ripple, 5.4 to 7.4 MHz, after trim | at most 1.5 | 0.46453 | dB | slow_cold | extracted opamp and bias_tuned, other blocks schematic | met on the schematic |
-| Image rejection over the passband, after trim | at least 30 | 60.525 | dB | slow_cold | extracted opamp and bias_tuned, other blocks schematic | met on the schematic |
-| Image rejection over the passband, mismatch samples | at least 30 | 46.04 | dB | tt sample 1 | extracted opamp and bias_tuned, other blocks schematic | met on the schematic |
-| Differential supply rejection over the passband, after trim | at least 35 | 85.234 | dB | slow_cold | extracted opamp and bias_tuned, other blocks schematic | met on the schematic |
-| Differential supply rejection over the passband, mismatch samples | at least 35 | 44.036 | dB | tt sample 8 | extracted opamp and bias_tuned, other blocks schematic | met on the schematic |
-| Supply current after trim | at most 12 | 7.4643 | mA | tt | extracted opamp and bias_tuned, other blocks schematic | met on the schematic |
-| Input-referred noise density at 6.4 MHz, from .noise | at most 30 | 120.54 | nV/rtHz | fast_hot | extracted opamp and bias_tuned, other blocks schematic | missed on the schematic (stretch) |
-| Wanted against image tone after start-up trim, typical corner | at least 30 | 64.936 | dB | tt | extracted opamp and bias_tuned, other blocks schematic | met on the schematic |
-| Wanted against image tone after start-up trim | at least 30 | 64.752 | dB | fast_hot | extracted opamp and bias_tuned, other blocks schematic | met on the schematic |
-| Differential loop phase margin of each op-amp in its integrator, codes 0 and 31 | at least 55 | 60.359 | deg | fast_hot | extracted opamp and bias_tuned, other blocks schematic | met on the schematic |
-| Common-mode loop phase margin of each op-amp in its integrator, codes 0 and 31 | at least 45 | 61.296 | deg | fast_hot | extracted opamp and bias_tuned, other blocks schematic | met on the schematic |
-| Start-up time of each constant-gm bias, codes 0 and 31 | at most 10 | 0.62586 | us | fast_hot | extracted opamp and bias_tuned, other blocks schematic | met on the schematic |
-| Model against transistor passband gain, 5.4 to 7.4 MHz | at most 0.5 | 0.29402 | dB | slow_cold | model against the transistors | met on the schematic |
+| Centre frequency after trim | at least 6.208, at most 6.592 | 6.3872 | MHz | tt | extracted opamp and bias_tuned, other blocks schematic | met on the schematic |
+| Passband ripple, 5.4 to 7.4 MHz, after trim | at most 1.5 | 0.54275 | dB | slow_cold | extracted opamp and bias_tuned, other blocks schematic | met on the schematic |
+| Image rejection over the passband, after trim | at least 30 | 60.73 | dB | slow_cold | extracted opamp and bias_tuned, other blocks schematic | met on the schematic |
+| Image rejection over the passband, mismatch samples | at least 30 | 44.727 | dB | tt sample 5 | extracted opamp and bias_tuned, other blocks schematic | met on the schematic |
+| Differential supply rejection over the passband, after trim | at least 35 | 87.737 | dB | slow_cold | extracted opamp and bias_tuned, other blocks schematic | met on the schematic |
+| Differential supply rejection over the passband, mismatch samples | at least 35 | 41.459 | dB | tt sample 7 | extracted opamp and bias_tuned, other blocks schematic | met on the schematic |
+| Supply current after trim | at most 12 | 10.474 | mA | tt | extracted opamp and bias_tuned, other blocks schematic | met on the schematic |
+| Input-referred noise density at 6.4 MHz, from .noise | at most 30 | 134.65 | nV/rtHz | fast_hot | extracted opamp and bias_tuned, other blocks schematic | missed on the schematic (stretch) |
+| Wanted against image tone after start-up trim, typical corner | at least 30 | 64.997 | dB | tt | extracted opamp and bias_tuned, other blocks schematic | met on the schematic |
+| Wanted against image tone after start-up trim | at least 30 | 64.784 | dB | fast_hot | extracted opamp and bias_tuned, other blocks schematic | met on the schematic |
+| Differential loop phase margin of each op-amp in its integrator, codes 0 and 31 | at least 55 | 65.772 | deg | fast_hot | extracted opamp and bias_tuned, other blocks schematic | met on the schematic |
+| Common-mode loop phase margin of each op-amp in its integrator, codes 0 and 31 | at least 45 | 62.37 | deg | fast_hot | extracted opamp and bias_tuned, other blocks schematic | met on the schematic |
+| Start-up time of each constant-gm bias, codes 0 and 31 | at most 10 | 0.769 | us | fast_hot | extracted opamp and bias_tuned, other blocks schematic | met on the schematic |
+| Model against transistor passband gain, 5.4 to 7.4 MHz | at most 0.5 | 0.37805 | dB | slow_cold | model against the transistors | met on the schematic |
 | Self-checking bench of the trim logic against its model | at most 0 | 0 |  | tt | RTL in Icarus | met |
 | Unknown outputs after reset, in Icarus | at most 0 | 0 |  | tt | RTL in Icarus | met |
-| Worst setup slack of the trim logic, slow and fast | at least 0 | 7.528 | ns | tt | routed trim_ctrl, OpenROAD | met |
-| Worst hold slack of the trim logic, slow and fast | at least 0 | 0.1945 | ns | tt | routed trim_ctrl, OpenROAD | met |
+| Worst setup slack of the trim logic, slow and fast | at least 0 | 7.5386 | ns | tt | routed trim_ctrl, OpenROAD | met |
+| Worst hold slack of the trim logic, slow and fast | at least 0 | 0.1327 | ns | tt | routed trim_ctrl, OpenROAD | met |
 | Routing, DRC and antenna violations and unrouted nets of the trim logic | at most 0 | 0 |  | tt | routed trim_ctrl, OpenROAD | met |
-| Differential loop gain margin of each op-amp in its integrator, to 5 GHz, codes 0 and 31 | at least 10 | 12.422 | dB | fast_hot | extracted opamp and bias_tuned, other blocks schematic | met on the schematic |
-| Common-mode loop gain margin of each op-amp in its integrator, to 5 GHz, codes 0 and 31 | at least 10 | 13.264 | dB | fast_hot | extracted opamp and bias_tuned, other blocks schematic | met on the schematic |
-| Recovery from an in-band overload burst, 0 dB | at most 5 | 1.6677 | us | fast_hot | extracted opamp and bias_tuned, other blocks schematic | met on the schematic |
+| Differential loop gain margin of each op-amp in its integrator, to 5 GHz, codes 0 and 31 | at least 10 | 12.52 | dB | fast_hot | extracted opamp and bias_tuned, other blocks schematic | met on the schematic |
+| Common-mode loop gain margin of each op-amp in its integrator, to 5 GHz, codes 0 and 31 | at least 10 | 13.7 | dB | fast_hot | extracted opamp and bias_tuned, other blocks schematic | met on the schematic |
+| Recovery from an in-band burst at 0 dB and an image burst at +18 dB | at most 5 | 1.6954 | us | fast_hot | extracted opamp and bias_tuned, other blocks schematic | met on the schematic |
+| Worst error of the three gain steps against 6.02 dB, at 6.4 MHz | at most 0.3 | 0.11459 | dB | fast_hot | extracted opamp and bias_tuned, other blocks schematic | met on the schematic |
+| Worst centre frequency error over the four gain steps | at most 3 | 0.26871 | % | slow_cold | extracted opamp and bias_tuned, other blocks schematic | met on the schematic |
+| Worst passband ripple over the four gain steps | at most 1.5 | 0.54275 | dB | slow_cold | extracted opamp and bias_tuned, other blocks schematic | met on the schematic |
+| Worst image rejection over the four gain steps | at least 30 | 60.541 | dB | slow_cold | extracted opamp and bias_tuned, other blocks schematic | met on the schematic |
+| Input-referred noise at 6.4 MHz at the +18 dB step, from .noise | at most 30 | 20.872 | nV/rtHz | fast_hot | extracted opamp and bias_tuned, other blocks schematic | met on the schematic |
+| IM3 against one tone, two tones at 0.6 V peak-to-peak differential output, mid-band and upper band edge, every gain step | at most -60 | -61.687 | dBc | slow_cold | extracted opamp and bias_tuned, other blocks schematic | met on the schematic |
 
 Time of each bench in the same run, summed over its runs (one thread each):
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| fault cross_sign_i2 | 1 | 4.0 |
-| fault kick_detector_on_vssa | 3 | 2.1 |
-| fault miller_cap_half | 3 | 7.2 |
+| fault cross_sign_i2 | 1 | 2.3 |
+| fault gain_enables_swapped | 3 | 6.0 |
+| fault kick_detector_on_vssa | 3 | 2.0 |
+| fault miller_cap_half | 3 | 7.7 |
 | fault trim_ctrl_single_stage | 1 | 0.0 |
-| flow | 1 | 2.2 |
-| idle | 1 | 1.8 |
+| flow | 1 | 1.7 |
+| gain | 3 | 5.8 |
+| idle | 1 | 0.9 |
+| linearity | 3 | 11.7 |
 | logic | 1 | 0.0 |
-| loop | 3 | 15.0 |
-| model | 3 | 2.4 |
-| overload | 3 | 5.4 |
-| startup | 3 | 5.8 |
-| tone | 3 | 21.4 |
-| trim | 23 | 50.6 |
-| all | 49 | 118.1 |
+| loop | 3 | 7.5 |
+| model | 3 | 2.3 |
+| overload | 3 | 9.3 |
+| startup | 3 | 1.8 |
+| tone | 3 | 12.2 |
+| trim | 23 | 20.8 |
+| all | 58 | 92.2 |
 <!-- end results -->
 
-The run above is the clean-clone run of `.ci/run` at commit 82ab003. Other runs (`make plots`, `make swing`, `make model-records`) shared the machine during it, so its bench minutes are longer than on an idle machine. `signoff/pending` holds no row.
+The run above is the clean-clone run of `.ci/run` at commit 2da86d4, which took 18 minutes of wall time on 8 cores. Other runs (`make crossings`, `make retrim`, `make model-records`) shared the machine during it, so its bench minutes are longer than on an idle machine. Alone at tt the gain bench takes about 0.8 CPU minutes, the linearity bench about 2.8 and the image burst added to the overload bench about 0.7. `signoff/pending` holds no row.
 
-Extraction moves the figures at tt as listed below, from `signoff sim signoff/kirqtrimfilter.toml BENCH --corner tt --samples 0`, once with `--schematic` and once without, the extracted figures from the run above and the schematic ones from a run at commit 51c4b68, whose netlists commit 82ab003 keeps unchanged.
+Extraction moves the figures at tt as listed below, from `signoff sim signoff/kirqtrimfilter.toml BENCH --corner tt --samples 0`, once with `--schematic` and once without, the extracted figures from the run above and the schematic ones from a run of the same commit.
 
 | Figure | Schematic | Extracted | Change |
 |---|---|---|---|
-| trim.ripple_db | 0.699 | 0.458 | -0.24 dB |
-| trim.tilt_db | -0.29 | 0.05 | +0.35 dB |
-| trim.psrr_db | 221.8 | 88.6 | -133 dB |
-| trim.gain_db | -1.84 | -1.35 | +0.49 dB |
-| trim.fc_mhz | 6.3711 | 6.3752 | +0.06% |
-| loop.pm_deg, least | 65.0 | 63.1 | -1.9 deg |
-| loop.gm_db, least | 15.3 | 14.0 | -1.3 dB |
-| loop.cm_pm_deg, least | 67.3 | 63.5 | -3.8 deg |
-| loop.cm_gm_db, least | 18.6 | 16.2 | -2.4 dB |
-| idle.idd_ma | 7.82 | 7.46 | -4.5% |
-| tone.image_rejection_db | 64.3 | 64.9 | +0.6 dB |
-| overload.recovery_us | 1.65 | 1.66 | +0.01 us |
-| startup.settle_us, most | 0.26 | 0.27 | +0.01 us |
+| trim.ripple_db | 0.659 | 0.433 | -0.23 dB |
+| trim.tilt_db | -0.27 | 0.05 | +0.31 dB |
+| trim.psrr_db | 218.7 | 94.5 | -124 dB |
+| trim.gain_db | -1.66 | -1.19 | +0.47 dB |
+| trim.fc_mhz | 6.3844 | 6.3872 | +0.04% |
+| loop.pm_deg, least | 70.2 | 67.4 | -2.77 deg |
+| loop.gm_db, least | 13.8 | 12.8 | -0.98 dB |
+| loop.cm_pm_deg, least | 69.5 | 65.3 | -4.26 deg |
+| loop.cm_gm_db, least | 19.3 | 16.0 | -3.34 dB |
+| idle.idd_ma | 10.99 | 10.47 | -4.71% |
+| tone.image_rejection_db | 64.4 | 65.0 | +0.60 dB |
+| overload.recovery_us | 1.69 | 1.69 | 0.00 us |
+| startup.settle_us, most | 0.27 | 0.28 | +0.01 us |
+| gain.step_error_db | 0.067 | 0.043 | -0.02 dB |
+| gain.noise_top_nv | 17.8 | 17.5 | -0.27 nV/rtHz |
+| linearity.im3_dbc | -67.7 | -64.6 | +3.17 dB |
 
 Rc is sized for the drawn op-amp in place, whose wt is lower than the schematic's, so the schematic is slightly over-compensated and tilts down.
 
-The op-amp is drawn mirrored about one axis, wiring included, with every matched pair interleaved, its dummies inside its own ring and its output and supply paths under 2 Ohm of metal, so extraction now costs the supply rejection about 130 dB of the schematic's 221 dB instead of 174 dB. Over the 20 mismatch samples the supply rejection is 44.1 dB, set by random device mismatch. `make layout-records` gives the drawn op-amp a threshold gradient of 1 mV across its width or height (`doc/layout_gradient.rst`), and puts the port resistance of its resistive extraction in series with its capacitance-only netlist (`doc/layout_rc.rst`), because the resistive netlist itself is too large for the filter benches.
+The op-amp is drawn mirrored about one axis, wiring included, with every matched pair interleaved, its dummies inside its own ring and its output and supply paths under 2 Ohm of metal, so extraction now costs the supply rejection about 124 dB of the schematic's 219 dB instead of 174 dB. Over the 20 mismatch samples the supply rejection is 41.5 dB, set by random device mismatch. The extracted op-amp gives 3 dB more IM3 than its schematic, but the second stages were sized on the extracted one. `make layout-records` gives the drawn op-amp a threshold gradient of 1 mV across its width or height (`doc/layout_gradient.rst`), and puts the port resistance of its resistive extraction in series with its capacitance-only netlist (`doc/layout_rc.rst`), because the resistive netlist itself is too large for the filter benches.
 
-Each Rc is sized to clear the whole s^2 term of its integrator: the bank's C/wt, the summing node's own capacitance against wt (0.6 to 0.8 pF, mostly the op-amp's Miller input) and the op-amp's second pole. With Rc = 1/(C wt) alone the passband rose by about 0.7 dB from 5.4 to 7.4 MHz, most of its ripple (`doc/failures.rst`, 1.15). The trim bench prints that tilt, and the model bench prints each Rc against the value that clears the term (`zero_match`). Without that peaking the op-amps' finite gain (41 to 43 dB in place) lowers the passband gain to about -1.35 dB, and the trim aims at the ratio of the built filter centred at 6.4 MHz, 13.0 dB, rather than the prototype's 13.8 dB (`make trim-target`).
+Each Rc is sized to clear the whole s^2 term of its integrator: the bank's C/wt, the summing node's own capacitance against wt (0.6 to 0.8 pF, mostly the op-amp's Miller input, and at I1 0.27 to 0.57 pF more from the input banks and slices) and the op-amp's second pole. With Rc = 1/(C wt) alone the passband rose by about 0.7 dB from 5.4 to 7.4 MHz, most of its ripple (`doc/failures.rst`, 1.15). The trim bench prints that tilt, and the model bench prints each Rc against the value that clears the term (`zero_match`). Without that peaking the op-amps' finite gain (about 41 dB in place) lowers the passband gain to about -1.2 dB, and the trim aims at the ratio of the built filter centred at 6.4 MHz, 13.0 dB, rather than the prototype's 13.8 dB (`make trim-target`).
 
-The common-mode loop was reshaped at the pole of its load mirror: the CMFB diode carries as much current as each load, the degeneration is halved to keep the loop gain, and the sense capacitors are 210 fF. Every crossing of the ranges in `make crossings` (`doc/crossings.rst`) now trims within 1.1% of 6.4 MHz and keeps at least 53 deg and 10.7 dB in common mode, 60.9 deg and 12.9 dB in differential mode, and 55 mV of tail margin.
+The common-mode loop was reshaped at the pole of its load mirror: the CMFB diode carries as much current as each load, the degeneration is halved to keep the loop gain, and the sense capacitors are 210 fF. Every crossing of the ranges in `make crossings` (`doc/crossings.rst`) now trims within 1.1% of 6.4 MHz and keeps at least 53 deg and 11.0 dB in common mode, 65 deg and 12.9 dB in differential mode, and 55 mV of tail margin, and its gain steps stay within 0.15 dB of 6.02 dB.
 
-The stretch row for input noise is out of reach at 0 dB gain and stays printed as unmet. At tt the op-amps give about 44% of the noise power and the cross resistors about 40%, while the 20 kOhm input resistors give only 18 nV/rtHz (`doc/model_noise.rst`). The op-amps' share was not lowered, because their first-stage loads have no headroom left at ff and 125 C.
+The stretch row for input noise is out of reach at 0 dB gain and stays printed as unmet, at 103 to 135 nV/rtHz over the corners. At tt the op-amps give about 48% of the noise power and the cross resistors about 38%, while the 20 kOhm input resistors give only 18 nV/rtHz (`doc/model_noise.rst`). The op-amps' share was not lowered, because their first-stage loads have no headroom left at ff and 125 C. The noise after the input resistor is divided by the gain, so the specification's 30 nV/rtHz is met at the +18 dB step, at 15.4 to 20.9 nV/rtHz over the corners (the project's row `gain_noise_top`). At +12 dB it stands at 27.7 to 36.9 nV/rtHz, 31.2 at tt, and is not met there. Scaling I2 for swing raised it from 28.9 nV/rtHz at tt (`doc/failures.rst`, 9.3).
+
+The gain steps are set by the input banks alone, each segment with its own switch at the summing node. The gain bench trims at 0 dB and then takes every step without a new trim, as an automatic gain control would. Each step reads within 0.12 dB of 6.02 dB at every corner, because the added segments are drawn stronger by group against the loss that the op-amps' finite gain puts on the I1 summing node and the drop across the mixer's 100 Ohm (`doc/failures.rst`, 9.1). A slice of each I1 and Q1 bank opens with the step and takes out the extra Gp/wt, so the centre stays within 0.27% of 6.4 MHz at every step and corner. The datasheet tabulates every step in section 4.5.
+
+I2 swings 1.66 times the output at the band edges in the prototype, so it is scaled down by 1.66 (C2 up, Rx2, Rc2 and the resistors that I2 drives down). That alone left IM3 at the upper band edge at -59.7 dBc at tt and -54 dBc at ss and -40 C, where the input switches' resistance moved with the signal. The switches are now four times wider and the op-amps' second stages run 700 uA instead of 450 uA, which raised the supply current at tt from 7.5 to 10.5 mA. The linearity bench gives -61.7 dBc at worst (slow_cold, +18 dB, upper band edge) against the project's -60 dBc (`doc/failures.rst`, 9.2).
 
 The model bench trims the error model (`model/kirq/model.py`) with the same search and compares it with the transistor filter's AC at the model's code. Every parameter of the model comes from block testbenches at the corner (`benches/model_blocks.spice`), none from a constant tuned to the filter. The trim logic has a self-checking Icarus bench and a reset test, and it goes through the stock OpenROAD flow (sky130hd) by `flow/run.sh`. The datasheet is `doc/datasheet.rst`.
 
 A reversed code bus between trim_ctrl and the filter reads back correctly, so the trim search fails any trim whose kept code lies more than 2.5 dB from the target ratio (`doc/reversed_bus.rst`). The tone ratio peaks six to eight codes above the right code and falls again. The search's tests shift the ratio laws recorded at four corners (`make trim-laws`) from 28 codes below code 0 to 4 codes above code 31, and every trim ends on the rising crossing or fails, except dies far below the range whose falling crossing lies near code 16. Those keep code 31 and are listed misses of the tests (`doc/failures.rst`, 5.3).
 
-Each op-amp's loop in place holds the filter's own poles, and below its crossover its phase comes close to -180 deg while the loop gain is still high (the I2 loop near 4.3 MHz), so a large signal that lowers the op-amps' gain could leave the filter oscillating. The overload bench trims the filter, applies a 0.1 V peak-to-peak differential wanted tone at 6.4 MHz through the 100 Ohm sources, and adds a 10 us wanted burst at 5.4 MHz that drives every input from rail to rail (2 vdda peak-to-peak differential) with 0.5 us raised-cosine edges. The burst is placed at the lower band edge because I2 swings 1.66 times the output there, and because it is the in-band frequency nearest 4.3 MHz. recovery_us counts from half-way down the burst's falling edge until the 6.4 MHz envelope of out_i stays within 1 dB of its level over the 16 cycles before the burst, and a filter still outside 1 dB 10 us after the burst fails the bench. The filter returns in 1.6 to 1.7 us at the three corners, against the 5 us of the project's row.
+Each op-amp's loop in place holds the filter's own poles, and below its crossover its phase comes close to -180 deg while the loop gain is still high (the I2 loop near 4.3 MHz), so a large signal that lowers the op-amps' gain could leave the filter oscillating. The overload bench trims the filter, applies a 0.1 V peak-to-peak differential wanted tone at 6.4 MHz through the 100 Ohm sources, and adds a 10 us wanted burst at 5.4 MHz that drives every input from rail to rail (2 vdda peak-to-peak differential) with 0.5 us raised-cosine edges. The burst is placed at the lower band edge, the in-band frequency nearest 4.3 MHz. A second burst, at the image of 5.4 MHz, is applied at the +18 dB step, because at 0 dB I1 passes only 0.12 of an image and no image that the pins can carry overloads the filter, while at +18 dB about 0.6 V peak-to-peak of image fills I1. recovery_us counts from half-way down the burst's falling edge until the 6.4 MHz envelope of out_i stays within 1 dB of its level over the 16 cycles before the burst, and a filter still outside 1 dB 10 us after the burst fails the bench. The filter returns in at most 1.7 us at the three corners, against the 5 us of the project's row.
 
 The planted faults are listed in the following table. Each is a patch in `tests/faults` that signoff applies to a copy, and each was caught in the run above.
 
@@ -125,6 +146,7 @@ The planted faults are listed in the following table. Each is a patch in `tests/
 | cross_sign_i2 | kirqtrimfilter | the I2 cross resistors take +V2q instead of -V2q | function_typical |
 | kick_detector_on_vssa | kirqtrimfilter | the kick detector's gate on vssa instead of ncm, in the schematic and the layout | bias_startup, at every corner |
 | miller_cap_half | kirqtrimfilter | Cc drawn with the 11.9 um sides of 0.28 pF, in the schematic and the layout, so wt about doubles | phase_margin |
+| gain_enables_swapped | kirqtrimfilter | the +6 dB and +18 dB enables swapped at their drivers in the top level | gain_step |
 | trim_ctrl_single_stage | kirqtrimfilter | cal_en taken from cal_req through one flop instead of two | logic_bench |
 | bias_xm1_source | bias_tuned | the source of the core's XM1 drawn on rs instead of vssa | LVS |
 
