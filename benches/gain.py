@@ -3,9 +3,9 @@
 # ----------------------------------------------------------------------------
 import numpy as np
 
-from harness import SOURCE_OHMS, STEPS, Bench, SpiceError, fail, measure, report, response_figures, trim
+from harness import (SOURCE_OHMS, STEPS, Bench, SpiceError, fail, input_noise, measure, report,
+                     response_figures, trim)
 
-NOISE   = "noise v(out_ip,out_in) vip lin 3 6.3e6 6.5e6"
 STEP_DB = 20 * np.log10(2)
 SWING   = 0.6
 NODES   = [f"xf.o{stage}{channel}" for stage in "123" for channel in "iq"]
@@ -21,18 +21,6 @@ def largest_input(bench, **drive):
                for node in NODES)
     bench.set_drive()
     return SWING / peak
-
-
-def input_noise(bench, figures):
-    # vip carries the I half of the wanted drive, so only onoise is used
-    bench.set_drive(wanted=1.0)
-    bench.run(NOISE)
-    bench.run(f"setplot {bench.spectrum_plot()}")
-    frequency = np.real(bench.vector("frequency"))
-    onoise = np.abs(bench.vector("onoise_spectrum"))
-    gain_db = np.interp(frequency, figures["frequency"], figures["wanted_db"])
-    bench.set_drive()
-    return measure.input_noise_nv(frequency, onoise, gain_db)
 
 
 # resistance seen from in_ip at 6.4 MHz, behind its 100 Ohm source

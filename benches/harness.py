@@ -19,6 +19,7 @@ SOURCE_OHMS   = 100.0
 LOGIC_OHMS    = 1.0e3
 SWEEP         = "ac lin 201 4e6 9e6"
 TRIM_SWEEP    = "ac lin 3 6.4e6 8.4e6"
+NOISE         = "noise v(out_ip,out_in) vip lin 3 6.3e6 6.5e6"
 EDGE_AT       = 10e-9
 HEALTHY_SPAN  = 0.2
 OUTPUTS       = [f"o{stage}{channel}{side}" for stage in "123" for channel in "iq" for side in "pn"]
@@ -263,6 +264,19 @@ def response_figures(bench):
         "wanted_db": wanted_db,
         "image_db": db(image_i),
     }
+
+
+# input-referred noise at 6.4 MHz, against the wanted response just taken
+def input_noise(bench, figures):
+    # vip carries the I half of the wanted drive, so only onoise is used
+    bench.set_drive(wanted=1.0)
+    bench.run(NOISE)
+    bench.run(f"setplot {bench.spectrum_plot()}")
+    frequency = np.real(bench.vector("frequency"))
+    onoise = np.abs(bench.vector("onoise_spectrum"))
+    gain_db = np.interp(frequency, figures["frequency"], figures["wanted_db"])
+    bench.set_drive()
+    return measure.input_noise_nv(frequency, onoise, gain_db)
 
 
 def report(name, value):
