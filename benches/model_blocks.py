@@ -50,7 +50,8 @@ def drawn_values():
     values["wiso"], values["liso"] = geometry(top, "XRisoip")
     values["wrc"], _ = geometry(integrator.replace("{lrc}", "0"), "XRcp")
     for stage in (1, 2, 3):
-        values[f"cnom{stage}"], values[f"lrc{stage}"] = geometry(top, f"Xi{stage}i", ("cnom", "lrc"))
+        values[f"cnom{stage}"], = geometry(top, f"Xb{stage}ip", ("cnom",))
+        values[f"lrc{stage}"], = geometry(top, f"Xi{stage}i", ("lrc",))
         _, values[f"lx{stage}"] = geometry(top, f"XRx{stage}i_p")
     return values
 

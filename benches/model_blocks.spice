@@ -51,7 +51,9 @@ XRb m b vssa sky130_fd_pr__res_high_po w={w} l={l}
 
 .subckt model_stage src_p src_n o_p o_n vcm ref ibt ibf t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa
 + cnom=1p lrc=1 lx=1 wld=1 lld=1
-Xint   s_p s_n o_p o_n pl_p pl_n vcm ibt ibf t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa integrator cnom={cnom} lrc={lrc}
+Xint   s_p s_n o_p o_n pl_p pl_n vcm ibt ibf vdda vssa integrator lrc={lrc}
+Xbp    pl_p s_p t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa capbank cnom={cnom}
+Xbn    pl_n s_n t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa capbank cnom={cnom}
 XRinp  src_p s_p vssa model_segment w={wseg} l={lseg}
 XRinn  src_n s_n vssa model_segment w={wseg} l={lseg}
 XRfbp  o_p   s_p vssa model_segment w={wld} l={lld}

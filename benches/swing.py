@@ -37,7 +37,7 @@ BANKS       = ("p", "n")
 BITS        = 5
 OUTPUTS     = [f"o{name[1]}{name[2]}" for name in INTEGRATORS]
 LABELS      = ("floating", "shorted")
-NODES       = [f"xf.x{name}.xbank{side}.mid{bit}"
+NODES       = [f"xf.xb{name[1:]}{side}.mid{bit}"
                for name in INTEGRATORS for side in BANKS for bit in range(BITS)]
 
 

@@ -1,14 +1,15 @@
 * ----------------------------------------------------------------------------
-* integrator.spice   Compensated differential integrator with trimmed capacitors
+* integrator.spice   Op-amp, Rc and common-mode sense of an integrator
 * ----------------------------------------------------------------------------
 
 * A current into sum_p drives out_p negative. Rc sits between the op-amp
 * output and the capacitor bank, so the code switches stay at virtual ground.
-* The plates are ports, so that the first stages can hang the gain slices
-* beside their banks.
+* The banks are placed by the caller between plate and sum, because each
+* stage has a drawn bank of its own size, and the first stages hang the gain
+* slices beside them.
 
 .subckt integrator sum_p sum_n out_p out_n plate_p plate_n vcm ibt ibf
-+ t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa cnom=4.94p lrc=1.36
++ vdda vssa lrc=1.36
 
 Xamp   sum_n sum_p amp_p amp_n ncm vcm ibt ibf vdda vssa opamp
 
@@ -19,9 +20,6 @@ Rwon   amp_n out_n 1.00
 
 XRcp   out_p plate_p vssa sky130_fd_pr__res_high_po w=5.73 l={lrc}                ; Rc clears the s^2 term, set by the caller
 XRcn   out_n plate_n vssa sky130_fd_pr__res_high_po w=5.73 l={lrc}
-
-Xbankp plate_p sum_p t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa capbank cnom={cnom}
-Xbankn plate_n sum_n t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa capbank cnom={cnom}
 
 * ----------------------------------------------------------------------------
 * Common-mode sense

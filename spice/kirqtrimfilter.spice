@@ -31,12 +31,26 @@
 * value, from the extracted op-amp in place. I3 needs the most, because its
 * output also drives Riso and the pin load.
 
-Xi1i s1ip s1in o1ip o1in p1ip p1in vcm ibt1 ibf1 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa integrator cnom=4.71p lrc=1.68 ; Rc 168 Ohm, 4.4% of C1 in the slices
-Xi2i s2ip s2in o2ip o2in p2ip p2in vcm ibt2 ibf2 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa integrator cnom=5.67p lrc=1.25 ; Rc 144 Ohm, I2 scaled down by 1.66
-Xi3i s3ip s3in o3ip o3in p3ip p3in vcm ibt3 ibf3 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa integrator cnom=4.97p lrc=2.28 ; Rc 202 Ohm
-Xi1q s1qp s1qn o1qp o1qn p1qp p1qn vcm ibt4 ibf4 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa integrator cnom=4.71p lrc=1.68
-Xi2q s2qp s2qn o2qp o2qn p2qp p2qn vcm ibt5 ibf5 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa integrator cnom=5.67p lrc=1.25
-Xi3q s3qp s3qn o3qp o3qn p3qp p3qn vcm ibt6 ibf6 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa integrator cnom=4.97p lrc=2.28
+Xi1i s1ip s1in o1ip o1in p1ip p1in vcm ibt1 ibf1 vdda vssa integrator lrc=1.68 ; Rc 168 Ohm, 4.4% of C1 in the slices
+Xi2i s2ip s2in o2ip o2in p2ip p2in vcm ibt2 ibf2 vdda vssa integrator lrc=1.25 ; Rc 144 Ohm, I2 scaled down by 1.66
+Xi3i s3ip s3in o3ip o3in p3ip p3in vcm ibt3 ibf3 vdda vssa integrator lrc=2.28 ; Rc 202 Ohm
+Xi1q s1qp s1qn o1qp o1qn p1qp p1qn vcm ibt4 ibf4 vdda vssa integrator lrc=1.68
+Xi2q s2qp s2qn o2qp o2qn p2qp p2qn vcm ibt5 ibf5 vdda vssa integrator lrc=1.25
+Xi3q s3qp s3qn o3qp o3qn p3qp p3qn vcm ibt6 ibf6 vdda vssa integrator lrc=2.28
+
+* one bank between each plate and its summing node
+Xb1ip  p1ip s1ip t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa capbank cnom=4.71p   ; C1, 4.4% more in the slices
+Xb1in  p1in s1in t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa capbank cnom=4.71p
+Xb1qp  p1qp s1qp t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa capbank cnom=4.71p
+Xb1qn  p1qn s1qn t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa capbank cnom=4.71p
+Xb2ip  p2ip s2ip t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa capbank cnom=5.67p   ; C2, 1.66 times the prototype's
+Xb2in  p2in s2in t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa capbank cnom=5.67p
+Xb2qp  p2qp s2qp t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa capbank cnom=5.67p
+Xb2qn  p2qn s2qn t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa capbank cnom=5.67p
+Xb3ip  p3ip s3ip t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa capbank cnom=4.97p   ; C3
+Xb3in  p3in s3in t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa capbank cnom=4.97p
+Xb3qp  p3qp s3qp t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa capbank cnom=4.97p
+Xb3qn  p3qn s3qn t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa capbank cnom=4.97p
 
 * ----------------------------------------------------------------------------
 * I1 and Q1: 2 Vin - V1 - V2 and the cross term
