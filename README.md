@@ -29,8 +29,8 @@ The blocks are listed in the following table, one hand-written SPICE subcircuit 
 | trim_driver | spice/trim_driver.spice | one code bit from the vccd logic into true and complement levels on vdda |
 | vcm_gen | spice/vcm_gen.spice | vdda/2 divider, MIM-decoupled |
 | test_switch | spice/test_switch.spice | 20 kOhm test resistors and switches at the I1I summing node |
-| integrator | spice/integrator.spice | op-amp, two Rc, two capbanks, common-mode sense and wire loads |
-| kirqtrimfilter | spice/kirqtrimfilter.spice | six integrators, ladder, cross and Riso resistors, biases, drivers |
+| integrator | spice/integrator.spice | op-amp, two Rc, common-mode sense and wire loads, with the plates as ports for the banks |
+| kirqtrimfilter | spice/kirqtrimfilter.spice | six integrators with their twelve capacitor banks, input banks and slices, ladder, cross and Riso resistors, biases, drivers |
 | trim_ctrl | rtl/trim_ctrl.sv | code register reset to 10 and written only while cal_en is high, cal_req synchroniser to cal_en, gain register written at any time and decoded into three thermometer enables, rst_n released through a two-flop synchroniser |
 
 The op-amp and bias_tuned are drawn by Magic Tcl scripts from the kit's device generators, and every filter bench simulates their extracted netlists (capacitance only, parallel fingers merged by `layout/merge.tcl`). The other blocks, the integrating capacitors and the resistors stay schematic. The drawn capacitors and Rs0 are 3% under their design values, so that code 0 still reaches the RC-high corners at 125 C, and the typical corner trims to code 11.
