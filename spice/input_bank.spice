@@ -53,10 +53,4 @@ XS6  sum en2  n6 vssa sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8
 XS7  sum en2  n7 vssa sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8
 + ad=4.64 as=5.80 pd=34.3 ps=42.9
 
-* ----------------------------------------------------------------------------
-* Estimated wire loads
-* ----------------------------------------------------------------------------
-Cwin  in   vssa 20f                                                         ; input track along the eight segments
-Cwsum sum  vssa 10f                                                         ; switch sources to the summing node
-
 .ends input_bank
