@@ -21,7 +21,7 @@ HELD_CODE   = 11
 WORKERS     = 2
 
 TONE        = 11.0e6
-DRIVE       = 0.37
+DRIVE       = 0.53
 SETTLE      = 3.0e-6
 SPAN        = 20.0e-6
 WIDTH       = 1.0e-6
@@ -39,6 +39,10 @@ OUTPUTS     = [f"o{name[1]}{name[2]}" for name in INTEGRATORS]
 LABELS      = ("floating", "shorted")
 NODES       = [f"xf.xb{name[1:]}{side}.mid{bit}"
                for name in INTEGRATORS for side in BANKS for bit in range(BITS)]
+
+
+def banks_of(name):
+    return [node for node in NODES if node.startswith(f"xf.xb{name[1:]}")]
 
 
 # ----------------------------------------------------------------------------
@@ -93,7 +97,7 @@ def swing(label, cells):
     # ngspice cuts a command line at about 1000 characters, so save in groups
     bench.run("save " + " ".join(f"v(xf.{output}{side})" for output in OUTPUTS for side in BANKS))
     for name in INTEGRATORS:
-        bench.run("save " + " ".join(f"v({node})" for node in NODES if f".x{name}." in node))
+        bench.run("save " + " ".join(f"v({node})" for node in banks_of(name)))
     drive(bench, DRIVE)
     stop = SETTLE + SPAN
     bench.run(f"tran {STEP:g} {stop + 10 * STEP:g} 0 {STEP:g}")
@@ -223,8 +227,9 @@ def record(path, revision, results):
     lines += paragraph(
         "The whole filter is held at code 0, with every branch open, at fast_hot (ff, res "
         f"and cap low, 125 C, 1.98 V). A quadrature tone of {TONE / 1e6:g} MHz and "
-        f"{DRIVE:g} V differential amplitude drives in_i and in_q, a frequency at which the "
-        f"six integrator outputs are nearly equal at code 0. Each output must reach {SWING:g} V "
+        f"{DRIVE:g} V differential amplitude drives in_i and in_q. At that frequency and code "
+        "I1 and I3 swing alike and I2, which is scaled down by 1.66, about 0.7 times as much, "
+        f"so I1 and I3 go past the swing that I2 reaches. Each output must reach {SWING:g} V "
         f"pk-pk differential without clipping, that is with less than {COMPRESSION:g} dB of "
         f"compression against the AC response and less than {DISTORTION:g} % of second and "
         "third harmonics, both taken over the last microsecond. The levels reached are "
@@ -253,7 +258,7 @@ def record(path, revision, results):
     rows = [["Integrator", "Floating node", "Drift (mV)", "Range (V)",
              "Shorted node", "Drift (mV)", "Range (V)"]]
     for name in INTEGRATORS + ("all",):
-        names = [node for node in NODES if name == "all" or f".x{name}." in node]
+        names = NODES if name == "all" else banks_of(name)
         row = [name]
         for label in LABELS:
             node = worst_node(nodes[label], names)

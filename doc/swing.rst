@@ -17,9 +17,10 @@ toward vssa at fast_hot.
 ==========================
 
 The whole filter is held at code 0, with every branch open, at fast_hot (ff,
-res and cap low, 125 C, 1.98 V). A quadrature tone of 11 MHz and 0.37 V
-differential amplitude drives in_i and in_q, a frequency at which the six
-integrator outputs are nearly equal at code 0. Each output must reach 0.6 V
+res and cap low, 125 C, 1.98 V). A quadrature tone of 11 MHz and 0.53 V
+differential amplitude drives in_i and in_q. At that frequency and code I1 and
+I3 swing alike and I2, which is scaled down by 1.66, about 0.7 times as much,
+so I1 and I3 go past the swing that I2 reaches. Each output must reach 0.6 V
 pk-pk differential without clipping, that is with less than 0.5 dB of
 compression against the AC response and less than 3 % of second and third
 harmonics, both taken over the last microsecond. The levels reached are given
@@ -37,53 +38,53 @@ in the following table, and the side levels are those of the shorted bank.
      - Lowest side (V)
      - Highest side (V)
    * - o1i
-     - 0.681
-     - 0.681
-     - 0.678
-     - 0.046
-     - 0.002
-     - 0.786
-     - 1.125
+     - 0.986
+     - 0.984
+     - 0.981
+     - 0.042
+     - 0.005
+     - 0.706
+     - 1.196
    * - o2i
-     - 0.701
-     - 0.700
-     - 0.703
-     - -0.027
-     - 0.003
-     - 0.778
-     - 1.130
-   * - o3i
-     - 0.654
-     - 0.653
-     - 0.653
-     - 0.012
-     - 0.017
-     - 0.792
-     - 1.118
-   * - o1q
-     - 0.681
-     - 0.681
-     - 0.678
-     - 0.046
+     - 0.606
+     - 0.605
+     - 0.607
+     - -0.015
      - 0.002
-     - 0.786
-     - 1.125
+     - 0.798
+     - 1.102
+   * - o3i
+     - 0.945
+     - 0.942
+     - 0.943
+     - 0.015
+     - 0.011
+     - 0.715
+     - 1.186
+   * - o1q
+     - 0.986
+     - 0.984
+     - 0.981
+     - 0.043
+     - 0.005
+     - 0.706
+     - 1.196
    * - o2q
-     - 0.701
-     - 0.700
-     - 0.703
-     - -0.027
-     - 0.003
-     - 0.778
-     - 1.130
+     - 0.606
+     - 0.605
+     - 0.607
+     - -0.015
+     - 0.002
+     - 0.798
+     - 1.102
    * - o3q
-     - 0.654
-     - 0.653
-     - 0.653
-     - 0.012
-     - 0.017
-     - 0.791
-     - 1.118
+     - 0.945
+     - 0.942
+     - 0.943
+     - 0.015
+     - 0.011
+     - 0.715
+     - 1.186
 
 3. Inner nodes
 ==============
@@ -105,56 +106,56 @@ in the following table with its lowest and highest level.
      - Drift (mV)
      - Range (V)
    * - i1i
-     - xbankp.mid4
-     - 28.68
-     - 0.114 to 0.463
-     - xbankp.mid0
+     - mid4
+     - 56.83
+     - 0.062 to 0.582
+     - mid3
      - 0.00
-     - 0.786 to 1.125
+     - 0.707 to 1.192
    * - i2i
-     - xbankn.mid4
-     - 31.09
-     - 0.108 to 0.468
-     - xbankn.mid4
+     - mid4
+     - 22.30
+     - 0.129 to 0.435
+     - mid4
      - 0.00
-     - 0.779 to 1.126
+     - 0.801 to 1.097
    * - i3i
-     - xbankn.mid4
-     - 23.62
-     - 0.124 to 0.454
-     - xbankp.mid0
+     - mid4
+     - 50.47
+     - 0.071 to 0.565
+     - mid0
      - 0.00
-     - 0.791 to 1.118
+     - 0.715 to 1.186
    * - i1q
-     - xbankp.mid4
-     - 44.38
-     - 0.089 to 0.453
-     - xbankp.mid4
+     - mid4
+     - 70.55
+     - 0.044 to 0.579
+     - mid4
      - 0.00
-     - 0.788 to 1.120
+     - 0.708 to 1.188
    * - i2q
-     - xbankp.mid4
-     - 28.48
-     - 0.113 to 0.470
-     - xbankp.mid0
+     - mid4
+     - 20.23
+     - 0.133 to 0.437
+     - mid4
      - 0.00
-     - 0.778 to 1.130
+     - 0.801 to 1.097
    * - i3q
-     - xbankn.mid4
-     - 23.85
-     - 0.124 to 0.454
-     - xbankn.mid2
+     - mid4
+     - 50.82
+     - 0.071 to 0.565
+     - mid0
      - 0.00
-     - 0.792 to 1.118
+     - 0.714 to 1.186
    * - all
-     - xbankp.mid4
-     - 44.38
-     - 0.089 to 0.453
-     - xbankn.mid4
+     - mid4
+     - 70.55
+     - 0.044 to 0.579
+     - mid0
      - 0.00
-     - 0.779 to 1.126
+     - 0.715 to 1.186
 
-55 of the 60 inner nodes of the floating bank drift by 20 mV or more, against
+48 of the 60 inner nodes of the floating bank drift by 20 mV or more, against
 0 of the shorted bank.
 
 4. Ripple at codes 0 and 11
@@ -176,23 +177,23 @@ with code 11 held is given in the following table.
    * - ff:high:125:1.98, trimmed
      - floating
      - 0
-     - 6.3509
-     - 0.605
+     - 6.3570
+     - 0.579
    * - ff:high:125:1.98, trimmed
      - shorted
      - 0
-     - 6.3391
-     - 0.598
+     - 6.3456
+     - 0.601
    * - tt:nom:27:1.8, held
      - floating
      - 11
-     - 6.3754
-     - 0.458
+     - 6.3874
+     - 0.432
    * - tt:nom:27:1.8, held
      - shorted
      - 11
-     - 6.3752
-     - 0.458
+     - 6.3872
+     - 0.433
 
 5. Run time
 ===========
@@ -206,11 +207,11 @@ The CPU time of each run, on one thread, is given in the following table.
      - Floating (s)
      - Shorted (s)
    * - swing
-     - 164
-     - 191
+     - 72
+     - 79
    * - crossing
-     - 44
-     - 42
+     - 19
+     - 19
    * - held
-     - 18
-     - 20
+     - 9
+     - 10
