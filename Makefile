@@ -62,7 +62,7 @@ flow:
 
 COMMIT  := $(shell git rev-parse --short HEAD)
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS := bias_tuned opamp bias_fixed vcm_gen
+LAYOUTS := bias_tuned opamp bias_fixed vcm_gen trim_driver
 
 layout: $(LAYOUTS:%=build/layout/%.gds) $(LAYOUTS:%=build/layout/%.spice)
 

@@ -48,5 +48,5 @@ def draw(cell):
     print(f"{target.relative_to(ROOT)}: {target.stat().st_size // 1024} kB")
 
 
-for cell in sys.argv[1:] or ("bias_tuned", "opamp", "bias_fixed", "vcm_gen"):
+for cell in sys.argv[1:] or ("bias_tuned", "opamp", "bias_fixed", "vcm_gen", "trim_driver"):
     draw(cell)
