@@ -48,5 +48,6 @@ def draw(cell):
     print(f"{target.relative_to(ROOT)}: {target.stat().st_size // 1024} kB")
 
 
-for cell in sys.argv[1:] or ("bias_tuned", "opamp", "input_bank", "test_switch"):
+for cell in sys.argv[1:] or ("bias_tuned", "opamp", "bias_fixed", "vcm_gen", "trim_driver",
+                            "input_bank", "test_switch"):
     draw(cell)
