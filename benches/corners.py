@@ -7,7 +7,7 @@ from pathlib import Path
 ROOT  = Path(__file__).resolve().parent.parent
 CELLS = ("opamp", "bias_tuned", "bias_fixed", "capbank", "gain_slice", "input_bank", "trim_driver",
          "vcm_gen", "test_switch")
-DRAWN = ("opamp", "bias_tuned", "input_bank", "test_switch")
+DRAWN = ("opamp", "bias_tuned", "bias_fixed", "input_bank", "trim_driver", "vcm_gen", "test_switch")
 
 
 # a seed turns on the kit's mismatch draws
