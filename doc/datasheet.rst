@@ -207,7 +207,7 @@ low.
 The ratio rises by about 3 dB a code step near the crossing. Above the
 crossing it peaks six to eight codes higher and then falls slowly, and at
 ss, res and cap high, 125 C and 1.62 V it falls through the target again 26
-codes above the crossing (figure 3). A probe below the target moves the search
+codes above the crossing (figure 8). A probe below the target moves the search
 up and one above it moves it down, so on the falling side every step leads
 away from that second crossing. The ratio laws recorded at four corners by
 ``make trim-laws`` are shifted in the search's tests so that the right code
@@ -359,7 +359,7 @@ overloads the filter there, while at +18 dB about 0.6 V peak-to-peak of image
 fills I1. The overload bench therefore bursts at the image at +18 dB as well
 as in band at 0 dB.
 
-The wanted response at every step is drawn in figure 8.
+The wanted response at every step is drawn in figure 13.
 
 5. Electrical characteristics
 =============================
@@ -582,6 +582,64 @@ a bench probes is labelled in the layout script.
 
    Figure 2. Layout of the tuned bias, from ``doc/layout_png.py``.
 
+The other leaf blocks follow the same rules, each in a script of its own, and
+each passes DRC, LVS and one row on the block alone at the three corners in
+its own sign-off configuration. Every filter bench simulates their extracted
+netlists. The blocks are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Matching as drawn
+     - Area (um2)
+     - Own row
+   * - bias_fixed
+     - XM2 split either side of XM1, one PMOS mirror array ordered
+       symmetrically about the core, Rs between end dummies
+     - 11550
+     - current of each output, 11.5 to 36 uA
+   * - vcm_gen
+     - the four divider segments common-centroid between end dummies
+     - 9686
+     - vcm against vdda/2, within 5 mV
+   * - trim_driver
+     - mirrored, true chain left and complement right
+     - 1931
+     - 10 to 90% edge of t and tb, at most 1 ns
+   * - input_bank
+     - the eight segments in one ring with end dummies, the groups on one
+       centroid, a switch under each segment with its drain on the sum bus
+     - 7582
+     - ratio of every step's conductance, within 0.35%
+   * - test_switch
+     - the two resistors in one device with end dummies, the split switches
+       interleaved and the halves mirrored
+     - 8355
+     - off leakage into each summing node, at most 1 nA
+
+The capacitor banks and the gain slices are not drawn yet.
+
+.. figure:: figures/bias_fixed_layout.png
+
+   Figure 3. Layout of bias_fixed, from ``doc/layout_png.py``.
+
+.. figure:: figures/vcm_gen_layout.png
+
+   Figure 4. Layout of vcm_gen, from ``doc/layout_png.py``.
+
+.. figure:: figures/trim_driver_layout.png
+
+   Figure 5. Layout of trim_driver, from ``doc/layout_png.py``.
+
+.. figure:: figures/input_bank_layout.png
+
+   Figure 6. Layout of the input bank, from ``doc/layout_png.py``.
+
+.. figure:: figures/test_switch_layout.png
+
+   Figure 7. Layout of the test switches, from ``doc/layout_png.py``.
+
 8. Typical curves
 =================
 
@@ -591,30 +649,30 @@ records of ``make model-records``.
 
 .. figure:: figures/trim_ratio.png
 
-   Figure 3. Ratio of the two trim tones against code at tt, on the
+   Figure 8. Ratio of the two trim tones against code at tt, on the
    transistors and on the model.
 
 .. figure:: figures/response.png
 
-   Figure 4. Wanted and image response on out_i after trim at the three
+   Figure 9. Wanted and image response on out_i after trim at the three
    corners.
 
 .. figure:: figures/loop.png
 
-   Figure 5. Differential and common-mode loop gain of the drawn I1 and I3
+   Figure 10. Differential and common-mode loop gain of the drawn I1 and I3
    op-amps in place at tt and code 0, to 5 GHz.
 
 .. figure:: figures/model.png
 
-   Figure 6. Model against transistors at tt and the kept code.
+   Figure 11. Model against transistors at tt and the kept code.
 
 .. figure:: figures/residual.png
 
-   Figure 7. Trim residual over the model dies at each corner.
+   Figure 12. Trim residual over the model dies at each corner.
 
 .. figure:: figures/steps.png
 
-   Figure 8. Wanted response on out_i at every gain step at tt, at the code
+   Figure 13. Wanted response on out_i at every gain step at tt, at the code
    trimmed at 0 dB.
 
 9. Verification status
@@ -625,9 +683,12 @@ op-amp and tuned bias and the schematic of every other block, and the tone
 bench trims through trim_ctrl co-simulated in Icarus. The following are not
 verified.
 
-- The integrating capacitors, the resistors, the capacitor banks, the input
-  banks, the gain slices, the drivers, vcm_gen, the test switches and
-  bias_fixed are not drawn, and the wiring between blocks is an estimate.
+- The capacitor banks, the gain slices, the integrators' and the top level's
+  resistors are not drawn, and the wiring between blocks is an estimate.
+- trim_driver takes 4.8 ns at tt and 7.7 ns at ss and -40 C from a falling
+  input to its outputs, extracted, because its latch releases through weak
+  pull-ups. A code or gain write therefore takes effect some nanoseconds
+  after its clock edge, which the trim's 5 us wait covers.
 - Wire resistance is not simulated in sign-off. ``make layout-records``
   extracts the drawn op-amp with resistance, but that netlist is too large
   for the filter benches, so its record puts each port's resistance in series

@@ -33,7 +33,7 @@ The blocks are listed in the following table, one hand-written SPICE subcircuit 
 | kirqtrimfilter | spice/kirqtrimfilter.spice | six integrators with their twelve capacitor banks, input banks and slices, ladder, cross and Riso resistors, biases, drivers |
 | trim_ctrl | rtl/trim_ctrl.sv | code register reset to 10 and written only while cal_en is high, cal_req synchroniser to cal_en, gain register written at any time and decoded into three thermometer enables, rst_n released through a two-flop synchroniser |
 
-The op-amp and bias_tuned are drawn by Magic Tcl scripts from the kit's device generators, and every filter bench simulates their extracted netlists (capacitance only, parallel fingers merged by `layout/merge.tcl`). The other blocks, the integrating capacitors and the resistors stay schematic. The drawn capacitors and Rs0 are 3% under their design values, so that code 0 still reaches the RC-high corners at 125 C, and the typical corner trims to code 11.
+The op-amp, bias_tuned, bias_fixed, vcm_gen, trim_driver, input_bank and test_switch are drawn by Magic Tcl scripts from the kit's device generators, each with a sign-off configuration of its own (DRC, LVS and one row on the block alone), and every filter bench simulates their extracted netlists (capacitance only, parallel fingers merged by `layout/merge.tcl`). The capacitor banks, the gain slices, the integrators and the top level's resistors stay schematic. The drawn capacitors and Rs0 are 3% under their design values, so that code 0 still reaches the RC-high corners at 125 C, and the typical corner trims to code 11.
 
 ## 2. Results
 
@@ -121,6 +121,30 @@ Extraction moves the figures at tt as listed below, from `signoff sim signoff/ki
 
 Rc is sized for the drawn op-amp in place, whose wt is lower than the schematic's, so the schematic is slightly over-compensated and tilts down.
 
+The leaf blocks drawn since (bias_fixed, vcm_gen, trim_driver, input_bank and test_switch) move the figures at tt as listed below. The figures with schematic leaves are from the clean-clone run at 2da86d4, and those with extracted leaves from `signoff sim signoff/kirqtrimfilter.toml BENCH --corner tt --samples 0` at ef0a2c9, which changes nothing else in the circuit.
+
+| Figure | Schematic leaves | Extracted leaves | Change |
+|---|---|---|---|
+| trim.ripple_db | 0.433 | 0.443 | +0.01 dB |
+| trim.tilt_db | 0.045 | 0.071 | +0.03 dB |
+| trim.psrr_db | 94.5 | 85.4 | -9.09 dB |
+| trim.gain_db | -1.186 | -1.148 | +0.04 dB |
+| trim.noise_nv | 114.1 | 113.8 | -0.34 nV/rtHz |
+| trim.fc_mhz | 6.3872 | 6.3884 | +0.02% |
+| loop.pm_deg, least | 67.4 | 66.4 | -0.99 deg |
+| loop.gm_db, least | 12.8 | 12.8 | -0.01 dB |
+| loop.cm_pm_deg, least | 65.3 | 65.3 | +0.02 deg |
+| loop.cm_gm_db, least | 16.0 | 16.0 | -0.01 dB |
+| idle.idd_ma | 10.47 | 10.49 | +0.12% |
+| tone.image_rejection_db | 65.0 | 65.4 | +0.38 dB |
+| overload.recovery_us | 1.69 | 1.69 | 0.00 us |
+| startup.settle_us, most | 0.28 | 0.39 | +0.11 us |
+| gain.step_error_db | 0.043 | 0.038 | 0.00 dB |
+| gain.noise_top_nv | 17.5 | 17.5 | -0.01 nV/rtHz |
+| linearity.im3_dbc | -64.6 | -64.5 | +0.09 dB |
+
+The supply rejection falls by 9 dB and stays 50 dB above the specification's 35 dB. Its cause was not isolated by a run. The one asymmetry that the new layouts list is in the test switches, whose enable lines rise on one side of each array and can couple unequally into the two I1 summing nodes. The start-up settles 0.11 us later with the drawn bias_fixed.
+
 The op-amp is drawn mirrored about one axis, wiring included, with every matched pair interleaved, its dummies inside its own ring and its output and supply paths under 2 Ohm of metal, so extraction now costs the supply rejection about 124 dB of the schematic's 219 dB instead of 174 dB. Over the 20 mismatch samples the supply rejection is 41.5 dB, set by random device mismatch. The extracted op-amp gives 3 dB more IM3 than its schematic, but the second stages were sized on the extracted one. `make layout-records` gives the drawn op-amp a threshold gradient of 1 mV across its width or height (`doc/layout_gradient.rst`), and puts the port resistance of its resistive extraction in series with its capacitance-only netlist (`doc/layout_rc.rst`), because the resistive netlist itself is too large for the filter benches.
 
 Each Rc is sized to clear the whole s^2 term of its integrator: the bank's C/wt, the summing node's own capacitance against wt (0.6 to 0.8 pF, mostly the op-amp's Miller input, and at I1 0.27 to 0.57 pF more from the input banks and slices) and the op-amp's second pole. With Rc = 1/(C wt) alone the passband rose by about 0.7 dB from 5.4 to 7.4 MHz, most of its ripple (`doc/failures.rst`, 1.15). The trim bench prints that tilt, and the model bench prints each Rc against the value that clears the term (`zero_match`). Without that peaking the op-amps' finite gain (about 41 dB in place) lowers the passband gain to about -1.2 dB, and the trim aims at the ratio of the built filter centred at 6.4 MHz, 13.0 dB, rather than the prototype's 13.8 dB (`make trim-target`).
@@ -202,6 +226,6 @@ Runs outside sign-off are make targets, listed in the following table. Each writ
 | benches/logic | the self-checking testbench and the reset test of trim_ctrl |
 | benches/blocks | a testbench for each leaf block, and the model header they include |
 | model/kirq | the error and noise model, the ideal ladder, the trim search, the measurements, the libngspice session and its co-simulation driver, and the Icarus runner of the logic benches |
-| signoff | the sign-off configurations (the filter, and the drawn op-amp and bias_tuned), the locked limits and the pending list |
+| signoff | the sign-off configurations (the filter, and each drawn block), the locked limits and the pending list |
 | doc | datasheet, design review, design failures, figures and their generators |
 | tests | pytest tests, test cases (tests/cases), typed-in reference values (tests/fixtures) and planted faults |
