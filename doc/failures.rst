@@ -530,3 +530,43 @@ current noise into I1, I2 and I3 rose with it. The input noise at 0 dB and
 tt went from 102 to 115 nV/rtHz, and at +12 dB from 28.9 to 31.9 nV/rtHz, so
 the specification's 30 nV/rtHz is met at the +18 dB step (18.2 nV/rtHz) and
 no longer at +12 dB.
+
+10. Leaf layouts
+================
+
+10.1 Gates shorted by a flipped short-gate array
+------------------------------------------------
+
+Below L = 0.26 um the kit's generator alternates the gate contacts of a
+multi-finger device. In ``draw::fingers`` with ``flip 1`` the line that joins
+the lower contacts then ran through the lower contact of the right dummy, and
+the first test_switch shorted en, enb and midn, which LVS caught. test_switch
+now draws its n half unflipped with a symmetric finger list, and trim_driver
+puts each finger in a ring of its own.
+
+10.2 trim_driver slow from a falling input
+------------------------------------------
+
+When its input falls, trim_driver's latch releases through its 0.42/1 um
+pull-ups, and the worst delay from the input to an output is 2.1 ns on the
+schematic and 4.8 ns extracted at tt (7.7 ns at ss and -40 C). The driver's
+own row takes the 10 to 90% edge at its outputs instead (0.55 to 0.78 ns),
+which is what its output stages are sized for. The delay is left, because a
+code or gain write is followed by 5 us of settling in the trim.
+
+10.3 Block decks at 27 C at every corner
+----------------------------------------
+
+A block deck that includes build/models/tt.spice keeps tt's 27 C and supply
+after the corner's own header when sign-off runs it, so every corner ran at
+27 C. The decks of the new blocks' own rows leave that include out, as the
+op-amp's wt deck does, and benches/blocks/test_switch_tb.spice, which has it,
+is run only by ``make blocks`` at tt.
+
+10.4 Junction leakage read as a ratio error
+-------------------------------------------
+
+The input bank's ratio deck first drove ``in`` on one side of sum, and the
+junction leakage of the nodes between segments and switches read as a 0.21%
+ratio error at fast_hot. The deck now drives 10 mV either side of sum and takes
+the conductance from the difference.
