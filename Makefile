@@ -62,7 +62,7 @@ flow:
 
 COMMIT  := $(shell git rev-parse --short HEAD)
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS := bias_tuned opamp
+LAYOUTS := bias_tuned opamp capbank_i1 capbank_i2 capbank_i3 gain_slice
 
 layout: $(LAYOUTS:%=build/layout/%.gds) $(LAYOUTS:%=build/layout/%.spice)
 
@@ -73,6 +73,9 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	mkdir -p build/layout/$*
 	cd build/layout/$* && $(MAGIC) $(CURDIR)/layout/$*.tcl < /dev/null > magic.log 2>&1
 	mv build/layout/$*/$*.gds $@
+
+build/layout/capbank_i1.gds build/layout/capbank_i2.gds build/layout/capbank_i3.gds: layout/capbank.tcl
+build/layout/capbank_i1.gds build/layout/capbank_i2.gds build/layout/capbank_i3.gds build/layout/gain_slice.gds: layout/mim.tcl
 
 # The filter benches simulate signoff's extraction with the fingers merged,
 # because every finger is a device of its own there.

@@ -28,8 +28,8 @@
 .param wna    = {floor(kwidth*1*share*cnom*1e12*100+0.5)/100}
 .param wnb    = {2*wna}
 .param wnc    = {4*wna}
-.param wshort = 0.42
-.param lshort = 0.15
+.param wshort = 1.00                            ; um, as in capbank
+.param lshort = 0.50                            ; um, as in capbank
 
 * ----------------------------------------------------------------------------
 * Slice a, opened at +6 dB and above

@@ -83,10 +83,7 @@ foreach code 0 10 31
   meas ac rmax max  rs     from=100e6 to=400e6
 
   * error against the code and against the bank's own MIM values
-  let mims   = @c.xdut.xcf1.c1[capacitance] + @c.xdut.xcf2.c1[capacitance] + @c.xdut.xcf3.c1[capacitance]
-  let mims   = mims + b4*(@c.xdut.xc4a.c1[capacitance] + @c.xdut.xc4b.c1[capacitance])
-  let mims   = mims + b3*@c.xdut.xc3.c1[capacitance] + b2*@c.xdut.xc2.c1[capacitance]
-  let mims   = mims + b1*@c.xdut.xc1.c1[capacitance] + b0*@c.xdut.xc0.c1[capacitance]
+  let mims   = @c.xdut.xc0.c1[capacitance]*(30 + 16*b4 + 8*b3 + 4*b2 + 2*b1 + b0)
   let target = cnom*(0.75 + 0.025*n)
   let error  = 100*(cap/target - 1)
   let excess = cap - mims
