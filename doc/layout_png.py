@@ -48,5 +48,5 @@ def draw(cell):
     print(f"{target.relative_to(ROOT)}: {target.stat().st_size // 1024} kB")
 
 
-for cell in sys.argv[1:] or ("bias_tuned", "opamp"):
+for cell in sys.argv[1:] or ("bias_tuned", "opamp", "capbank_i1", "capbank_i2", "capbank_i3", "gain_slice"):
     draw(cell)
