@@ -33,12 +33,20 @@ set rows {
 }
 set nets {A mida B midb C midc}
 
-# Trunk widths. The slices carry at most 4.4% of the integrator current,
-# about 3 uA at 6.4 MHz, so their paths are sized for coupling, not for
-# resistance. Squares at 0.125 Ohm on metal2 and 0.034 for metal2 under metal3
-# or metal4: vg track to each NMOS 12 sq, inner-node track to its trunk 9 to
-# 15 sq, trunk to the channel 8 sq, and a third of the 27 sq channel bus,
-# about 1.3 Ohm in all against a switch of 5 kOhm (slice a) to 1.3 kOhm.
+# Trunk widths. The slices carry at most 4.4% of the integrator current, so
+# their paths are sized for coupling more than for resistance. Squares at
+# 0.125 Ohm on metal2, 0.047 on metal3 and 0.034 for metal2 under metal3 or
+# metal4, counted as in capbank.tcl:
+#
+#   part                                   slice c   slice a
+#   vg track to the NMOS, 0.71 um, sq      28        28
+#   inner-node track to its trunk, sq      26        38
+#   inner-node trunk to the channel, sq    20        40
+#   channel track to the array, sq         5         15
+#   channel bus, a third of 40 sq          13        13
+#   series metal, Ohm                      3.8       6.5
+#
+# The NMOS switches are 1.2 kOhm (slice c) to 4.6 kOhm (slice a).
 set trunk {
     plate 2.0
     vg    2.0
