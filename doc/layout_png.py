@@ -49,5 +49,6 @@ def draw(cell):
 
 
 for cell in sys.argv[1:] or ("bias_tuned", "opamp", "bias_fixed", "vcm_gen", "trim_driver",
-                            "input_bank", "test_switch"):
+                            "input_bank", "test_switch", "capbank_i1", "capbank_i2",
+                            "capbank_i3", "gain_slice"):
     draw(cell)
