@@ -45,7 +45,6 @@ def drawn_values():
     values["wseg"], values["lseg"] = geometry(top, "XR11i_pa")
     values["wseg2"], values["lseg2"] = geometry(top, "XR21i_pa")
     values["win"], values["lin"] = geometry(bank, "XR0")
-    values["cnoms"], = geometry(top, "Xsli_p", ("cnom",))
     values["wtst"], values["ltst"] = geometry(switch, "XRP")
     values["wiso"], values["liso"] = geometry(top, "XRisoip")
     values["wrc"], _ = geometry(integrator.replace("{lrc}", "0"), "XRcp")
@@ -132,7 +131,7 @@ class BlockBench:
         gains = []
         for stage in (1, 2, 3):
             out = self.vector(f"v(o{stage}p)") - self.vector(f"v(o{stage}n)")
-            error = self.vector(f"v(xst{stage}.s_n)") - self.vector(f"v(xst{stage}.s_p)")
+            error = self.vector(f"v(sm{stage}n)") - self.vector(f"v(sm{stage}p)")
             gains.append(out / error)
         return np.real(self.vector("frequency")), gains
 

@@ -49,11 +49,9 @@ XRa a m vssa sky130_fd_pr__res_high_po w={w} l={l}
 XRb m b vssa sky130_fd_pr__res_high_po w={w} l={l}
 .ends model_segment
 
-.subckt model_stage src_p src_n o_p o_n vcm ref ibt ibf t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa
-+ cnom=1p lrc=1 lx=1 wld=1 lld=1
+.subckt model_stage src_p src_n o_p o_n pl_p pl_n s_p s_n vcm ref ibt ibf vdda vssa
++ lrc=1 lx=1 wld=1 lld=1
 Xint   s_p s_n o_p o_n pl_p pl_n vcm ibt ibf vdda vssa integrator lrc={lrc}
-Xbp    pl_p s_p t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa capbank cnom={cnom}
-Xbn    pl_n s_n t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa capbank cnom={cnom}
 XRinp  src_p s_p vssa model_segment w={wseg} l={lseg}
 XRinn  src_n s_n vssa model_segment w={wseg} l={lseg}
 XRfbp  o_p   s_p vssa model_segment w={wld} l={lld}
@@ -71,9 +69,15 @@ Vs2n   src2n ref dc 0 ac 0.5 180
 Vs3p   src3p ref dc 0 ac 0.5
 Vs3n   src3n ref dc 0 ac 0.5 180
 
-Xst1   src1p src1n o1p o1n vcm ref ibt1 ibf1 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa model_stage cnom={cnom1} lrc={lrc1} lx={lx1} wld={wseg} lld={lseg}
-Xst2   src2p src2n o2p o2n vcm ref ibt2 ibf2 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa model_stage cnom={cnom2} lrc={lrc2} lx={lx2} wld={wseg2} lld={lseg2}
-Xst3   src3p src3n o3p o3n vcm ref ibt3 ibf3 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa model_stage cnom={cnom3} lrc={lrc3} lx={lx3} wld={wseg} lld={lseg}
+Xst1   src1p src1n o1p o1n pl1p pl1n sm1p sm1n vcm ref ibt1 ibf1 vdda vssa model_stage lrc={lrc1} lx={lx1} wld={wseg} lld={lseg}
+Xsb1p  pl1p sm1p t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa capbank cnom={cnom1}
+Xsb1n  pl1n sm1n t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa capbank cnom={cnom1}
+Xst2   src2p src2n o2p o2n pl2p pl2n sm2p sm2n vcm ref ibt2 ibf2 vdda vssa model_stage lrc={lrc2} lx={lx2} wld={wseg2} lld={lseg2}
+Xsb2p  pl2p sm2p t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa capbank cnom={cnom2}
+Xsb2n  pl2n sm2n t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa capbank cnom={cnom2}
+Xst3   src3p src3n o3p o3n pl3p pl3n sm3p sm3n vcm ref ibt3 ibf3 vdda vssa model_stage lrc={lrc3} lx={lx3} wld={wseg} lld={lseg}
+Xsb3p  pl3p sm3p t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa capbank cnom={cnom3}
+Xsb3n  pl3n sm3n t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa capbank cnom={cnom3}
 
 * I3 also drives the outputs through Riso into the ADC driver
 XRisp  o3p  l3p vssa sky130_fd_pr__res_high_po w={wiso} l={liso}
@@ -136,16 +140,16 @@ Xib2   gdrive ref vdda vdda vssa vdda vssa model_bank                           
 Xib3   gdrive ref vdda vdda vdda vdda vssa model_bank                               ; +18 dB
 
 * slices of I1, the plate held at AC ground as for the capacitor banks
-.subckt model_slices drive ref g0 g1 g2 gb0 gb1 gb2 vdda vssa cnom=1p
+.subckt model_slices drive ref g0 g1 g2 gb0 gb1 gb2 vdda vssa
 Vpl    plate ref 0
 Vvg    drive vg  0
-Xsl    plate vg g0 g1 g2 gb0 gb1 gb2 vdda vssa gain_slice cnom={cnom}
+Xsl    plate vg g0 g1 g2 gb0 gb1 gb2 vdda vssa gain_slice
 .ends model_slices
 
-Xsl0   gdrive ref vssa vssa vssa vdda vdda vdda vdda vssa model_slices cnom={cnoms} ; 0 dB
-Xsl1   gdrive ref vdda vssa vssa vssa vdda vdda vdda vssa model_slices cnom={cnoms} ; +6 dB
-Xsl2   gdrive ref vdda vdda vssa vssa vssa vdda vdda vssa model_slices cnom={cnoms} ; +12 dB
-Xsl3   gdrive ref vdda vdda vdda vssa vssa vssa vdda vssa model_slices cnom={cnoms} ; +18 dB
+Xsl0   gdrive ref vssa vssa vssa vdda vdda vdda vdda vssa model_slices                ; 0 dB
+Xsl1   gdrive ref vdda vssa vssa vssa vdda vdda vdda vssa model_slices                ; +6 dB
+Xsl2   gdrive ref vdda vdda vssa vssa vssa vdda vdda vssa model_slices                ; +12 dB
+Xsl3   gdrive ref vdda vdda vdda vssa vssa vssa vdda vssa model_slices                ; +18 dB
 
 * ----------------------------------------------------------------------------
 * Resistors at the common-mode level

@@ -570,3 +570,15 @@ The input bank's ratio deck first drove ``in`` on one side of sum, and the
 junction leakage of the nodes between segments and switches read as a 0.21%
 ratio error at fast_hot. The deck now drives 10 mV either side of sum and takes
 the conductance from the difference.
+
+10.5 Model off the transistors with the drawn banks
+---------------------------------------------------
+
+With the three drawn capacitor banks and the gain slice extracted in every
+filter bench, the trim kept code 10 instead of 11 (the extracted banks read
+about 2% above their design values at code 10), and the model bench gave
+0.84 dB between the model and the transistors at tt, against the 0.5 dB of
+its row, with every Rc 10% under its matched value. With the same banks in
+the schematic the two agree within 0.11 dB. The cause was not found, so the
+filter benches keep the schematic capbank and gain_slice, and the drawn cells
+are signed off on their own until it is.

@@ -63,10 +63,10 @@ Xinq_p   in_qn s1qp g0 g1 g2 vdda vssa input_bank
 Xinq_n   in_qp s1qn g0 g1 g2 vdda vssa input_bank
 
 * the slices of C1 that the lower Rin replaces through Gp/wt
-Xsli_p   p1ip s1ip g0 g1 g2 gb0 gb1 gb2 vdda vssa gain_slice cnom=4.93p
-Xsli_n   p1in s1in g0 g1 g2 gb0 gb1 gb2 vdda vssa gain_slice cnom=4.93p
-Xslq_p   p1qp s1qp g0 g1 g2 gb0 gb1 gb2 vdda vssa gain_slice cnom=4.93p
-Xslq_n   p1qn s1qn g0 g1 g2 gb0 gb1 gb2 vdda vssa gain_slice cnom=4.93p
+Xsli_p   p1ip s1ip g0 g1 g2 gb0 gb1 gb2 vdda vssa gain_slice
+Xsli_n   p1in s1in g0 g1 g2 gb0 gb1 gb2 vdda vssa gain_slice
+Xslq_p   p1qp s1qp g0 g1 g2 gb0 gb1 gb2 vdda vssa gain_slice
+Xslq_n   p1qn s1qn g0 g1 g2 gb0 gb1 gb2 vdda vssa gain_slice
 
 * 40.0 kOhm is two w = 1.41 um segments of 85.6 um in series
 

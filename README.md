@@ -33,7 +33,7 @@ The blocks are listed in the following table, one hand-written SPICE subcircuit 
 | kirqtrimfilter | spice/kirqtrimfilter.spice | six integrators with their twelve capacitor banks, input banks and slices, ladder, cross and Riso resistors, biases, drivers |
 | trim_ctrl | rtl/trim_ctrl.sv | code register reset to 10 and written only while cal_en is high, cal_req synchroniser to cal_en, gain register written at any time and decoded into three thermometer enables, rst_n released through a two-flop synchroniser |
 
-The op-amp, bias_tuned, bias_fixed, vcm_gen, trim_driver, input_bank and test_switch are drawn by Magic Tcl scripts from the kit's device generators, each with a sign-off configuration of its own (DRC, LVS and one row on the block alone), and every filter bench simulates their extracted netlists (capacitance only, parallel fingers merged by `layout/merge.tcl`). The capacitor banks, the gain slices, the integrators and the top level's resistors stay schematic. The drawn capacitors and Rs0 are 3% under their design values, so that code 0 still reaches the RC-high corners at 125 C, and the typical corner trims to code 11.
+The op-amp, bias_tuned, bias_fixed, vcm_gen, trim_driver, input_bank and test_switch are drawn by Magic Tcl scripts from the kit's device generators, each with a sign-off configuration of its own (DRC, LVS and one row on the block alone), and every filter bench simulates their extracted netlists (capacitance only, parallel fingers merged by `layout/merge.tcl`). The three capacitor banks and the gain slices are drawn as well and pass their own sign-off, but the filter benches still simulate their schematics, because with the extracted banks the model missed its row (`doc/failures.rst`, 10.5, and `signoff/pending`). The integrators and the top level's resistors stay schematic. The drawn capacitors and Rs0 are 3% under their design values, so that code 0 still reaches the RC-high corners at 125 C, and the typical corner trims to code 11.
 
 ## 2. Results
 
@@ -96,7 +96,7 @@ Time of each bench in the same run, summed over its runs (one thread each):
 | all | 58 | 92.2 |
 <!-- end results -->
 
-The run above is the clean-clone run of `.ci/run` at commit 2da86d4, which took 18 minutes of wall time on 8 cores. Other runs (`make crossings`, `make retrim`, `make model-records`) shared the machine during it, so its bench minutes are longer than on an idle machine. Alone at tt the gain bench takes about 0.8 CPU minutes, the linearity bench about 2.8 and the image burst added to the overload bench about 0.7. `signoff/pending` holds no row.
+The run above is the clean-clone run of `.ci/run` at commit 2da86d4, which took 18 minutes of wall time on 8 cores. Other runs (`make crossings`, `make retrim`, `make model-records`) shared the machine during it, so its bench minutes are longer than on an idle machine. Alone at tt the gain bench takes about 0.8 CPU minutes, the linearity bench about 2.8 and the image burst added to the overload bench about 0.7. `signoff/pending` holds the two rows of the drawn banks and slices that the filter does not yet simulate extracted.
 
 Extraction moves the figures at tt as listed below, from `signoff sim signoff/kirqtrimfilter.toml BENCH --corner tt --samples 0`, once with `--schematic` and once without, the extracted figures from the run above and the schematic ones from a run of the same commit.
 
