@@ -627,7 +627,9 @@ filter benches still simulate their schematics, because with the extracted
 banks the model bench missed its row (design failure 10.5). The first limit
 tried for the code law was 0.5%, which the drawn banks miss at slow_cold and
 fast_hot (0.63 to 0.66%). The 1% limit keeps the law monotonic and costs less
-than half a code of range.
+than half a code of range. Their layouts are drawn by ``doc/layout_png.py``
+into ``doc/figures`` (``capbank_i1_layout.png`` to ``capbank_i3_layout.png``
+and ``gain_slice_layout.png``).
 
 .. figure:: figures/bias_fixed_layout.png
 
