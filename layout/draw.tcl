@@ -44,6 +44,18 @@ proc draw::stack {x y {m1 {0.26 0.40}}} {
     centred metal3 $x $y 0.40 0.40
 }
 
+# whole resistor head, metal1 up to metal3 over its height
+proc draw::pad_head {x b d} {
+    draw::rect metal2 [expr {$x - 0.6}] [expr {$b + 0.05}] [expr {$x + 0.6}] [expr {$d - 0.05}]
+    draw::rect metal3 [expr {$x - 0.6}] [expr {$b + 0.05}] [expr {$x + 0.6}] [expr {$d - 0.05}]
+    for {set y [expr {$b + 0.35}]} {$y < $d - 0.3} {set y [expr {$y + 0.5}]} {
+        foreach vx [list [expr {$x - 0.3}] [expr {$x + 0.3}]] { draw::centred via1 $vx $y 0.26 0.26 }
+    }
+    for {set y [expr {$b + 0.4}]} {$y < $d - 0.35} {set y [expr {$y + 0.6}]} {
+        foreach vx [list [expr {$x - 0.3}] [expr {$x + 0.3}]] { draw::centred via2 $vx $y 0.28 0.28 }
+    }
+}
+
 # Channel tracks at least 0.5 um wide also run on metal4, unless plain lists
 # them as channel,net.
 proc draw::widths {trunks {lanes {}} {plain {}}} {

@@ -58,18 +58,6 @@ draw::widths $trunk $lanes
 
 cellname rename (UNNAMED) input_bank
 
-# A resistor head on metal1 to metal3
-proc head {x b d} {
-    draw::rect metal2 [expr {$x - 0.6}] [expr {$b + 0.05}] [expr {$x + 0.6}] [expr {$d - 0.05}]
-    draw::rect metal3 [expr {$x - 0.6}] [expr {$b + 0.05}] [expr {$x + 0.6}] [expr {$d - 0.05}]
-    for {set y [expr {$b + 0.35}]} {$y < $d - 0.3} {set y [expr {$y + 0.5}]} {
-        foreach vx [list [expr {$x - 0.3}] [expr {$x + 0.3}]] { draw::centred via1 $vx $y 0.26 0.26 }
-    }
-    for {set y [expr {$b + 0.4}]} {$y < $d - 0.35} {set y [expr {$y + 0.6}]} {
-        foreach vx [list [expr {$x - 0.3}] [expr {$x + 0.3}]] { draw::centred via2 $vx $y 0.28 0.28 }
-    }
-}
-
 # ----------------------------------------------------------------------------
 # Segments in one guard ring, centred on one line
 # ----------------------------------------------------------------------------
@@ -107,8 +95,8 @@ foreach {name l switch gate} $columns {
     move to [draw::q [expr {$x - $width / 2}]]um [draw::q [expr {$centre - $half}]]um
     set bottom [list [expr {$centre - $half}] [expr {$centre - $half + 2.16}]]
     set top [list [expr {$centre + $half - 2.16}] [expr {$centre + $half}]]
-    head $x {*}$bottom
-    head $x {*}$top
+    draw::pad_head $x {*}$bottom
+    draw::pad_head $x {*}$top
     set column($name) [list $x $switch $gate [lindex $top 0]]
     if {$switch eq "-"} {
         draw::tap input vssa $x [expr {[lindex $bottom 0] + 1.08}]

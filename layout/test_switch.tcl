@@ -63,18 +63,6 @@ proc halves {outer inner} {
     return $list
 }
 
-# A resistor head on metal1 to metal3
-proc head {x b d} {
-    draw::rect metal2 [expr {$x - 0.6}] [expr {$b + 0.05}] [expr {$x + 0.6}] [expr {$d - 0.05}]
-    draw::rect metal3 [expr {$x - 0.6}] [expr {$b + 0.05}] [expr {$x + 0.6}] [expr {$d - 0.05}]
-    for {set y [expr {$b + 0.35}]} {$y < $d - 0.3} {set y [expr {$y + 0.5}]} {
-        foreach vx [list [expr {$x - 0.3}] [expr {$x + 0.3}]] { draw::centred via1 $vx $y 0.26 0.26 }
-    }
-    for {set y [expr {$b + 0.4}]} {$y < $d - 0.35} {set y [expr {$y + 0.6}]} {
-        foreach vx [list [expr {$x - 0.3}] [expr {$x + 0.3}]] { draw::centred via2 $vx $y 0.28 0.28 }
-    }
-}
-
 # metal2 bus to a metal3 strap
 proc land {x y} {
     draw::centred via2   $x $y 0.28 0.28
@@ -129,8 +117,8 @@ foreach {low high} $heads nets {{vssa vssa} {tst_p innerp} {tst_n innern} {vssa 
     lassign $nets bottom top
     lassign [lsort -real -index 1 [list $low $high]] low high
     set x [expr {([lindex $low 0] + [lindex $low 2]) / 2}]
-    head $x [lindex $low 1] [lindex $low 3]
-    head $x [lindex $high 1] [lindex $high 3]
+    draw::pad_head $x [lindex $low 1] [lindex $low 3]
+    draw::pad_head $x [lindex $high 1] [lindex $high 3]
     draw::tap tests $bottom $x [expr {([lindex $low 1] + [lindex $low 3]) / 2}]
     draw::tap links $top $x [expr {([lindex $high 1] + [lindex $high 3]) / 2}]
 }
