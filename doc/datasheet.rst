@@ -452,7 +452,7 @@ code 10 the centre is still set by the capacitors, but wt no longer follows
 At 6.4 MHz every summing node reaches the output as the input does, so each
 resistor's noise current counts in full. ngspice has no periodic noise
 analysis, so the figures are estimates from ``.noise`` with the code and the
-test switches static. The trim bench measures 103 to 135 nV/rtHz referred to
+test switches static. The trim bench measures 104 to 135 nV/rtHz referred to
 the input over the corners at 0 dB, and the model gives the same at the same
 codes (section 5.1). The op-amps and the cross resistors set it, at about 48%
 and 38% of the noise power at tt, while the 20 kOhm input resistors give only

@@ -40,63 +40,63 @@ The op-amp, bias_tuned, bias_fixed, vcm_gen, trim_driver, input_bank and test_sw
 Every filter row below is taken after the start-up trim, on transistors, with the extracted op-amp and bias_tuned and the other blocks schematic (signoff prints such a row as met "on the schematic", because some of its cells are schematic). The model row compares the model with those transistors, the logic rows come from the RTL in Icarus, and the flow rows from the routed trim_ctrl. The tone bench trims through trim_ctrl, co-simulated in Icarus. The table was written by `doc/results.py` from the sign-off run named under it. A row is met only where signoff says so, and only SIGNOFF PASS signs the design off.
 
 <!-- results -->
-Rows of `signoff run signoff/kirqtrimfilter.toml` at commit 2da86d4, 2026-12-22, verdict SIGNOFF PASS:
+Rows of `signoff run signoff/kirqtrimfilter.toml` at commit 8309766, 2026-12-22, verdict SIGNOFF PASS:
 
 | Row | Limit | Worst | Unit | Corner | Netlist | Status |
 |---|---|---|---|---|---|---|
-| Centre frequency after trim | at least 6.208, at most 6.592 | 6.3872 | MHz | tt | extracted opamp and bias_tuned, other blocks schematic | met on the schematic |
-| Passband ripple, 5.4 to 7.4 MHz, after trim | at most 1.5 | 0.54275 | dB | slow_cold | extracted opamp and bias_tuned, other blocks schematic | met on the schematic |
-| Image rejection over the passband, after trim | at least 30 | 60.73 | dB | slow_cold | extracted opamp and bias_tuned, other blocks schematic | met on the schematic |
-| Image rejection over the passband, mismatch samples | at least 30 | 44.727 | dB | tt sample 5 | extracted opamp and bias_tuned, other blocks schematic | met on the schematic |
-| Differential supply rejection over the passband, after trim | at least 35 | 87.737 | dB | slow_cold | extracted opamp and bias_tuned, other blocks schematic | met on the schematic |
-| Differential supply rejection over the passband, mismatch samples | at least 35 | 41.459 | dB | tt sample 7 | extracted opamp and bias_tuned, other blocks schematic | met on the schematic |
-| Supply current after trim | at most 12 | 10.474 | mA | tt | extracted opamp and bias_tuned, other blocks schematic | met on the schematic |
-| Input-referred noise density at 6.4 MHz, from .noise | at most 30 | 134.65 | nV/rtHz | fast_hot | extracted opamp and bias_tuned, other blocks schematic | missed on the schematic (stretch) |
-| Wanted against image tone after start-up trim, typical corner | at least 30 | 64.997 | dB | tt | extracted opamp and bias_tuned, other blocks schematic | met on the schematic |
-| Wanted against image tone after start-up trim | at least 30 | 64.784 | dB | fast_hot | extracted opamp and bias_tuned, other blocks schematic | met on the schematic |
-| Differential loop phase margin of each op-amp in its integrator, codes 0 and 31 | at least 55 | 65.772 | deg | fast_hot | extracted opamp and bias_tuned, other blocks schematic | met on the schematic |
-| Common-mode loop phase margin of each op-amp in its integrator, codes 0 and 31 | at least 45 | 62.37 | deg | fast_hot | extracted opamp and bias_tuned, other blocks schematic | met on the schematic |
-| Start-up time of each constant-gm bias, codes 0 and 31 | at most 10 | 0.769 | us | fast_hot | extracted opamp and bias_tuned, other blocks schematic | met on the schematic |
-| Model against transistor passband gain, 5.4 to 7.4 MHz | at most 0.5 | 0.37805 | dB | slow_cold | model against the transistors | met on the schematic |
+| Centre frequency after trim | at least 6.208, at most 6.592 | 6.3139 | MHz | slow_cold | extracted opamp and bias_tuned and bias_fixed and input_bank and trim_driver and vcm_gen and test_switch, other blocks schematic | met on the schematic |
+| Passband ripple, 5.4 to 7.4 MHz, after trim | at most 1.5 | 0.70207 | dB | slow_cold | extracted opamp and bias_tuned and bias_fixed and input_bank and trim_driver and vcm_gen and test_switch, other blocks schematic | met on the schematic |
+| Image rejection over the passband, after trim | at least 30 | 60.5 | dB | slow_cold | extracted opamp and bias_tuned and bias_fixed and input_bank and trim_driver and vcm_gen and test_switch, other blocks schematic | met on the schematic |
+| Image rejection over the passband, mismatch samples | at least 30 | 46.579 | dB | tt sample 17 | extracted opamp and bias_tuned and bias_fixed and input_bank and trim_driver and vcm_gen and test_switch, other blocks schematic | met on the schematic |
+| Differential supply rejection over the passband, after trim | at least 35 | 82.933 | dB | fast_hot | extracted opamp and bias_tuned and bias_fixed and input_bank and trim_driver and vcm_gen and test_switch, other blocks schematic | met on the schematic |
+| Differential supply rejection over the passband, mismatch samples | at least 35 | 37.712 | dB | tt sample 9 | extracted opamp and bias_tuned and bias_fixed and input_bank and trim_driver and vcm_gen and test_switch, other blocks schematic | met on the schematic |
+| Supply current after trim | at most 12 | 10.486 | mA | tt | extracted opamp and bias_tuned and bias_fixed and input_bank and trim_driver and vcm_gen and test_switch, other blocks schematic | met on the schematic |
+| Input-referred noise density at 6.4 MHz, from .noise | at most 30 | 134.78 | nV/rtHz | fast_hot | extracted opamp and bias_tuned and bias_fixed and input_bank and trim_driver and vcm_gen and test_switch, other blocks schematic | missed on the schematic (stretch) |
+| Wanted against image tone after start-up trim, typical corner | at least 30 | 65.363 | dB | tt | extracted opamp and bias_tuned and bias_fixed and input_bank and trim_driver and vcm_gen and test_switch, other blocks schematic | met on the schematic |
+| Wanted against image tone after start-up trim | at least 30 | 65.097 | dB | fast_hot | extracted opamp and bias_tuned and bias_fixed and input_bank and trim_driver and vcm_gen and test_switch, other blocks schematic | met on the schematic |
+| Differential loop phase margin of each op-amp in its integrator, codes 0 and 31 | at least 55 | 66.051 | deg | fast_hot | extracted opamp and bias_tuned and bias_fixed and input_bank and trim_driver and vcm_gen and test_switch, other blocks schematic | met on the schematic |
+| Common-mode loop phase margin of each op-amp in its integrator, codes 0 and 31 | at least 45 | 62.352 | deg | fast_hot | extracted opamp and bias_tuned and bias_fixed and input_bank and trim_driver and vcm_gen and test_switch, other blocks schematic | met on the schematic |
+| Start-up time of each constant-gm bias, codes 0 and 31 | at most 10 | 9.072 | us | slow_cold | extracted opamp and bias_tuned and bias_fixed and input_bank and trim_driver and vcm_gen and test_switch, other blocks schematic | met on the schematic |
+| Model against transistor passband gain, 5.4 to 7.4 MHz | at most 0.5 | 0.38345 | dB | slow_cold | model against the transistors | met on the schematic |
 | Self-checking bench of the trim logic against its model | at most 0 | 0 |  | tt | RTL in Icarus | met |
 | Unknown outputs after reset, in Icarus | at most 0 | 0 |  | tt | RTL in Icarus | met |
 | Worst setup slack of the trim logic, slow and fast | at least 0 | 7.5386 | ns | tt | routed trim_ctrl, OpenROAD | met |
 | Worst hold slack of the trim logic, slow and fast | at least 0 | 0.1327 | ns | tt | routed trim_ctrl, OpenROAD | met |
 | Routing, DRC and antenna violations and unrouted nets of the trim logic | at most 0 | 0 |  | tt | routed trim_ctrl, OpenROAD | met |
-| Differential loop gain margin of each op-amp in its integrator, to 5 GHz, codes 0 and 31 | at least 10 | 12.52 | dB | fast_hot | extracted opamp and bias_tuned, other blocks schematic | met on the schematic |
-| Common-mode loop gain margin of each op-amp in its integrator, to 5 GHz, codes 0 and 31 | at least 10 | 13.7 | dB | fast_hot | extracted opamp and bias_tuned, other blocks schematic | met on the schematic |
-| Recovery from an in-band burst at 0 dB and an image burst at +18 dB | at most 5 | 1.6954 | us | fast_hot | extracted opamp and bias_tuned, other blocks schematic | met on the schematic |
-| Worst error of the three gain steps against 6.02 dB, at 6.4 MHz | at most 0.3 | 0.11459 | dB | fast_hot | extracted opamp and bias_tuned, other blocks schematic | met on the schematic |
-| Worst centre frequency error over the four gain steps | at most 3 | 0.26871 | % | slow_cold | extracted opamp and bias_tuned, other blocks schematic | met on the schematic |
-| Worst passband ripple over the four gain steps | at most 1.5 | 0.54275 | dB | slow_cold | extracted opamp and bias_tuned, other blocks schematic | met on the schematic |
-| Worst image rejection over the four gain steps | at least 30 | 60.541 | dB | slow_cold | extracted opamp and bias_tuned, other blocks schematic | met on the schematic |
-| Input-referred noise at 6.4 MHz at the +18 dB step, from .noise | at most 30 | 20.872 | nV/rtHz | fast_hot | extracted opamp and bias_tuned, other blocks schematic | met on the schematic |
-| IM3 against one tone, two tones at 0.6 V peak-to-peak differential output, mid-band and upper band edge, every gain step | at most -60 | -61.687 | dBc | slow_cold | extracted opamp and bias_tuned, other blocks schematic | met on the schematic |
+| Differential loop gain margin of each op-amp in its integrator, to 5 GHz, codes 0 and 31 | at least 10 | 12.501 | dB | fast_hot | extracted opamp and bias_tuned and bias_fixed and input_bank and trim_driver and vcm_gen and test_switch, other blocks schematic | met on the schematic |
+| Common-mode loop gain margin of each op-amp in its integrator, to 5 GHz, codes 0 and 31 | at least 10 | 13.658 | dB | fast_hot | extracted opamp and bias_tuned and bias_fixed and input_bank and trim_driver and vcm_gen and test_switch, other blocks schematic | met on the schematic |
+| Recovery from an in-band burst at 0 dB and an image burst at +18 dB | at most 5 | 1.6891 | us | tt | extracted opamp and bias_tuned and bias_fixed and input_bank and trim_driver and vcm_gen and test_switch, other blocks schematic | met on the schematic |
+| Worst error of the three gain steps against 6.02 dB, at 6.4 MHz | at most 0.3 | 0.11525 | dB | fast_hot | extracted opamp and bias_tuned and bias_fixed and input_bank and trim_driver and vcm_gen and test_switch, other blocks schematic | met on the schematic |
+| Worst centre frequency error over the four gain steps | at most 3 | 1.3456 | % | slow_cold | extracted opamp and bias_tuned and bias_fixed and input_bank and trim_driver and vcm_gen and test_switch, other blocks schematic | met on the schematic |
+| Worst passband ripple over the four gain steps | at most 1.5 | 0.70207 | dB | slow_cold | extracted opamp and bias_tuned and bias_fixed and input_bank and trim_driver and vcm_gen and test_switch, other blocks schematic | met on the schematic |
+| Worst image rejection over the four gain steps | at least 30 | 60.376 | dB | slow_cold | extracted opamp and bias_tuned and bias_fixed and input_bank and trim_driver and vcm_gen and test_switch, other blocks schematic | met on the schematic |
+| Input-referred noise at 6.4 MHz at the +18 dB step, from .noise | at most 30 | 20.933 | nV/rtHz | fast_hot | extracted opamp and bias_tuned and bias_fixed and input_bank and trim_driver and vcm_gen and test_switch, other blocks schematic | met on the schematic |
+| IM3 against one tone, two tones at 0.6 V peak-to-peak differential output, mid-band and upper band edge, every gain step | at most -60 | -60.852 | dBc | slow_cold | extracted opamp and bias_tuned and bias_fixed and input_bank and trim_driver and vcm_gen and test_switch, other blocks schematic | met on the schematic |
 
 Time of each bench in the same run, summed over its runs (one thread each):
 
 | Bench | Runs | Minutes |
 |---|---|---|
 | fault cross_sign_i2 | 1 | 2.3 |
-| fault gain_enables_swapped | 3 | 6.0 |
-| fault kick_detector_on_vssa | 3 | 2.0 |
-| fault miller_cap_half | 3 | 7.7 |
+| fault gain_enables_swapped | 3 | 4.9 |
+| fault kick_detector_on_vssa | 3 | 1.9 |
+| fault miller_cap_half | 3 | 7.0 |
 | fault trim_ctrl_single_stage | 1 | 0.0 |
-| flow | 1 | 1.7 |
-| gain | 3 | 5.8 |
-| idle | 1 | 0.9 |
-| linearity | 3 | 11.7 |
+| flow | 1 | 1.0 |
+| gain | 3 | 3.2 |
+| idle | 1 | 0.4 |
+| linearity | 3 | 9.3 |
 | logic | 1 | 0.0 |
-| loop | 3 | 7.5 |
-| model | 3 | 2.3 |
-| overload | 3 | 9.3 |
-| startup | 3 | 1.8 |
-| tone | 3 | 12.2 |
-| trim | 23 | 20.8 |
-| all | 58 | 92.2 |
+| loop | 3 | 4.5 |
+| model | 3 | 1.9 |
+| overload | 3 | 5.0 |
+| startup | 3 | 1.2 |
+| tone | 3 | 7.2 |
+| trim | 23 | 11.4 |
+| all | 58 | 61.1 |
 <!-- end results -->
 
-The run above is the clean-clone run of `.ci/run` at commit 2da86d4, which took 18 minutes of wall time on 8 cores. Other runs (`make crossings`, `make retrim`, `make model-records`) shared the machine during it, so its bench minutes are longer than on an idle machine. Alone at tt the gain bench takes about 0.8 CPU minutes, the linearity bench about 2.8 and the image burst added to the overload bench about 0.7. `signoff/pending` holds the two rows of the drawn banks and slices that the filter does not yet simulate extracted.
+The run above is the clean-clone run of `.ci/run` at commit 8309766, which took 14 minutes of wall time on 8 cores, all twelve configurations included. Alone at tt the gain bench takes about 0.8 CPU minutes, the linearity bench about 2.8 and the image burst added to the overload bench about 0.7. `signoff/pending` holds the two rows of the drawn banks and slices that the filter does not yet simulate extracted.
 
 Extraction moves the figures at tt as listed below, from `signoff sim signoff/kirqtrimfilter.toml BENCH --corner tt --samples 0`, once with `--schematic` and once without, the extracted figures from the run above and the schematic ones from a run of the same commit.
 
@@ -143,19 +143,19 @@ The leaf blocks drawn since (bias_fixed, vcm_gen, trim_driver, input_bank and te
 | gain.noise_top_nv | 17.5 | 17.5 | -0.01 nV/rtHz |
 | linearity.im3_dbc | -64.6 | -64.5 | +0.09 dB |
 
-The supply rejection falls by 9 dB and stays 50 dB above the specification's 35 dB. Its cause was not isolated by a run. The one asymmetry that the new layouts list is in the test switches, whose enable lines rise on one side of each array and can couple unequally into the two I1 summing nodes. The start-up settles 0.11 us later with the drawn bias_fixed.
+The supply rejection falls by 9 dB and stays 50 dB above the specification's 35 dB. Its cause was not isolated by a run. The one asymmetry that the new layouts list is in the test switches, whose enable lines rise on one side of each array and can couple unequally into the two I1 summing nodes. The start-up settles 0.11 us later with the drawn bias_fixed at tt. The whole run shows larger moves at slow_cold than this table does at tt: one start-up case there settles in 9.1 us against the 10 us row (0.8 us before), the centre after trim sits at 6.314 MHz (code 3) and the ripple at 0.70 dB. Those rows are still met, but the cause was not separated between the drawn leaves and the capbank schematic that the drawn banks changed (unit MIMs and larger shorts), and it is kept as design failure 10.6.
 
-The op-amp is drawn mirrored about one axis, wiring included, with every matched pair interleaved, its dummies inside its own ring and its output and supply paths under 2 Ohm of metal, so extraction now costs the supply rejection about 124 dB of the schematic's 219 dB instead of 174 dB. Over the 20 mismatch samples the supply rejection is 41.5 dB, set by random device mismatch. The extracted op-amp gives 3 dB more IM3 than its schematic, but the second stages were sized on the extracted one. `make layout-records` gives the drawn op-amp a threshold gradient of 1 mV across its width or height (`doc/layout_gradient.rst`), and puts the port resistance of its resistive extraction in series with its capacitance-only netlist (`doc/layout_rc.rst`), because the resistive netlist itself is too large for the filter benches.
+The op-amp is drawn mirrored about one axis, wiring included, with every matched pair interleaved, its dummies inside its own ring and its output and supply paths under 2 Ohm of metal, so extraction now costs the supply rejection about 124 dB of the schematic's 219 dB instead of 174 dB. Over the 20 mismatch samples the supply rejection is 37.7 dB, set by random device mismatch, against 41.5 dB before the leaf blocks were drawn. The extracted op-amp gives 3 dB more IM3 than its schematic, but the second stages were sized on the extracted one. `make layout-records` gives the drawn op-amp a threshold gradient of 1 mV across its width or height (`doc/layout_gradient.rst`), and puts the port resistance of its resistive extraction in series with its capacitance-only netlist (`doc/layout_rc.rst`), because the resistive netlist itself is too large for the filter benches.
 
 Each Rc is sized to clear the whole s^2 term of its integrator: the bank's C/wt, the summing node's own capacitance against wt (0.6 to 0.8 pF, mostly the op-amp's Miller input, and at I1 0.27 to 0.57 pF more from the input banks and slices) and the op-amp's second pole. With Rc = 1/(C wt) alone the passband rose by about 0.7 dB from 5.4 to 7.4 MHz, most of its ripple (`doc/failures.rst`, 1.15). The trim bench prints that tilt, and the model bench prints each Rc against the value that clears the term (`zero_match`). Without that peaking the op-amps' finite gain (about 41 dB in place) lowers the passband gain to about -1.2 dB, and the trim aims at the ratio of the built filter centred at 6.4 MHz, 13.0 dB, rather than the prototype's 13.8 dB (`make trim-target`).
 
 The common-mode loop was reshaped at the pole of its load mirror: the CMFB diode carries as much current as each load, the degeneration is halved to keep the loop gain, and the sense capacitors are 210 fF. Every crossing of the ranges in `make crossings` (`doc/crossings.rst`) now trims within 1.1% of 6.4 MHz and keeps at least 53 deg and 11.0 dB in common mode, 65 deg and 12.9 dB in differential mode, and 55 mV of tail margin, and its gain steps stay within 0.15 dB of 6.02 dB.
 
-The stretch row for input noise is out of reach at 0 dB gain and stays printed as unmet, at 103 to 135 nV/rtHz over the corners. At tt the op-amps give about 48% of the noise power and the cross resistors about 38%, while the 20 kOhm input resistors give only 18 nV/rtHz (`doc/model_noise.rst`). The op-amps' share was not lowered, because their first-stage loads have no headroom left at ff and 125 C. The noise after the input resistor is divided by the gain, so the specification's 30 nV/rtHz is met at the +18 dB step, at 15.4 to 20.9 nV/rtHz over the corners (the project's row `gain_noise_top`). At +12 dB it stands at 27.7 to 36.9 nV/rtHz, 31.2 at tt, and is not met there. Scaling I2 for swing raised it from 28.9 nV/rtHz at tt (`doc/failures.rst`, 9.3).
+The stretch row for input noise is out of reach at 0 dB gain and stays printed as unmet, at 104 to 135 nV/rtHz over the corners. At tt the op-amps give about 48% of the noise power and the cross resistors about 38%, while the 20 kOhm input resistors give only 18 nV/rtHz (`doc/model_noise.rst`). The op-amps' share was not lowered, because their first-stage loads have no headroom left at ff and 125 C. The noise after the input resistor is divided by the gain, so the specification's 30 nV/rtHz is met at the +18 dB step, at 15.5 to 20.9 nV/rtHz over the corners (the project's row `gain_noise_top`). At +12 dB it stands at 28.0 to 37.0 nV/rtHz, 31.1 at tt, and is not met there. Scaling I2 for swing raised it from 28.9 nV/rtHz at tt (`doc/failures.rst`, 9.3).
 
-The gain steps are set by the input banks alone, each segment with its own switch at the summing node. The gain bench trims at 0 dB and then takes every step without a new trim, as an automatic gain control would. Each step reads within 0.12 dB of 6.02 dB at every corner, because the added segments are drawn stronger by group against the loss that the op-amps' finite gain puts on the I1 summing node and the drop across the mixer's 100 Ohm (`doc/failures.rst`, 9.1). A slice of each I1 and Q1 bank opens with the step and takes out the extra Gp/wt, so the centre stays within 0.27% of 6.4 MHz at every step and corner. The datasheet tabulates every step in section 4.5.
+The gain steps are set by the input banks alone, each segment with its own switch at the summing node. The gain bench trims at 0 dB and then takes every step without a new trim, as an automatic gain control would. Each step reads within 0.12 dB of 6.02 dB at every corner, because the added segments are drawn stronger by group against the loss that the op-amps' finite gain puts on the I1 summing node and the drop across the mixer's 100 Ohm (`doc/failures.rst`, 9.1). A slice of each I1 and Q1 bank opens with the step and takes out the extra Gp/wt, so the centre moves by at most 0.2% over the steps at any corner. The datasheet tabulates every step in section 4.5.
 
-I2 swings 1.66 times the output at the band edges in the prototype, so it is scaled down by 1.66 (C2 up, Rx2, Rc2 and the resistors that I2 drives down). That alone left IM3 at the upper band edge at -59.7 dBc at tt and -54 dBc at ss and -40 C, where the input switches' resistance moved with the signal. The switches are now four times wider and the op-amps' second stages run 700 uA instead of 450 uA, which raised the supply current at tt from 7.5 to 10.5 mA. The linearity bench gives -61.7 dBc at worst (slow_cold, +18 dB, upper band edge) against the project's -60 dBc (`doc/failures.rst`, 9.2).
+I2 swings 1.66 times the output at the band edges in the prototype, so it is scaled down by 1.66 (C2 up, Rx2, Rc2 and the resistors that I2 drives down). That alone left IM3 at the upper band edge at -59.7 dBc at tt and -54 dBc at ss and -40 C, where the input switches' resistance moved with the signal. The switches are now four times wider and the op-amps' second stages run 700 uA instead of 450 uA, which raised the supply current at tt from 7.5 to 10.5 mA. The linearity bench gives -60.9 dBc at worst (slow_cold, +18 dB, upper band edge) against the project's -60 dBc, down from -61.7 dBc before the leaf blocks were drawn (`doc/failures.rst`, 9.2).
 
 The model bench trims the error model (`model/kirq/model.py`) with the same search and compares it with the transistor filter's AC at the model's code. Every parameter of the model comes from block testbenches at the corner (`benches/model_blocks.spice`), none from a constant tuned to the filter. The trim logic has a self-checking Icarus bench and a reset test, and it goes through the stock OpenROAD flow (sky130hd) by `flow/run.sh`. The datasheet is `doc/datasheet.rst`.
 
