@@ -590,7 +590,7 @@ The clean-clone run at 8309766, with bias_fixed, vcm_gen, trim_driver,
 input_bank and test_switch extracted and the capbank schematic on the drawn
 units and shorts, met every row, but with less margin at slow_cold than the
 run at 2da86d4. One start-up case settles in 9.1 us against the 10 us of its
-row (0.8 us before), the centre after trim is 6.314 MHz (6.375 MHz before),
+row (0.2 us before), the centre after trim is 6.314 MHz (6.399 MHz before),
 the ripple is 0.70 dB (0.54 dB) and IM3 -60.9 dBc (-61.7 dBc). Over the 20
 mismatch samples the supply rejection fell from 41.5 to 37.7 dB. Which change
 moves each figure was not separated by a run.

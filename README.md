@@ -143,7 +143,7 @@ The leaf blocks drawn since (bias_fixed, vcm_gen, trim_driver, input_bank and te
 | gain.noise_top_nv | 17.5 | 17.5 | -0.01 nV/rtHz |
 | linearity.im3_dbc | -64.6 | -64.5 | +0.09 dB |
 
-The supply rejection falls by 9 dB and stays 50 dB above the specification's 35 dB. Its cause was not isolated by a run. The one asymmetry that the new layouts list is in the test switches, whose enable lines rise on one side of each array and can couple unequally into the two I1 summing nodes. The start-up settles 0.11 us later with the drawn bias_fixed at tt. The whole run shows larger moves at slow_cold than this table does at tt: one start-up case there settles in 9.1 us against the 10 us row (0.8 us before), the centre after trim sits at 6.314 MHz (code 3) and the ripple at 0.70 dB. Those rows are still met, but the cause was not separated between the drawn leaves and the capbank schematic that the drawn banks changed (unit MIMs and larger shorts), and it is kept as design failure 10.6.
+The supply rejection falls by 9 dB and stays 50 dB above the specification's 35 dB. Its cause was not isolated by a run. The one asymmetry that the new layouts list is in the test switches, whose enable lines rise on one side of each array and can couple unequally into the two I1 summing nodes. The start-up settles 0.11 us later with the drawn bias_fixed at tt. The whole run shows larger moves at slow_cold than this table does at tt: one start-up case there settles in 9.1 us against the 10 us row (0.2 us before), the centre after trim sits at 6.314 MHz (code 3) and the ripple at 0.70 dB. Those rows are still met, but the cause was not separated between the drawn leaves and the capbank schematic that the drawn banks changed (unit MIMs and larger shorts), and it is kept as design failure 10.6.
 
 The op-amp is drawn mirrored about one axis, wiring included, with every matched pair interleaved, its dummies inside its own ring and its output and supply paths under 2 Ohm of metal, so extraction now costs the supply rejection about 124 dB of the schematic's 219 dB instead of 174 dB. Over the 20 mismatch samples the supply rejection is 37.7 dB, set by random device mismatch, against 41.5 dB before the leaf blocks were drawn. The extracted op-amp gives 3 dB more IM3 than its schematic, but the second stages were sized on the extracted one. `make layout-records` gives the drawn op-amp a threshold gradient of 1 mV across its width or height (`doc/layout_gradient.rst`), and puts the port resistance of its resistive extraction in series with its capacitance-only netlist (`doc/layout_rc.rst`), because the resistive netlist itself is too large for the filter benches.
 
