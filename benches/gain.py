@@ -11,27 +11,19 @@ SWING   = 0.6
 NODES   = [f"xf.o{stage}{channel}" for stage in "123" for channel in "iq"]
 
 
-# largest input, peak-to-peak differential, that keeps every integrator output
-# within SWING over the passband or its image
-def largest_input(bench, **drive):
+# Largest input, peak-to-peak differential, that keeps every integrator output
+# within SWING over the passband, and with a wanted drive the resistance seen
+# from in_ip at 6.4 MHz behind its 100 Ohm source.
+def input_limits(bench, **drive):
     bench.set_drive(**drive)
     frequency, _, _ = bench.sweep()
     inside = (frequency >= measure.PASSBAND[0]) & (frequency <= measure.PASSBAND[1])
     peak = max(float(np.max(np.abs(bench.vector(f"v({node}p)") - bench.vector(f"v({node}n)"))[inside]))
                for node in NODES)
-    bench.set_drive()
-    return SWING / peak
-
-
-# resistance seen from in_ip at 6.4 MHz, behind its 100 Ohm source
-def input_resistance(bench):
-    bench.set_drive(wanted=1.0)
-    bench.sweep()
-    frequency = np.real(bench.vector("frequency"))
     pin = bench.vector("v(in_ip)")
     current = (bench.vector("v(sip2)") - pin) / SOURCE_OHMS
     bench.set_drive()
-    return float(np.interp(measure.CENTRE, frequency, np.real(pin / current)))
+    return SWING / peak, float(np.interp(measure.CENTRE, frequency, np.real(pin / current)))
 
 
 def main():
@@ -46,9 +38,9 @@ def main():
         bench.read_code()
         figures = response_figures(bench)
         figures["noise_nv"] = input_noise(bench, figures)
-        figures["input_kohm"] = input_resistance(bench) / 1e3
-        figures["input_vpp"] = largest_input(bench, wanted=1.0)
-        figures["image_input_vpp"] = largest_input(bench, image=1.0)
+        figures["input_vpp"], resistance = input_limits(bench, wanted=1.0)
+        figures["input_kohm"] = resistance / 1e3
+        figures["image_input_vpp"], _ = input_limits(bench, image=1.0)
         rows.append(figures)
         for name in ("gain_db", "fc_mhz", "ripple_db", "irr_db", "psrr_db", "noise_nv",
                      "input_kohm", "input_vpp", "image_input_vpp"):
