@@ -5,9 +5,13 @@ import subprocess
 from pathlib import Path
 
 ROOT  = Path(__file__).resolve().parent.parent
-CELLS = ("opamp", "bias_tuned", "bias_fixed", "capbank", "gain_slice", "input_bank", "trim_driver",
-         "vcm_gen", "test_switch")
-DRAWN = ("opamp", "bias_tuned", "bias_fixed", "input_bank", "trim_driver", "vcm_gen", "test_switch")
+CELLS = ("opamp", "bias_tuned", "bias_fixed", "capbank_i1", "capbank_i2", "capbank_i3", "gain_slice",
+         "input_bank", "trim_driver", "vcm_gen", "test_switch")
+
+
+# the schematic file of each cell, where it is not the cell's own name
+def schematic(cell, root=ROOT):
+    return root / "spice" / f"{'capbank' if cell.startswith('capbank_') else cell}.spice"
 
 
 # a seed turns on the kit's mismatch draws
@@ -22,17 +26,20 @@ def header(spec, folder, seed=None):
     return path
 
 
-# the drawn blocks are simulated extracted, as in sign-off
-def netlist(folder, root=ROOT):
+# every leaf block is simulated extracted, as in sign-off; the cells in
+# schematic_cells are taken from their schematics instead
+def netlist(folder, root=ROOT, schematic_cells=()):
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "cells.spice"
-    parts = []
+    sources = []
     for cell in CELLS:
-        source = root / "build" / "layout" / f"{cell}.spice" if cell in DRAWN else root / "spice" / f"{cell}.spice"
+        source = (schematic(cell, root) if cell in schematic_cells
+                  else root / "build" / "layout" / f"{cell}.spice")
         if not source.is_file():
             raise SystemExit(f"{source} is missing; run make layout")
-        parts.append(source.read_text())
-    path.write_text("".join(parts))
+        if source not in sources:
+            sources.append(source)
+    path.write_text("".join(source.read_text() for source in sources))
     return path
 
 

@@ -9,7 +9,7 @@ from concurrent.futures import ProcessPoolExecutor
 
 import numpy as np
 
-from corners import CELLS, DRAWN, ROOT, header
+from corners import CELLS, ROOT, header
 from crossings import command, loop
 
 FOLDER   = ROOT / "build" / "layout_records"
@@ -33,8 +33,7 @@ def cells(folder, opamp):
         if cell == "opamp":
             parts.append(opamp)
             continue
-        source = ROOT / "build" / "layout" / f"{cell}.spice" if cell in DRAWN else ROOT / "spice" / f"{cell}.spice"
-        parts.append(source.read_text())
+        parts.append((ROOT / "build" / "layout" / f"{cell}.spice").read_text())
     path = folder / "cells.spice"
     path.write_text("".join(parts))
     return path

@@ -16,6 +16,7 @@ GAIN_SWEEP  = "ac lin 3 6.3e6 6.5e6"
 
 STAGE_SOURCES = [f"vs{stage}{side}" for stage in (1, 2, 3) for side in "pn"]
 BANK_SOURCES  = [f"vvg{stage}" for stage in (1, 2, 3)]
+PLATE_SOURCES = [f"vpl{stage}" for stage in (1, 2, 3)]
 INPUT_SOURCES = ["vnzp", "vnzn"]
 GAIN_SOURCES  = ["vgain"]
 RESISTORS     = {"ladder": "xrseg", "ladder2": "xrseg2", "test": "xrtst",
@@ -31,6 +32,7 @@ def drawn_values():
     switch = (ROOT / "spice" / "test_switch.spice").read_text()
     bank = (ROOT / "spice" / "input_bank.spice").read_text()
     integrator = (ROOT / "spice" / "integrator.spice").read_text()
+    capbank = (ROOT / "spice" / "capbank.spice").read_text()
 
     def geometry(text, instance, keys=("w", "l")):
         line = re.search(rf"^{re.escape(instance)}\s.*$", text, re.M)
@@ -41,6 +43,14 @@ def drawn_values():
             raise SpiceError(f"{instance} has no {' '.join(keys)}")
         return [values[key] for key in keys]
 
+    # each stage's drawn bank wraps the schematic capbank at its own cnom
+    def bank_size(text, stage):
+        body = re.search(rf"^\.subckt capbank_i{stage}\s.*?^\.ends", text, re.M | re.S)
+        size = body and re.search(r"\bcnom=([0-9.]+p)", body.group(0))
+        if not size:
+            raise SpiceError(f"capbank_i{stage} has no cnom in spice/capbank.spice")
+        return size.group(1)
+
     values = {}
     values["wseg"], values["lseg"] = geometry(top, "XR11i_pa")
     values["wseg2"], values["lseg2"] = geometry(top, "XR21i_pa")
@@ -49,7 +59,7 @@ def drawn_values():
     values["wiso"], values["liso"] = geometry(top, "XRisoip")
     values["wrc"], _ = geometry(integrator.replace("{lrc}", "0"), "XRcp")
     for stage in (1, 2, 3):
-        values[f"cnom{stage}"], = geometry(top, f"Xb{stage}ip", ("cnom",))
+        values[f"cnom{stage}"] = bank_size(capbank, stage)
         values[f"lrc{stage}"], = geometry(top, f"Xi{stage}i", ("lrc",))
         _, values[f"lx{stage}"] = geometry(top, f"XRx{stage}i_p")
     return values
@@ -152,6 +162,12 @@ class BlockBench:
         self.sources(BANK_SOURCES, 0)
         self.sources(INPUT_SOURCES, 0)
 
+        # the plate driven, vg held: the plate's own admittance to ground
+        self.sources(PLATE_SOURCES, 1)
+        self.run(FIT_SWEEP)
+        plates = [-self.vector(f"i(vpl{stage})") - self.vector(f"i(vvg{stage})") for stage in (1, 2, 3)]
+        self.sources(PLATE_SOURCES, 0)
+
         self.run(NOISE)
         self.run(f"setplot noise{self.noise_plot() - 1}")
         spectrum = np.abs(self.vector("inoise_spectrum"))
@@ -170,7 +186,8 @@ class BlockBench:
                 opamp=model.Opamp.fit(frequency, band[index]),
                 summing_capacitance=float(summing.imag / omega) + self.wire_capacitance,
                 summing_conductance=float(summing.real),
-                noise=noise))
+                noise=noise,
+                plate_capacitance=float(plates[index][centre].imag / omega)))
         self.stages[code] = tuple(stages)
         return self.stages[code]
 

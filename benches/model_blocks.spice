@@ -70,14 +70,14 @@ Vs3p   src3p ref dc 0 ac 0.5
 Vs3n   src3n ref dc 0 ac 0.5 180
 
 Xst1   src1p src1n o1p o1n pl1p pl1n sm1p sm1n vcm ref ibt1 ibf1 vdda vssa model_stage lrc={lrc1} lx={lx1} wld={wseg} lld={lseg}
-Xsb1p  pl1p sm1p t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa capbank cnom={cnom1}
-Xsb1n  pl1n sm1n t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa capbank cnom={cnom1}
+Xsb1p  pl1p sm1p t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa capbank_i1
+Xsb1n  pl1n sm1n t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa capbank_i1
 Xst2   src2p src2n o2p o2n pl2p pl2n sm2p sm2n vcm ref ibt2 ibf2 vdda vssa model_stage lrc={lrc2} lx={lx2} wld={wseg2} lld={lseg2}
-Xsb2p  pl2p sm2p t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa capbank cnom={cnom2}
-Xsb2n  pl2n sm2n t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa capbank cnom={cnom2}
+Xsb2p  pl2p sm2p t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa capbank_i2
+Xsb2n  pl2n sm2n t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa capbank_i2
 Xst3   src3p src3n o3p o3n pl3p pl3n sm3p sm3n vcm ref ibt3 ibf3 vdda vssa model_stage lrc={lrc3} lx={lx3} wld={wseg} lld={lseg}
-Xsb3p  pl3p sm3p t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa capbank cnom={cnom3}
-Xsb3n  pl3n sm3n t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa capbank cnom={cnom3}
+Xsb3p  pl3p sm3p t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa capbank_i3
+Xsb3n  pl3n sm3n t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa capbank_i3
 
 * I3 also drives the outputs through Riso into the ADC driver
 XRisp  o3p  l3p vssa sky130_fd_pr__res_high_po w={wiso} l={liso}
@@ -102,24 +102,26 @@ XCnzcp nzop nzcm sky130_fd_pr__cap_mim_m3_1 w=7.00 l=7.00
 XCnzcn nzon nzcm sky130_fd_pr__cap_mim_m3_1 w=7.00 l=7.00
 XRnzp  nzop nzpl vssa sky130_fd_pr__res_high_po w={wrc} l={lrc1}
 XRnzn  nzon nznl vssa sky130_fd_pr__res_high_po w={wrc} l={lrc1}
-Xnzbp  nzpl ref t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa capbank cnom={cnom1}
-Xnzbn  nznl ref t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa capbank cnom={cnom1}
+Xnzbp  nzpl ref t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa capbank_i1
+Xnzbn  nznl ref t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa capbank_i1
 XRnlp  nzop ref vssa model_segment w={wseg} l={lseg}
 XRnln  nzon ref vssa model_segment w={wseg} l={lseg}
 
 * ----------------------------------------------------------------------------
 * Capacitor banks
 * ----------------------------------------------------------------------------
-* The plate is held at AC ground, so i(Vpl) is the transfer admittance.
+* With vg driven and the plate held at AC ground, i(Vpl) is the transfer
+* admittance; with the plate driven and vg held, what Vpl gives beyond it is
+* the plate's own admittance to ground.
 Vvg1   vg1  0 dc {vdd/2} ac 0
-Vpl1   pl1  0 dc {vdd/2}
-Xcb1   pl1  vg1 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa capbank cnom={cnom1}
+Vpl1   pl1  0 dc {vdd/2} ac 0
+Xcb1   pl1  vg1 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa capbank_i1
 Vvg2   vg2  0 dc {vdd/2} ac 0
-Vpl2   pl2  0 dc {vdd/2}
-Xcb2   pl2  vg2 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa capbank cnom={cnom2}
+Vpl2   pl2  0 dc {vdd/2} ac 0
+Xcb2   pl2  vg2 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa capbank_i2
 Vvg3   vg3  0 dc {vdd/2} ac 0
-Vpl3   pl3  0 dc {vdd/2}
-Xcb3   pl3  vg3 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa capbank cnom={cnom3}
+Vpl3   pl3  0 dc {vdd/2} ac 0
+Xcb3   pl3  vg3 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa capbank_i3
 
 * ----------------------------------------------------------------------------
 * Input banks and gain slices at each gain step

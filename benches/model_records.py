@@ -137,7 +137,7 @@ def mismatch_deck(header_path, values):
             lines += [f"Vvg_{name} vg_{name} 0 dc {{vdd/2}} ac 1",
                       f"Vpl_{name} pl_{name} 0 dc {{vdd/2}}",
                       f"Xcb_{name} pl_{name} vg_{name} t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 "
-                      f"vdda vssa capbank cnom={{cnom{stage}}}"]
+                      f"vdda vssa capbank_i{stage}"]
     return lines + [".end"]
 
 

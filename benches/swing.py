@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # swing.py   Open capbank branches under full swing at fast_hot
 # ----------------------------------------------------------------------------
+import re
 import subprocess
 import sys
 import textwrap
@@ -37,7 +38,8 @@ BANKS       = ("p", "n")
 BITS        = 5
 OUTPUTS     = [f"o{name[1]}{name[2]}" for name in INTEGRATORS]
 LABELS      = ("floating", "shorted")
-NODES       = [f"xf.xb{name[1:]}{side}.mid{bit}"
+SCHEMATIC   = ("capbank_i1", "capbank_i2", "capbank_i3")
+NODES       = [f"xf.xb{name[1:]}{side}.xbank.mid{bit}"
                for name in INTEGRATORS for side in BANKS for bit in range(BITS)]
 
 
@@ -48,8 +50,11 @@ def banks_of(name):
 # ----------------------------------------------------------------------------
 # Cell netlists, present bank and floating bank
 # ----------------------------------------------------------------------------
+# Both banks are schematics, so that the two runs differ only in the open
+# branch. The floating bank's revision has no drawn sizes, so it takes the
+# present ones without their drawn fixed part.
 def cell_netlists(revision):
-    present = netlist(FOLDER / "shorted")
+    present = netlist(FOLDER / "shorted", schematic_cells=SCHEMATIC)
     committed = subprocess.run(["git", "show", f"{revision}:spice/capbank.spice"], cwd=ROOT,
                                check=True, capture_output=True, text=True).stdout
     text = present.read_text()
@@ -58,7 +63,8 @@ def cell_netlists(revision):
         raise SpiceError("capbank is missing from the cell netlist")
     floating = FOLDER / "floating" / "cells.spice"
     floating.parent.mkdir(parents=True, exist_ok=True)
-    floating.write_text(text.replace(bank, committed))
+    sizes = bank[bank.index(".ends capbank") + len(".ends capbank"):]
+    floating.write_text(text.replace(bank, committed + re.sub(r" nfix=\d+", "", sizes)))
     return {"floating": floating, "shorted": present}
 
 

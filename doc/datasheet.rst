@@ -492,12 +492,14 @@ capacitors are designed smaller than the prototype by Gp/wt, so that the
 integrators with finite wt act as ideal ones with the prototype capacitance,
 and they are drawn a further 3% smaller, with Rs0, so that code 0 still
 reaches the RC-high corners at 125 C. Rc clears the whole s^2 term of its
-integrator, Rc C^2 (1 + 1/a0) = (C + Cs)/wt + (G + Gs)/(wt p2) + (C + Cs)/(a0 p2),
-where Cs and Gs are the summing node's own admittance and p2 the op-amp's
-second pole in place. Rc = 1/(C wt) alone would leave the passband tilted up
-by about 0.7 dB. The values come from the model bench's block values of the
-drawn op-amp at tt, whose ``zero_match`` (Rc over its matched value) is 0.997
-to 0.999 there (``signoff sim`` of the model bench at 2da86d4).
+integrator, Rc (C + Cp) C (1 + 1/a0) = (C + Cs)/wt + (G + Gs)/(wt p2) + (C + Cs)/(a0 p2),
+where Cs and Gs are the summing node's own admittance, Cp the plate's own
+capacitance to ground between Rc and the bank, and p2 the op-amp's second
+pole in place. Rc = 1/(C wt) alone would leave the passband tilted up by
+about 0.7 dB. The values come from the model bench's block values of the
+drawn op-amp and banks at tt, whose ``zero_match`` (Rc over its matched
+value) is 0.998 to 1.000 there (``signoff sim`` of the model bench with the
+drawn banks, at the commit that put them in the filter).
 
 .. list-table::
    :header-rows: 1
@@ -511,26 +513,29 @@ to 0.999 there (``signoff sim`` of the model bench at 2da86d4).
    * - I1
      - 5.29
      - 4.93 (4.71 and 0.22 in the slices)
-     - 168
+     - 159
      - 4.70
      - 0.329 at 0 dB
    * - I2
      - 6.04
      - 5.67
-     - 144
+     - 134
      - 4.12
      - 0.293
    * - I3
      - 5.29
      - 4.97
-     - 202
+     - 186
      - 4.70
      - 0.279
 
 Each capacitor bank switches its branches on the op-amp's virtual-ground side.
-An open branch is shorted from its inner node to its plate by a minimum NMOS
-on the complement line, so it holds no charge and its inner node follows the
-plate under full swing (``make swing``).
+An open branch is shorted from its inner node to its plate by a small
+transmission gate on the code lines, so it holds no charge and its inner node
+follows the plate under full swing (``make swing``). An NMOS alone turned off
+at the plate's positive peaks, and the drawn banks then lost 4.4 dB of IM3
+(design failure 10.8). Each half is 8 um wide, which holds IM3 at ss and
+-40 C, where both halves are weak at mid-rail.
 
 The op-amp is a two-stage fully differential Miller amplifier. The first
 stage is an LVT NMOS pair of 8 fingers of 4 um at 80 uA a side, the same
@@ -543,7 +548,8 @@ carries as much current as each load, which puts the pole of the load mirror
 resistor. The second
 stage carries about 700 uA a side from the fixed bias, sized for IM3 at the
 upper band edge (design failure 9.2). Cc is 0.57 pF with a
-740 Ohm nulling resistor. A start-up path pulls the first-stage outputs low
+1.19 kOhm nulling resistor, raised from 740 Ohm for the phase margin at code 0
+with the drawn banks (design failure 10.7). A start-up path pulls the first-stage outputs low
 while the sensed output common mode is below about 0.5 V, so the filter cannot
 rest with its outputs at 0 V.
 
@@ -570,8 +576,9 @@ the device's ring. The output, supply and tail paths of the op-amp are drawn
 under 2 Ohm of metal from the farthest finger to the pin. In the tuned bias the
 Rs segments are chained in order with strapped heads, and each trimmed node
 falls straight into its switch, which keeps the Rs path under 2 Ohm of metal
-at every code. The drawn op-amp covers 15703 um2 and the tuned bias 11019 um2,
-from ``signoff run`` on their configurations at commits 8c4816c and 51c4b68. Every net that
+at every code. The drawn op-amp covers 15924 um2 and the tuned bias 11019 um2,
+from ``signoff run`` on their configurations, the op-amp with its 1.19 kOhm
+Rz and the bias at commit 51c4b68. Every net that
 a bench probes is labelled in the layout script.
 
 .. figure:: figures/opamp_layout.png
@@ -618,16 +625,19 @@ netlists. The blocks are listed in the following table.
      - 8355
      - off leakage into each summing node, at most 1 nA
 
-The three capacitor banks (capbank_i1 to capbank_i3, 33079 to 37994 um2)
+The three capacitor banks (capbank_i1 to capbank_i3, 38559 to 43860 um2)
 are drawn on a common-centroid array of MIM units with a ring of dummy units,
-every bottom plate on the plate side, and the gain slices (4085 um2) the same
-way. Each passes DRC, LVS and its own row (the code law within 1% of
-C0 c(N) over the 32 codes, and each slice within 10% of its share of C1). The
-filter benches still simulate their schematics, because with the extracted
-banks the model bench missed its row (design failure 10.5). The first limit
-tried for the code law was 0.5%, which the drawn banks miss at slow_cold and
-fast_hot (0.63 to 0.66%). The 1% limit keeps the law monotonic and costs less
-than half a code of range. Their layouts are drawn by ``doc/layout_png.py``
+every bottom plate on the plate side, and the gain slices (4316 um2) the same
+way. The channel buses that carry each branch to its switches run between
+vssa shields 1 um away, and each open-branch short is a transmission gate.
+Each passes DRC, LVS and its own row (the code law within 1% of C0 c(N) over
+the 32 codes, and each slice within 10% of its share of C1), and every filter
+bench simulates them extracted. The drawn banks hold 0.2 pF of bottom plate
+and about 0.1 pF for each open branch on the plate, which the model takes
+from its bank bench (design failure 10.5), and 0.26 to 0.28 pF of wiring on
+vg. The first limit tried for the code law was 0.5%, which the drawn banks
+miss (0.74 to 0.76% at worst over the corners). The 1% limit keeps the law
+monotonic and costs less than half a code of range. Their layouts are drawn by ``doc/layout_png.py``
 into ``doc/figures`` (``capbank_i1_layout.png`` to ``capbank_i3_layout.png``
 and ``gain_slice_layout.png``).
 

@@ -9,7 +9,8 @@ revised plan V1 to V4, and L7 was found while building the co-simulated trim.
 M1 to M7 were found while building the model, the logic bench and the flow.
 A review of the signed-off design added S1 to S12, and a review of the plan
 for the repairs and the gain steps G1 to G7. G5 belongs to the 16 MHz mode,
-which is not built.
+which is not built. B1 to B3 were found when the drawn capacitor banks went
+into the filter benches.
 Each finding below is kept with its failing case, its severity, the fix taken
 and the bench, row or test that covers it.
 
@@ -422,6 +423,33 @@ The findings of both readings are listed in the following table.
        every register of trim_ctrl is cleared by the synchronised reset.
      - logic bench (a write in the cycle of reset release), the flow's
        recovery and removal checks
+   * - B1
+     - The drawn banks hold 0.9 pF from the plate to ground at code 10, between
+       Rc and the bank, which makes Rc count (C + Cp)/C times. The model left
+       it out and read 0.84 dB off the transistors.
+     - major
+     - The model takes each stage's plate capacitance from its bank bench,
+       the channel buses stand 1 um from their shields, and Rc is matched
+       on the drawn banks (design failure 10.5).
+     - model bench (``model_agreement``, ``zero_match``);
+       ``tests/test_model.py`` (the branch with Cp against a nodal solve)
+   * - B2
+     - The bank wiring on the plate and on vg lowers the pole of the feedback
+       path, and the differential phase margin at code 0 falls to 54.9 deg at
+       fast_hot.
+     - major
+     - Rz raised from 740 Ohm to 1.19 kOhm (design failure 10.7).
+     - loop bench at codes 0 and 31 with the banks extracted
+       (``phase_margin``, ``gain_margin``)
+   * - B3
+     - A lone NMOS short lets an open inner node lag the plate at its
+       positive peaks, and the code switches' coupling to vg carries the
+       error into the summing node (IM3 -60.3 dBc at tt, and -53.5 dBc at
+       slow_cold with 1 um halves).
+     - major
+     - Each open-branch short is a transmission gate of two 8 um halves
+       (design failure 10.8).
+     - linearity bench with the banks extracted (``intermodulation``)
 
 2. Found sound
 ==============

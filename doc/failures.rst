@@ -571,17 +571,28 @@ junction leakage of the nodes between segments and switches read as a 0.21%
 ratio error at fast_hot. The deck now drives 10 mV either side of sum and takes
 the conductance from the difference.
 
-10.5 Model off the transistors with the drawn banks
----------------------------------------------------
+10.5 Plate capacitance of the drawn banks left out of the model
+---------------------------------------------------------------
 
 With the three drawn capacitor banks and the gain slice extracted in every
-filter bench, the trim kept code 10 instead of 11 (the extracted banks read
-about 2% above their design values at code 10), and the model bench gave
-0.84 dB between the model and the transistors at tt, against the 0.5 dB of
-its row, with every Rc 10% under its matched value. With the same banks in
-the schematic the two agree within 0.11 dB. The cause was not found, so the
-filter benches keep the schematic capbank and gain_slice, and the drawn cells
-are signed off on their own until it is.
+filter bench, the model bench gave 0.84 dB between the model and the
+transistors at tt, against the 0.5 dB of its row, and read every Rc 10% under
+its matched value. The drawn banks put much more capacitance from the plate
+to ground, between Rc and the bank, than the schematic: 0.91 pF against
+0.15 pF in capbank_i1 at code 10 and tt. About 0.2 pF is the metal3 bottom
+plates over the substrate. The rest came from the open branches, whose inner
+nodes are shorted to the plate and whose channel buses ran 0.3 um from their
+vssa shields, 0.15 pF each. A plate capacitance Cp makes Rc count (C + Cp)/C
+times, which the model did not hold, so the filter was slightly over
+compensated while the model saw it under compensated.
+
+The model's stages now carry the plate capacitance, taken by the bank bench
+with the plate driven and vg held, and ``tests/test_model.py`` checks the
+branch against a nodal solve of the T. The channel buses now stand 1.0 um
+from their shields, which takes each inner node to about 0.10 pF. Rc was
+matched again on the drawn banks (lrc 1.54, 1.09 and 2.05 um instead of 1.68,
+1.25 and 2.28), and the model bench then gives 0.19 dB at tt with every
+zero_match within 0.4% of one.
 
 10.6 Margins at slow_cold after the leaf layouts
 ------------------------------------------------
@@ -594,3 +605,47 @@ row (0.2 us before), the centre after trim is 6.314 MHz (6.399 MHz before),
 the ripple is 0.70 dB (0.54 dB) and IM3 -60.9 dBc (-61.7 dBc). Over the 20
 mismatch samples the supply rejection fell from 41.5 to 37.7 dB. Which change
 moves each figure was not separated by a run.
+
+With the drawn banks in the filter and the repairs of 10.5, 10.7 and 10.8,
+the whole run gives 0.29 us for the slowest start-up case at slow_cold, a
+centre of 6.440 MHz there (code 2), 0.59 dB of ripple and -61.6 dBc of IM3,
+and 40.3 dB of supply rejection over the 20 samples at tt. The 9.1 us case
+did not come back. Which of those changes removed it was not separated
+either.
+
+10.7 Phase margin lost to the bank wiring
+-----------------------------------------
+
+With the drawn banks the least differential phase margin fell from 66.5 to
+56.2 deg at tt and to 54.9 deg at fast_hot, against the 55 deg row, at code 0
+in I1 and Q1. Runs of the schematic bank with each part of the extracted
+wiring added alone put 4.2 deg on the five inner nodes' capacitance to
+ground, which all sits on the plate at code 0, 3.4 deg on the bottom plates
+and 1.7 deg on the vg wiring. The plate capacitance with Rc lowers the pole
+of the feedback path near the loop's crossover. Wider shield spacing took
+the inner nodes from 0.15 to 0.10 pF, and removing the shields would leave
+about 30 fF between neighbouring inner nodes, which breaks the code law.
+Raising the op-amp's Rz from 740 to 970 Ohm gave 58.9 deg at fast_hot, and
+the wider open-branch shorts of 10.8 then took 3.2 deg of it back with their
+channel charge. Rz is now 1.19 kOhm (l 4.00 um), and the least margin is
+58.7 deg at fast_hot and 62.2 deg at tt. Rc was matched again after each
+step.
+
+10.8 Open-branch short turned off at the plate's peaks
+------------------------------------------------------
+
+With the drawn banks IM3 at the upper band edge fell from -64.7 to
+-60.3 dBc at tt. Each open branch's inner node was held to the plate by one
+small NMOS, whose gate drive falls as the plate rises, so the node followed
+the plate through a resistance that moved with the signal. The drawn code
+switches couple the inner node to vg by about 4 fF a unit, and that coupling
+carried the error into the summing node. The schematic bank with only that
+coupling and the inner nodes' capacitance added read -62.4 dBc, and with a
+PMOS on the code line beside each short -64.6 dBc. With 1 um transmission
+gates the drawn banks read -64.7 dBc at tt but -53.5 dBc at slow_cold (code
+2), where both halves are weak at mid-rail. Halves of 4, 8 and 16 um (L
+0.5 um) gave -58.2 and -61.7 dBc there for 4 and 8 um, while 16 um cost
+6 deg of phase margin at fast_hot in channel charge on the plate. An NMOS of
+L 0.15 um with a PMOS of L 0.35 um, both 8 um, read -56.2 dBc. The halves are
+8 um at L 0.5 um, and the whole run gives -61.6 dBc at slow_cold, -63.6 at tt
+and -64.8 at fast_hot.

@@ -7,6 +7,7 @@ source [file join [file dirname [info script]] mim.tcl]
 
 set nlvt sky130_fd_pr__nfet_01v8_lvt
 set plvt sky130_fd_pr__pfet_01v8_lvt
+set wshort 8.0
 
 # ----------------------------------------------------------------------------
 # Sizes of spice/capbank.spice at each stage's cnom
@@ -101,24 +102,36 @@ foreach bit {0 1 2 3 4} {
 }
 
 # ----------------------------------------------------------------------------
-# Open-branch shorts from each inner node to the plate
+# Open-branch shorts, NMOS and PMOS, from each inner node to the plate
 # ----------------------------------------------------------------------------
 
-set y [draw::channel short $y [concat vssa plate [lreverse $mids]]]
+set y [draw::channel short $y [concat vssa vdda plate [lreverse $mids]]]
 set x $half
 set top $y
 foreach bit {4 3 2 1 0} {
-    set top [expr {max($top, [draw::fingers short XS$bit $nlvt [list right $x] $y 1.0 0.5 [list XS$bit] \
+    set top [expr {max($top, [draw::fingers short XS$bit $nlvt [list right $x] $y $wshort 0.5 [list XS$bit] \
         [list XS$bit [list mid$bit tb$bit plate]] {} [list tb$bit] first d level $bit])}]
     set x [expr {$draw::dev(XS$bit,x0) - 1.0}]
 }
+
+# the PMOS halves in one well left of them, gates on the levels above
+set x [expr {$x - 1.5}]
+set right $x
+foreach bit {4 3 2 1 0} {
+    set top [expr {max($top, [draw::fingers short XQ$bit $plvt [list right $x] [expr {$y + 1.0}] $wshort 0.5 [list XQ$bit] \
+        [list XQ$bit [list mid$bit t$bit plate]] {} [list t$bit] first d level [expr {$bit + 5}]])}]
+    set x [expr {$draw::dev(XQ$bit,x0) - 1.0}]
+}
+draw::rect nwell [expr {$draw::dev(XQ0,x0) - 0.5}] $y [expr {$draw::dev(XQ4,x1) + 0.5}] [expr {$top + 0.3}]
 
 # ----------------------------------------------------------------------------
 # Unit array
 # ----------------------------------------------------------------------------
 
 # Every channel bus runs between vssa shields, so that no two branch nets,
-# and no branch net and the plate, lie side by side along the array.
+# and no branch net and the plate, lie side by side along the array. Their
+# spacing sets each inner node's capacitance to ground, which an open branch
+# puts on the plate and which costs phase margin at code 0.
 set buses {vssa vg vssa mid4 vssa mid3 vssa mid2 vssa mid1 vssa mid0 vssa}
 mim::array [expr {$top + 1.0}] $unit $rows $nets $buses
 

@@ -17,7 +17,7 @@ namespace eval mim {
     variable margin 1.0     ;# bottom plate beyond the outer dummies
     variable bus    0.8     ;# channel bus width
     variable shield 0.4     ;# width of a vssa bus between two others
-    variable space  0.3     ;# channel bus spacing
+    variable space  1.0     ;# channel bus spacing, 0.3 put 150 fF on each inner node
     variable plates {}      ;# y0 y1 of each bottom plate
     variable half 0         ;# half width of the bottom plates
     variable top 0

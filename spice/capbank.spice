@@ -29,15 +29,18 @@
 .param wfn    = {floor(kwidth*0.025*cnom*1e12/2*100+0.5)/100}   ; NMOS finger
 .param wfp    = {floor(wfn/2*100+0.5)/100}      ; PMOS finger, 10 % of the conductance at L 0.35
 
-* An open branch is shorted from its inner node to the plate by a small NMOS
-* on the complement line, so it holds no charge and its inner node follows
-* the plate. Left floating, junction leakage pulls the node to about 0.3 V at
-* fast_hot, and a full plate swing then turns the code NMOS on at the negative
-* peaks. The short must go to the plate and never to vcm, because an open MIM
-* from the plate to AC ground multiplies Rc by 1 + C_open/C(N). The short is
-* lvt so that it still conducts at slow_cold with the plate at its positive peak.
-.param wshort = 1.00                            ; um, wide enough that the drawn drain and source pads clear the gate contact
-.param lshort = 0.50                            ; um, the drawn gate pitch that keeps the drain and source stubs apart; it carries only leakage
+* An open branch is shorted from its inner node to the plate by a small
+* transmission gate on the code lines, so it holds no charge and its inner
+* node follows the plate. Left floating, junction leakage pulls the node to
+* about 0.3 V at fast_hot, and a full plate swing then turns the code NMOS on
+* at the negative peaks. The short must go to the plate and never to vcm,
+* because an open MIM from the plate to AC ground multiplies Rc by
+* 1 + C_open/C(N). An NMOS alone turns off at the plate's positive peaks, and
+* the inner node then couples to vg through the code switches' strips (about
+* 4 fF a unit), which put IM3 at -60.3 dBc at tt in the drawn banks. The
+* PMOS beside it holds the node over the whole swing.
+.param wshort = 8.00                            ; um, IM3 at slow_cold; each um more costs phase margin at code 0 in channel charge
+.param lshort = 0.50                            ; um, the drawn gate pitch that keeps the drain and source stubs apart
 
 * ----------------------------------------------------------------------------
 * Fixed part
@@ -58,6 +61,8 @@ XP4  mid4 tb4 vg vdda sky130_fd_pr__pfet_01v8_lvt w={32*wfp} l=0.35 nf=32
 + ad={16*wfp*0.29} as={17*wfp*0.29} pd={32*(wfp+0.29)} ps={34*(wfp+0.29)}
 XS4  mid4 tb4 plate vssa sky130_fd_pr__nfet_01v8_lvt w={wshort} l={lshort} nf=1
 + ad={wshort*0.29} as={wshort*0.29} pd={2*(wshort+0.29)} ps={2*(wshort+0.29)}
+XQ4  mid4 t4  plate vdda sky130_fd_pr__pfet_01v8_lvt w={wshort} l={lshort} nf=1
++ ad={wshort*0.29} as={wshort*0.29} pd={2*(wshort+0.29)} ps={2*(wshort+0.29)}
 
 * ----------------------------------------------------------------------------
 * Bit 3
@@ -68,6 +73,8 @@ XN3  mid3 t3  vg vssa sky130_fd_pr__nfet_01v8_lvt w={16*wfn} l=0.15 nf=16
 XP3  mid3 tb3 vg vdda sky130_fd_pr__pfet_01v8_lvt w={16*wfp} l=0.35 nf=16
 + ad={8*wfp*0.29} as={9*wfp*0.29} pd={16*(wfp+0.29)} ps={18*(wfp+0.29)}
 XS3  mid3 tb3 plate vssa sky130_fd_pr__nfet_01v8_lvt w={wshort} l={lshort} nf=1
++ ad={wshort*0.29} as={wshort*0.29} pd={2*(wshort+0.29)} ps={2*(wshort+0.29)}
+XQ3  mid3 t3  plate vdda sky130_fd_pr__pfet_01v8_lvt w={wshort} l={lshort} nf=1
 + ad={wshort*0.29} as={wshort*0.29} pd={2*(wshort+0.29)} ps={2*(wshort+0.29)}
 
 * ----------------------------------------------------------------------------
@@ -80,6 +87,8 @@ XP2  mid2 tb2 vg vdda sky130_fd_pr__pfet_01v8_lvt w={8*wfp} l=0.35 nf=8
 + ad={4*wfp*0.29} as={5*wfp*0.29} pd={8*(wfp+0.29)} ps={10*(wfp+0.29)}
 XS2  mid2 tb2 plate vssa sky130_fd_pr__nfet_01v8_lvt w={wshort} l={lshort} nf=1
 + ad={wshort*0.29} as={wshort*0.29} pd={2*(wshort+0.29)} ps={2*(wshort+0.29)}
+XQ2  mid2 t2  plate vdda sky130_fd_pr__pfet_01v8_lvt w={wshort} l={lshort} nf=1
++ ad={wshort*0.29} as={wshort*0.29} pd={2*(wshort+0.29)} ps={2*(wshort+0.29)}
 
 * ----------------------------------------------------------------------------
 * Bit 1
@@ -91,6 +100,8 @@ XP1  mid1 tb1 vg vdda sky130_fd_pr__pfet_01v8_lvt w={4*wfp} l=0.35 nf=4
 + ad={2*wfp*0.29} as={3*wfp*0.29} pd={4*(wfp+0.29)} ps={6*(wfp+0.29)}
 XS1  mid1 tb1 plate vssa sky130_fd_pr__nfet_01v8_lvt w={wshort} l={lshort} nf=1
 + ad={wshort*0.29} as={wshort*0.29} pd={2*(wshort+0.29)} ps={2*(wshort+0.29)}
+XQ1  mid1 t1  plate vdda sky130_fd_pr__pfet_01v8_lvt w={wshort} l={lshort} nf=1
++ ad={wshort*0.29} as={wshort*0.29} pd={2*(wshort+0.29)} ps={2*(wshort+0.29)}
 
 * ----------------------------------------------------------------------------
 * Bit 0
@@ -101,6 +112,8 @@ XN0  mid0 t0  vg vssa sky130_fd_pr__nfet_01v8_lvt w={2*wfn} l=0.15 nf=2
 XP0  mid0 tb0 vg vdda sky130_fd_pr__pfet_01v8_lvt w={2*wfp} l=0.35 nf=2
 + ad={1*wfp*0.29} as={2*wfp*0.29} pd={2*(wfp+0.29)} ps={4*(wfp+0.29)}
 XS0  mid0 tb0 plate vssa sky130_fd_pr__nfet_01v8_lvt w={wshort} l={lshort} nf=1
++ ad={wshort*0.29} as={wshort*0.29} pd={2*(wshort+0.29)} ps={2*(wshort+0.29)}
+XQ0  mid0 t0  plate vdda sky130_fd_pr__pfet_01v8_lvt w={wshort} l={lshort} nf=1
 + ad={wshort*0.29} as={wshort*0.29} pd={2*(wshort+0.29)} ps={2*(wshort+0.29)}
 
 .ends capbank

@@ -25,32 +25,35 @@
 
 * Rc clears the whole s^2 term of each integrator, not only C/wt. The
 * summing node's own capacitance (0.6 to 0.8 pF, mostly the op-amp's Miller
-* input, and at I1 0.27 to 0.57 pF more from the input switches and slices)
-* and the second pole add to it, and left alone they tilt the passband
-* up by about 0.7 dB. The model bench prints zero_match, Rc over its matched
-* value, from the extracted op-amp in place. I3 needs the most, because its
-* output also drives Riso and the pin load.
+* input, 0.3 pF of bank wiring and 0.1 pF a closed branch, and at I1 0.27 to
+* 0.57 pF more from the input switches and slices) and the second pole add
+* to it, and left alone they tilt the passband up by about 0.7 dB. The
+* plate's own capacitance Cp (0.2 pF of bottom plate and 0.1 pF an open
+* branch in the drawn banks) makes Rc count (C + Cp)/C times. The model bench
+* prints zero_match, Rc over its matched value, from the extracted op-amp and
+* banks in place, and Rc is matched at code 10 and tt. I3 needs the most,
+* because its output also drives Riso and the pin load.
 
-Xi1i s1ip s1in o1ip o1in p1ip p1in vcm ibt1 ibf1 vdda vssa integrator lrc=1.68 ; Rc 168 Ohm, 4.4% of C1 in the slices
-Xi2i s2ip s2in o2ip o2in p2ip p2in vcm ibt2 ibf2 vdda vssa integrator lrc=1.25 ; Rc 144 Ohm, I2 scaled down by 1.66
-Xi3i s3ip s3in o3ip o3in p3ip p3in vcm ibt3 ibf3 vdda vssa integrator lrc=2.28 ; Rc 202 Ohm
-Xi1q s1qp s1qn o1qp o1qn p1qp p1qn vcm ibt4 ibf4 vdda vssa integrator lrc=1.68
-Xi2q s2qp s2qn o2qp o2qn p2qp p2qn vcm ibt5 ibf5 vdda vssa integrator lrc=1.25
-Xi3q s3qp s3qn o3qp o3qn p3qp p3qn vcm ibt6 ibf6 vdda vssa integrator lrc=2.28
+Xi1i s1ip s1in o1ip o1in p1ip p1in vcm ibt1 ibf1 vdda vssa integrator lrc=1.51 ; Rc 159 Ohm, 4.4% of C1 in the slices
+Xi2i s2ip s2in o2ip o2in p2ip p2in vcm ibt2 ibf2 vdda vssa integrator lrc=1.08 ; Rc 134 Ohm, I2 scaled down by 1.66
+Xi3i s3ip s3in o3ip o3in p3ip p3in vcm ibt3 ibf3 vdda vssa integrator lrc=1.99 ; Rc 186 Ohm
+Xi1q s1qp s1qn o1qp o1qn p1qp p1qn vcm ibt4 ibf4 vdda vssa integrator lrc=1.51
+Xi2q s2qp s2qn o2qp o2qn p2qp p2qn vcm ibt5 ibf5 vdda vssa integrator lrc=1.08
+Xi3q s3qp s3qn o3qp o3qn p3qp p3qn vcm ibt6 ibf6 vdda vssa integrator lrc=1.99
 
 * one bank between each plate and its summing node
-Xb1ip  p1ip s1ip t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa capbank cnom=4.71p   ; C1, 4.4% more in the slices
-Xb1in  p1in s1in t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa capbank cnom=4.71p
-Xb1qp  p1qp s1qp t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa capbank cnom=4.71p
-Xb1qn  p1qn s1qn t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa capbank cnom=4.71p
-Xb2ip  p2ip s2ip t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa capbank cnom=5.67p   ; C2, 1.66 times the prototype's
-Xb2in  p2in s2in t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa capbank cnom=5.67p
-Xb2qp  p2qp s2qp t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa capbank cnom=5.67p
-Xb2qn  p2qn s2qn t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa capbank cnom=5.67p
-Xb3ip  p3ip s3ip t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa capbank cnom=4.97p   ; C3
-Xb3in  p3in s3in t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa capbank cnom=4.97p
-Xb3qp  p3qp s3qp t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa capbank cnom=4.97p
-Xb3qn  p3qn s3qn t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa capbank cnom=4.97p
+Xb1ip  p1ip s1ip t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa capbank_i1   ; C1, 4.4% more in the slices
+Xb1in  p1in s1in t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa capbank_i1
+Xb1qp  p1qp s1qp t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa capbank_i1
+Xb1qn  p1qn s1qn t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa capbank_i1
+Xb2ip  p2ip s2ip t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa capbank_i2   ; C2, 1.66 times the prototype's
+Xb2in  p2in s2in t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa capbank_i2
+Xb2qp  p2qp s2qp t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa capbank_i2
+Xb2qn  p2qn s2qn t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa capbank_i2
+Xb3ip  p3ip s3ip t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa capbank_i3   ; C3
+Xb3in  p3in s3in t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa capbank_i3
+Xb3qp  p3qp s3qp t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa capbank_i3
+Xb3qn  p3qn s3qn t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa capbank_i3
 
 * ----------------------------------------------------------------------------
 * I1 and Q1: 2 Vin - V1 - V2 and the cross term

@@ -33,8 +33,8 @@ XM6    outn xp   vdda vdda sky130_fd_pr__pfet_01v8_lvt w=96 l=0.35 nf=24 ad=13.9
 XM7    outp ibf  vssa vssa sky130_fd_pr__nfet_01v8 w=140 l=1 nf=28 ad=20.3 as=21.8 pd=148 ps=159       ; 35x, 700 uA, IM3 at the band edge
 XM8    outn ibf  vssa vssa sky130_fd_pr__nfet_01v8 w=140 l=1 nf=28 ad=20.3 as=21.8 pd=148 ps=159       ; matched to XM7
 
-XRzp   xn   zp   vssa sky130_fd_pr__res_high_po w=1.41 l=2.00                                      ; 740 Ohm, zero lifts the phase margin at code 0
-XRzn   xp   zn   vssa sky130_fd_pr__res_high_po w=1.41 l=2.00
+XRzp   xn   zp   vssa sky130_fd_pr__res_high_po w=1.41 l=4.00                                      ; 1.19 kOhm, zero lifts the phase margin at code 0 with the banks' plate and vg wiring
+XRzn   xp   zn   vssa sky130_fd_pr__res_high_po w=1.41 l=4.00
 XCcp   outp zp   sky130_fd_pr__cap_mim_m3_1 w=16.8 l=16.8                                           ; Cc 0.57 pF, wt near 250 MHz in place
 XCcn   outn zn   sky130_fd_pr__cap_mim_m3_1 w=16.8 l=16.8
 

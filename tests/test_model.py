@@ -130,6 +130,43 @@ def test_switch_resistance_adds_to_the_zero():
         model.integrator_gain(joined, G, frequency), rel=1e-12)
 
 
+def test_plate_capacitance_lengthens_the_zero():
+    # Cp from the plate to ground behind Rc turns Rc C into Rc (C + Cp)
+    frequency = [6.4e6]
+    opamp = single_pole()
+    plate = model.Stage(capacitance=C, switch_resistance=0.0, zero_resistance=120.0, opamp=opamp,
+                        plate_capacitance=0.1 * C)
+    longer = model.Stage(capacitance=C, switch_resistance=0.0, zero_resistance=132.0, opamp=opamp)
+    assert model.integrator_gain(plate, G, frequency) == pytest.approx(
+        model.integrator_gain(longer, G, frequency), rel=1e-12)
+
+
+def test_plate_capacitance_shortens_the_matched_zero():
+    plain = model.Stage(capacitance=C, switch_resistance=0.0, zero_resistance=1.0, opamp=single_pole())
+    plate = replace(plain, plate_capacitance=0.25 * C)
+    assert model.matched_zero_resistance(plate, G) == pytest.approx(
+        model.matched_zero_resistance(plain, G) / 1.25, rel=1e-12)
+
+
+def test_plate_capacitance_branch_against_the_circuit():
+    # a nodal solve of out -Rc- plate -C- vg with Cp at the plate, against the model
+    omega = 2 * np.pi * 6.4e6
+    zero, plate_capacitance = 110.0, 0.3 * C
+    stage = model.Stage(capacitance=C, switch_resistance=0.0, zero_resistance=zero, opamp=single_pole(),
+                        plate_capacitance=plate_capacitance)
+    s = 1j * omega
+    plate = (1 / zero) / (1 / zero + s * plate_capacitance + s * C)
+    exact = plate * s * C
+    modelled = s * C / (1 + s * stage.series_resistance() * C)
+    assert abs(modelled / exact - 1) < 1e-3
+
+
+def test_negative_plate_capacitance_is_refused():
+    with pytest.raises(ValueError):
+        model.Stage(capacitance=C, switch_resistance=0.0, zero_resistance=100.0, opamp=single_pole(),
+                    plate_capacitance=-1e-15)
+
+
 def test_excess_phase_of_a_known_pole():
     opamp = model.Opamp(a0=1e6, wt=WT, p2=2 * np.pi * 100e6)
     assert opamp.excess_phase_deg(10e6) == pytest.approx(np.degrees(np.arctan(0.1)), abs=1e-9)

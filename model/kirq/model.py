@@ -149,8 +149,7 @@ def integrator_gain(stage, conductance, frequency):
     is an ideal integrator of capacitance C + G/wt.
     """
     s = 2j * np.pi * np.atleast_1d(np.asarray(frequency, dtype=float))
-    series = stage.zero_resistance + stage.switch_resistance
-    branch = s * stage.capacitance / (1 + s * series * stage.capacitance)
+    branch = s * stage.capacitance / (1 + s * stage.series_resistance() * stage.capacitance)
     summing = stage.summing_conductance + s * stage.summing_capacitance
     inverse = stage.opamp.inverse_gain(s)
     return -conductance / (branch + (conductance + branch + summing) * inverse)
@@ -161,15 +160,15 @@ def matched_zero_resistance(stage, conductance):
 
     With 1/A = (1/a0 + s/wt)(1 + s/p2), the s^2 term of
     Y + (G + Y + Ys)/A holds (C + Cs)/wt from the bank and the summing node,
-    (G + Gs)/(wt p2) from the second pole and -(Rc + Rsw) C^2 (1 + 1/a0) from
-    the zero. Rc = 1/(C wt) clears only the first part.
+    (G + Gs)/(wt p2) from the second pole and -(Rc (C + Cp)/C + Rsw) C^2
+    (1 + 1/a0) from the zero. Rc = 1/(C wt) clears only the first part.
     """
     opamp = stage.opamp
     capacitance = stage.capacitance
     term = ((conductance + stage.summing_conductance) / (opamp.wt * opamp.p2)
             + (capacitance + stage.summing_capacitance) * (1 / opamp.wt + 1 / (opamp.a0 * opamp.p2)))
     series = term / (capacitance ** 2 * (1 + 1 / opamp.a0))
-    return float(series - stage.switch_resistance)
+    return float((series - stage.switch_resistance) / stage.plate_scale())
 
 
 # ----------------------------------------------------------------------------
@@ -181,7 +180,8 @@ class Stage:
 
     The summing node's own admittance (op-amp input, bank and wire) is
     summing_conductance + s summing_capacitance, and noise is the op-amp's
-    differential input noise density at the band centre.
+    differential input noise density at the band centre. plate_capacitance
+    is the plate's own capacitance to ground, between Rc and the bank.
     """
     capacitance: float
     switch_resistance: float
@@ -190,6 +190,18 @@ class Stage:
     summing_capacitance: float = 0.0
     summing_conductance: float = 0.0
     noise: float = 0.0
+    plate_capacitance: float = 0.0
+
+    # With the output an ideal source and the summing node at ground, the
+    # branch from the output through Rc, the plate's Cp to ground and the bank
+    # passes s C / (1 + s (Rc (C + Cp) + Rsw C) + s^2 Rc Cp Rsw C). The s^2
+    # part is under 1e-4 of the s part in band, so Rc counts (C + Cp)/C times.
+    def plate_scale(self):
+        return 1 + self.plate_capacitance / self.capacitance
+
+    def series_resistance(self, zero_error=0.0):
+        """Rc and switches as the one series resistance of the branch."""
+        return self.zero_resistance * (1 + zero_error) * self.plate_scale() + self.switch_resistance
 
     # The bank's transfer admittance is that of a T with small grounded
     # parasitics, so with every branch open its series part can read a
@@ -197,15 +209,15 @@ class Stage:
     # stay positive.
     def __post_init__(self):
         for name in ("capacitance", "zero_resistance", "noise", "switch_resistance",
-                     "summing_capacitance", "summing_conductance"):
+                     "summing_capacitance", "summing_conductance", "plate_capacitance"):
             value = getattr(self, name)
             if not np.isfinite(value):
                 raise ValueError(f"stage {name} is {value}")
         for name in ("capacitance", "zero_resistance"):
             if getattr(self, name) <= 0:
                 raise ValueError(f"stage {name} is {getattr(self, name)}")
-        if self.noise < 0 or self.summing_capacitance < 0:
-            raise ValueError("stage noise and summing capacitance must not be negative")
+        if self.noise < 0 or self.summing_capacitance < 0 or self.plate_capacitance < 0:
+            raise ValueError("stage noise, summing and plate capacitance must not be negative")
         if self.zero_resistance + self.switch_resistance <= 0:
             raise ValueError(f"stage switch_resistance {self.switch_resistance} cancels Rc")
 
@@ -343,8 +355,7 @@ class Filter:
         columns = []
         for node, stage in enumerate(self.stages()):
             capacitance = stage.capacitance * (1 + self.die.capacitance[node])
-            series = (stage.zero_resistance * (1 + self.die.zero[node])
-                      + stage.switch_resistance)
+            series = stage.series_resistance(self.die.zero[node])
             columns.append(s * capacitance / (1 + s * series * capacitance))
         return np.stack(columns, axis=1)
 

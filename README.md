@@ -33,7 +33,7 @@ The blocks are listed in the following table, one hand-written SPICE subcircuit 
 | kirqtrimfilter | spice/kirqtrimfilter.spice | six integrators with their twelve capacitor banks, input banks and slices, ladder, cross and Riso resistors, biases, drivers |
 | trim_ctrl | rtl/trim_ctrl.sv | code register reset to 10 and written only while cal_en is high, cal_req synchroniser to cal_en, gain register written at any time and decoded into three thermometer enables, rst_n released through a two-flop synchroniser |
 
-The op-amp, bias_tuned, bias_fixed, vcm_gen, trim_driver, input_bank and test_switch are drawn by Magic Tcl scripts from the kit's device generators, each with a sign-off configuration of its own (DRC, LVS and one row on the block alone), and every filter bench simulates their extracted netlists (capacitance only, parallel fingers merged by `layout/merge.tcl`). The three capacitor banks and the gain slices are drawn as well and pass their own sign-off, but the filter benches still simulate their schematics, because with the extracted banks the model missed its row (`doc/failures.rst`, 10.5, and `signoff/pending`). The integrators and the top level's resistors stay schematic. The drawn capacitors and Rs0 are 3% under their design values, so that code 0 still reaches the RC-high corners at 125 C, and the typical corner trims to code 11.
+Every leaf block is drawn by a Magic Tcl script from the kit's device generators: the op-amp, bias_tuned, bias_fixed, vcm_gen, trim_driver, input_bank, test_switch, the three capacitor banks (capbank_i1 to capbank_i3, one cell a stage) and gain_slice. Each has a sign-off configuration of its own (DRC, LVS and one row on the block alone), and every filter bench simulates their extracted netlists (capacitance only, parallel fingers merged by `layout/merge.tcl`). The integrators and the top level's resistors stay schematic, with estimated wire loads. The drawn capacitors and Rs0 are 3% under their design values, so that code 0 still reaches the RC-high corners at 125 C, and the typical corner trims to code 10.
 
 ## 2. Results
 
@@ -147,7 +147,7 @@ The supply rejection falls by 9 dB and stays 50 dB above the specification's 35 
 
 The op-amp is drawn mirrored about one axis, wiring included, with every matched pair interleaved, its dummies inside its own ring and its output and supply paths under 2 Ohm of metal, so extraction now costs the supply rejection about 124 dB of the schematic's 219 dB instead of 174 dB. Over the 20 mismatch samples the supply rejection is 37.7 dB, set by random device mismatch, against 41.5 dB before the leaf blocks were drawn. The extracted op-amp gives 3 dB more IM3 than its schematic, but the second stages were sized on the extracted one. `make layout-records` gives the drawn op-amp a threshold gradient of 1 mV across its width or height (`doc/layout_gradient.rst`), and puts the port resistance of its resistive extraction in series with its capacitance-only netlist (`doc/layout_rc.rst`), because the resistive netlist itself is too large for the filter benches.
 
-Each Rc is sized to clear the whole s^2 term of its integrator: the bank's C/wt, the summing node's own capacitance against wt (0.6 to 0.8 pF, mostly the op-amp's Miller input, and at I1 0.27 to 0.57 pF more from the input banks and slices) and the op-amp's second pole. With Rc = 1/(C wt) alone the passband rose by about 0.7 dB from 5.4 to 7.4 MHz, most of its ripple (`doc/failures.rst`, 1.15). The trim bench prints that tilt, and the model bench prints each Rc against the value that clears the term (`zero_match`). Without that peaking the op-amps' finite gain (about 41 dB in place) lowers the passband gain to about -1.2 dB, and the trim aims at the ratio of the built filter centred at 6.4 MHz, 13.0 dB, rather than the prototype's 13.8 dB (`make trim-target`).
+Each Rc is sized to clear the whole s^2 term of its integrator: the bank's C/wt, the summing node's own capacitance against wt (0.6 to 0.8 pF, mostly the op-amp's Miller input, about 0.3 pF of bank wiring, and at I1 0.27 to 0.57 pF more from the input banks and slices) and the op-amp's second pole. The plate's own capacitance to ground between Rc and the bank (0.2 pF of bottom plate and about 0.1 pF for each open branch in the drawn banks) makes Rc count (C + Cp)/C times, and the model takes it from its bank bench (`doc/failures.rst`, 10.5). With Rc = 1/(C wt) alone the passband rose by about 0.7 dB from 5.4 to 7.4 MHz, most of its ripple (`doc/failures.rst`, 1.15). The trim bench prints that tilt, and the model bench prints each Rc against the value that clears the term (`zero_match`). Without that peaking the op-amps' finite gain (about 41 dB in place) lowers the passband gain to about -1.2 dB, and the trim aims at the ratio of the built filter centred at 6.4 MHz, 13.0 dB, rather than the prototype's 13.8 dB (`make trim-target`).
 
 The common-mode loop was reshaped at the pole of its load mirror: the CMFB diode carries as much current as each load, the degeneration is halved to keep the loop gain, and the sense capacitors are 210 fF. Every crossing of the ranges in `make crossings` (`doc/crossings.rst`) now trims within 1.1% of 6.4 MHz and keeps at least 53 deg and 11.0 dB in common mode, 65 deg and 12.9 dB in differential mode, and 55 mV of tail margin, and its gain steps stay within 0.15 dB of 6.02 dB.
 
