@@ -17,9 +17,9 @@ set wshort 8.0
 # which keep the vg bus clear of the widths at which draw.tcl's via rows
 # overhang it
 set sizes {
-    capbank_i1 {7.52  5.30  2.65  {vg - mid}}
-    capbank_i2 {8.27  6.38  3.19  {vg - - mid}}
-    capbank_i3 {7.73  5.59  2.80  {vg - mid}}
+    capbank_i1 {7.42  5.16  2.58  {vg - mid}}
+    capbank_i2 {8.16  6.22  3.11  {vg - - mid}}
+    capbank_i3 {7.64  5.46  2.73  {vg - mid}}
 }
 lassign [dict get $sizes $cell] unit wn wp pslots
 

@@ -122,15 +122,17 @@ XQ0  mid0 t0  plate vdda sky130_fd_pr__pfet_01v8_lvt w={wshort} l={lshort} nf=1
 * Drawn sizes
 * ----------------------------------------------------------------------------
 * Each stage's bank is a drawn cell of its own, with cnom of its stage and
-* the drawn fixed part.
+* the drawn fixed part. The drawn banks read about 2% above cnom at code 10
+* with their wiring, so cnom is one code (2.5%) under the design value of
+* each stage, which keeps code 0 within reach of RC-high at 125 C.
 .subckt capbank_i1 plate vg t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa
-Xbank plate vg t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa capbank cnom=4.71p nfix=28
+Xbank plate vg t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa capbank cnom=4.59p nfix=28
 .ends capbank_i1
 
 .subckt capbank_i2 plate vg t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa
-Xbank plate vg t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa capbank cnom=5.67p nfix=28
+Xbank plate vg t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa capbank cnom=5.53p nfix=28
 .ends capbank_i2
 
 .subckt capbank_i3 plate vg t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa
-Xbank plate vg t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa capbank cnom=4.97p nfix=28
+Xbank plate vg t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa capbank cnom=4.85p nfix=28
 .ends capbank_i3

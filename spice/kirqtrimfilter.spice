@@ -34,12 +34,12 @@
 * banks in place, and Rc is matched at code 10 and tt. I3 needs the most,
 * because its output also drives Riso and the pin load.
 
-Xi1i s1ip s1in o1ip o1in p1ip p1in vcm ibt1 ibf1 vdda vssa integrator lrc=1.51 ; Rc 159 Ohm, 4.4% of C1 in the slices
-Xi2i s2ip s2in o2ip o2in p2ip p2in vcm ibt2 ibf2 vdda vssa integrator lrc=1.08 ; Rc 134 Ohm, I2 scaled down by 1.66
-Xi3i s3ip s3in o3ip o3in p3ip p3in vcm ibt3 ibf3 vdda vssa integrator lrc=1.99 ; Rc 186 Ohm
-Xi1q s1qp s1qn o1qp o1qn p1qp p1qn vcm ibt4 ibf4 vdda vssa integrator lrc=1.51
-Xi2q s2qp s2qn o2qp o2qn p2qp p2qn vcm ibt5 ibf5 vdda vssa integrator lrc=1.08
-Xi3q s3qp s3qn o3qp o3qn p3qp p3qn vcm ibt6 ibf6 vdda vssa integrator lrc=1.99
+Xi1i s1ip s1in o1ip o1in p1ip p1in vcm ibt1 ibf1 vdda vssa integrator lrc=1.74 ; Rc 172 Ohm, 4.4% of C1 in the slices
+Xi2i s2ip s2in o2ip o2in p2ip p2in vcm ibt2 ibf2 vdda vssa integrator lrc=1.25 ; Rc 144 Ohm, I2 scaled down by 1.66
+Xi3i s3ip s3in o3ip o3in p3ip p3in vcm ibt3 ibf3 vdda vssa integrator lrc=2.25 ; Rc 200 Ohm
+Xi1q s1qp s1qn o1qp o1qn p1qp p1qn vcm ibt4 ibf4 vdda vssa integrator lrc=1.74
+Xi2q s2qp s2qn o2qp o2qn p2qp p2qn vcm ibt5 ibf5 vdda vssa integrator lrc=1.25
+Xi3q s3qp s3qn o3qp o3qn p3qp p3qn vcm ibt6 ibf6 vdda vssa integrator lrc=2.25
 
 * one bank between each plate and its summing node
 Xb1ip  p1ip s1ip t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdda vssa capbank_i1   ; C1, 4.4% more in the slices
