@@ -1,4 +1,4 @@
-.. Written by benches/crossings.py (make crossings) at 2da86d4; do not edit.
+.. Written by benches/crossings.py (make crossings) at 5dbe373; do not edit.
 
 .. list-table:: Worst figures at each crossing, from make crossings
    :header-rows: 1
@@ -24,191 +24,191 @@
      - centre_within_2pct
    * - ss:high:125:1.62
      - 0
-     - 6.468
-     - 1.057
-     - 0.5501
-     - 60.64
-     - -1.496
-     - 0.02104
-     - 1.445
-     - 0.6459
-     - 60.3
-     - 21.34
-     - 69.13
-     - 59.49
-     - 13.33
-     - 14.78
+     - 6.326
+     - -1.157
+     - 0.7979
+     - 60.23
+     - -1.875
+     - 0.04619
+     - 1.157
+     - 0.7979
+     - 60.06
+     - 21.95
+     - 65.87
+     - 61.3
+     - 14.86
+     - 17.14
      - 66.62
-     - 0.7829
+     - 0.8245
      - yes
    * - ff:high:125:1.62
-     - 0
-     - 6.343
-     - -0.8977
-     - 0.5259
-     - 60.37
-     - -1.638
-     - 0.08592
-     - 0.8977
-     - 0.5526
-     - 59.95
-     - 21.48
-     - 68.79
-     - 64.72
-     - 13.61
-     - 14.8
-     - 107.8
-     - 0.7132
-     - yes
+     - -
+     - -
+     - -
+     - -
+     - -
+     - -
+     - -
+     - -
+     - -
+     - -
+     - -
+     - -
+     - -
+     - -
+     - -
+     - -
+     - -
+     - trim failed: trim bench failed at ff:high:125:1.62: error: trim code 0 ends +3.29 dB from the 13.00 dB target; beyond 2.5 dB
    * - ff:low:125:1.62
-     - 21
-     - 6.393
-     - -0.1128
-     - 0.5447
-     - 60.85
-     - -1.117
-     - 0.1408
-     - 0.3352
-     - 0.5447
-     - 60.57
-     - 21.21
-     - 66.74
-     - 53.45
-     - 13.28
-     - 11.07
+     - 20
+     - 6.433
+     - 0.523
+     - 0.5933
+     - 60.8
+     - -0.9367
+     - 0.1409
+     - 0.523
+     - 0.5933
+     - 60.55
+     - 21.41
+     - 60.23
+     - 55.09
+     - 15.35
+     - 13.23
      - 73.07
-     - 0.7123
+     - 0.7616
      - yes
    * - ss:low:-40:1.62
      - 26
-     - 6.439
-     - 0.6039
-     - 0.4756
-     - 60.8
-     - -1.376
-     - 0.06562
-     - 0.6038
-     - 0.4756
-     - 60.65
-     - 15.26
-     - 65.56
-     - 55.87
-     - 13.19
-     - 14.16
+     - 6.366
+     - -0.5264
+     - 0.5644
+     - 60.92
+     - -1.105
+     - 0.08756
+     - 0.8773
+     - 0.5644
+     - 60.86
+     - 15.59
+     - 61.71
+     - 57.74
+     - 14.13
+     - 16.75
      - 55.37
-     - 0.8175
+     - 0.8351
      - yes
    * - ff:high:125:1.98
-     - 0
-     - 6.346
-     - -0.8498
-     - 0.6012
-     - 60.33
-     - -1.675
-     - 0.08547
-     - 0.8499
-     - 0.6012
-     - 59.9
-     - 21.27
-     - 68.97
-     - 69.97
-     - 12.91
-     - 17.19
-     - 252.4
-     - 0.614
-     - yes
+     - -
+     - -
+     - -
+     - -
+     - -
+     - -
+     - -
+     - -
+     - -
+     - -
+     - -
+     - -
+     - -
+     - -
+     - -
+     - -
+     - -
+     - trim failed: trim bench failed at ff:high:125:1.98: error: trim code 0 ends +3.16 dB from the 13.00 dB target; beyond 2.5 dB
    * - tt:high:125:1.8
      - 0
-     - 6.417
-     - 0.2587
-     - 0.5572
-     - 60.61
-     - -1.438
-     - 0.02385
-     - 0.6587
-     - 0.5668
-     - 60.29
-     - 21.13
-     - 68.72
-     - 66.54
-     - 13.1
-     - 16.01
+     - 6.274
+     - -1.962
+     - 1.069
+     - 60.22
+     - -1.825
+     - 0.04039
+     - 1.962
+     - 1.069
+     - 59.98
+     - 21.73
+     - 63.15
+     - 67.85
+     - 14.89
+     - 18.56
      - 154.5
-     - 0.6599
+     - 0.7013
      - yes
    * - tt:nom:27:1.98:1.62
-     - 11
-     - 6.391
-     - -0.1413
-     - 0.4412
-     - 60.88
-     - -1.211
-     - 0.03528
-     - 0.1413
-     - 0.4412
-     - 60.66
-     - 17.4
-     - 67.34
-     - 65.98
-     - 13.25
-     - 16.86
+     - 10
+     - 6.42
+     - 0.3102
+     - 0.4371
+     - 60.8
+     - -1.094
+     - 0.04206
+     - 0.3102
+     - 0.4371
+     - 60.64
+     - 17.59
+     - 60.24
+     - 66.83
+     - 15.74
+     - 18.94
      - 229.9
-     - 0.5256
+     - 0.5457
      - yes
    * - tt:nom:27:1.62:1.98
-     - 11
-     - 6.381
-     - -0.2916
-     - 0.4433
-     - 60.9
-     - -1.209
-     - 0.04953
-     - 0.3039
-     - 0.4433
-     - 60.68
-     - 17.69
-     - 67.59
-     - 59.59
-     - 13.23
-     - 14.67
+     - 10
+     - 6.411
+     - 0.167
+     - 0.4603
+     - 60.76
+     - -1.089
+     - 0.05151
+     - 0.167
+     - 0.4603
+     - 60.61
+     - 17.91
+     - 61.94
+     - 61.06
+     - 14.97
+     - 17.46
      - 85.98
-     - 0.6685
+     - 0.6868
      - yes
    * - ss:high:-40:1.98:1.62
-     - 3
-     - 6.411
-     - 0.1698
-     - 0.5587
-     - 60.75
-     - -1.376
-     - 0.01807
-     - 0.48
-     - 0.5587
-     - 60.54
-     - 14.98
-     - 70.86
-     - 69.14
-     - 13.71
-     - 19.37
+     - 2
+     - 6.451
+     - 0.8017
+     - 0.6075
+     - 60.44
+     - -1.466
+     - 0.03196
+     - 1.047
+     - 0.6075
+     - 60.18
+     - 15.18
+     - 65.18
+     - 70.14
+     - 15.61
+     - 21.69
      - 222.5
-     - 0.5638
+     - 0.5746
      - yes
    * - ff:low:125:1.62:1.98
-     - 21
-     - 6.393
-     - -0.1128
-     - 0.5447
-     - 60.85
-     - -1.117
-     - 0.1408
-     - 0.3352
-     - 0.5447
-     - 60.57
-     - 21.21
-     - 66.74
-     - 53.45
-     - 13.28
-     - 11.07
+     - 20
+     - 6.433
+     - 0.523
+     - 0.5933
+     - 60.8
+     - -0.9367
+     - 0.1409
+     - 0.523
+     - 0.5933
+     - 60.55
+     - 21.41
+     - 60.23
+     - 55.09
+     - 15.35
+     - 13.23
      - 73.07
-     - 0.7123
+     - 0.7616
      - yes

@@ -198,7 +198,7 @@ runs it through trim_ctrl co-simulated in Icarus.
      - two rising edges of clk
 
 The target is the ratio of the built filter when it is centred at 6.4 MHz,
-which the model gives as 12.88 to 13.03 dB over the three corners. The ideal
+which the model gives as 12.69 to 13.02 dB over the three corners. The ideal
 prototype reads 13.8 dB, and aiming at it would leave every trim about 0.6%
 low.
 
@@ -383,10 +383,10 @@ model, the logic or the flow.
 The error and noise model (``model/kirq/model.py``) takes every parameter from
 block testbenches at the corner (``benches/model_blocks.spice``): the in-place
 gain of each integrator's op-amp, fitted as A(s) = a0 / ((1 + s a0/wt)(1 +
-s/p2)), each bank's capacitance and switch resistance, each resistor geometry,
-the summing node's own admittance, and the op-amp's input noise from
-``.noise``. The model bench compares it with the transistor filter at the
-model's own trim code, and the two agree within 0.3 dB over the passband at
+s/p2)), each bank's capacitance and switch resistance, the plate's own
+capacitance to ground between Rc and the bank, each resistor geometry, the
+summing node's own admittance, and the op-amp's input noise from ``.noise``. The model bench compares it with the transistor filter at the
+model's own trim code, and the two agree within 0.36 dB over the passband at
 every corner (section 5.1). The records below come from the model alone,
 through ``make model-records``, and are too long for sign-off.
 
@@ -452,10 +452,10 @@ code 10 the centre is still set by the capacitors, but wt no longer follows
 At 6.4 MHz every summing node reaches the output as the input does, so each
 resistor's noise current counts in full. ngspice has no periodic noise
 analysis, so the figures are estimates from ``.noise`` with the code and the
-test switches static. The trim bench measures 104 to 135 nV/rtHz referred to
+test switches static. The trim bench measures 107 to 137 nV/rtHz referred to
 the input over the corners at 0 dB, and the model gives the same at the same
-codes (section 5.1). The op-amps and the cross resistors set it, at about 48%
-and 38% of the noise power at tt, while the 20 kOhm input resistors give only
+codes (section 5.1). The op-amps and the cross resistors set it, at about 50%
+and 36% of the noise power at tt, while the 20 kOhm input resistors give only
 18 nV/rtHz. The stretch row of 30 nV/rtHz is therefore out of reach at 0 dB
 and is printed as unmet. The noise after the input resistor is divided by the
 gain, so the row is met at the +18 dB step at every corner, while +12 dB stays
@@ -490,15 +490,17 @@ and the two ladder resistors that I2 drives (24.1 kOhm) are 1.66 times lower,
 so the currents into every summing node are unchanged. The
 capacitors are designed smaller than the prototype by Gp/wt, so that the
 integrators with finite wt act as ideal ones with the prototype capacitance,
-and they are drawn a further 3% smaller, with Rs0, so that code 0 still
-reaches the RC-high corners at 125 C. Rc clears the whole s^2 term of its
+and they are designed a further 3% smaller, with Rs0, so that code 0 still
+reaches the RC-high corners at 125 C. The drawn banks read about 2% above
+their cnom at code 10 with their wiring, so each cnom is one code (2.5%)
+smaller again (design failure 10.9), and the table gives cnom. Rc clears the whole s^2 term of its
 integrator, Rc (C + Cp) C (1 + 1/a0) = (C + Cs)/wt + (G + Gs)/(wt p2) + (C + Cs)/(a0 p2),
 where Cs and Gs are the summing node's own admittance, Cp the plate's own
 capacitance to ground between Rc and the bank, and p2 the op-amp's second
 pole in place. Rc = 1/(C wt) alone would leave the passband tilted up by
 about 0.7 dB. The values come from the model bench's block values of the
 drawn op-amp and banks at tt, whose ``zero_match`` (Rc over its matched
-value) is 0.998 to 1.000 there (``signoff sim`` of the model bench with the
+value) is 0.999 to 1.004 there (``signoff sim`` of the model bench with the
 drawn banks, at the commit that put them in the filter).
 
 .. list-table::
@@ -512,20 +514,20 @@ drawn banks, at the commit that put them in the filter).
      - Summing-node conductance (mS)
    * - I1
      - 5.29
-     - 4.93 (4.71 and 0.22 in the slices)
-     - 159
+     - 4.81 (4.59 and 0.22 in the slices)
+     - 172
      - 4.70
      - 0.329 at 0 dB
    * - I2
      - 6.04
-     - 5.67
-     - 134
+     - 5.53
+     - 144
      - 4.12
      - 0.293
    * - I3
      - 5.29
-     - 4.97
-     - 186
+     - 4.85
+     - 200
      - 4.70
      - 0.279
 
@@ -625,7 +627,7 @@ netlists. The blocks are listed in the following table.
      - 8355
      - off leakage into each summing node, at most 1 nA
 
-The three capacitor banks (capbank_i1 to capbank_i3, 38559 to 43860 um2)
+The three capacitor banks (capbank_i1 to capbank_i3, 37884 to 43058 um2)
 are drawn on a common-centroid array of MIM units with a ring of dummy units,
 every bottom plate on the plate side, and the gain slices (4316 um2) the same
 way. The channel buses that carry each branch to its switches run between
@@ -636,7 +638,7 @@ bench simulates them extracted. The drawn banks hold 0.2 pF of bottom plate
 and about 0.1 pF for each open branch on the plate, which the model takes
 from its bank bench (design failure 10.5), and 0.26 to 0.28 pF of wiring on
 vg. The first limit tried for the code law was 0.5%, which the drawn banks
-miss (0.74 to 0.76% at worst over the corners). The 1% limit keeps the law
+miss (0.75 to 0.78% at worst over the corners). The 1% limit keeps the law
 monotonic and costs less than half a code of range. Their layouts are drawn by ``doc/layout_png.py``
 into ``doc/figures`` (``capbank_i1_layout.png`` to ``capbank_i3_layout.png``
 and ``gain_slice_layout.png``).

@@ -9,7 +9,7 @@ revised plan V1 to V4, and L7 was found while building the co-simulated trim.
 M1 to M7 were found while building the model, the logic bench and the flow.
 A review of the signed-off design added S1 to S12, and a review of the plan
 for the repairs and the gain steps G1 to G7. G5 belongs to the 16 MHz mode,
-which is not built. B1 to B3 were found when the drawn capacitor banks went
+which is not built. B1 to B4 were found when the drawn capacitor banks went
 into the filter benches.
 Each finding below is kept with its failing case, its severity, the fix taken
 and the bench, row or test that covers it.
@@ -450,6 +450,12 @@ The findings of both readings are listed in the following table.
      - Each open-branch short is a transmission gate of two 8 um halves
        (design failure 10.8).
      - linearity bench with the banks extracted (``intermodulation``)
+   * - B4
+     - The drawn banks read about 2% above their cnom, so the trim fails at
+       ff with res and cap high at 125 C (code 0 ends 3.3 dB from target).
+     - major
+     - Each bank's cnom is one code smaller (design failure 10.9).
+     - ``make crossings`` (every crossing trims); trim bench at tt (code 11)
 
 2. Found sound
 ==============

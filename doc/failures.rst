@@ -649,3 +649,17 @@ gates the drawn banks read -64.7 dBc at tt but -53.5 dBc at slow_cold (code
 L 0.15 um with a PMOS of L 0.35 um, both 8 um, read -56.2 dBc. The halves are
 8 um at L 0.5 um, and the whole run gives -61.6 dBc at slow_cold, -63.6 at tt
 and -64.8 at fast_hot.
+
+10.9 Trim out of range at RC-high and 125 C
+-------------------------------------------
+
+``make crossings`` on the drawn banks found that the trim failed at ff with
+res and cap high at 125 C, at both supplies. Code 0 ended 3.3 dB from the
+target against the 2.5 dB that the search accepts, and tt with res and cap
+high at 125 C trimmed to code 0 at 6.274 MHz. The drawn banks read about 2%
+above their cnom at code 10 with their wiring, and the typical corner had
+moved from code 11 to code 10, so the 3% of range that the design keeps
+below its values was gone. Each bank's cnom is now one code (2.5%) smaller
+(4.59, 5.53 and 4.85 pF), the typical corner trims to code 11 again, and Rc
+was matched again at code 11. The two failing crossings then trim to code 0
+at 6.339 and 6.340 MHz.

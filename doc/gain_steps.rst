@@ -1,6 +1,6 @@
 .. Written by doc/results.py (make results) from the sign-off run; do not edit.
 
-.. list-table:: Gain steps from ``signoff run signoff/kirqtrimfilter.toml`` at commit 8309766, 2026-12-22
+.. list-table:: Gain steps from ``signoff run signoff/kirqtrimfilter.toml`` at commit 5dbe373, 2026-12-23
    :header-rows: 1
 
    * - Parameter
@@ -11,163 +11,163 @@
      - Unit
    * - Gain at 6.4 MHz
      - +0 dB
-     - -1.742
-     - -1.147
-     - -1.075
+     - -1.851
+     - -1.06
+     - -1.007
      - dB
    * - Gain at 6.4 MHz
      - +6 dB
-     - 4.297
-     - 4.845
-     - 4.901
+     - 4.187
+     - 4.916
+     - 4.958
      - dB
    * - Gain at 6.4 MHz
      - +12 dB
-     - 10.36
-     - 10.84
-     - 10.86
+     - 10.25
+     - 10.9
+     - 10.91
      - dB
    * - Gain at 6.4 MHz
      - +18 dB
-     - 16.44
-     - 16.82
-     - 16.82
+     - 16.34
+     - 16.87
+     - 16.87
      - dB
    * - Step from the step below
      - +6 dB
-     - 5.977
-     - 5.991
-     - 6.039
+     - 5.965
+     - 5.976
+     - 6.038
      - dB
    * - Step from the step below
      - +12 dB
-     - 5.958
-     - 5.993
-     - 6.067
+     - 5.952
+     - 5.983
+     - 6.064
      - dB
    * - Step from the step below
      - +18 dB
-     - 5.905
-     - 5.979
-     - 6.079
+     - 5.907
+     - 5.975
+     - 6.084
      - dB
    * - Input resistance per side at 6.4 MHz
      - +0 dB
      - 17.05
      - 18.11
-     - 19.52
+     - 19.54
      - kOhm
    * - Input resistance per side at 6.4 MHz
      - +6 dB
-     - 9.053
-     - 9.876
-     - 11.12
+     - 9.044
+     - 9.882
+     - 11.11
      - kOhm
    * - Input resistance per side at 6.4 MHz
      - +12 dB
-     - 4.545
-     - 4.977
-     - 5.659
+     - 4.535
+     - 4.982
+     - 5.629
      - kOhm
    * - Input resistance per side at 6.4 MHz
      - +18 dB
-     - 2.204
-     - 2.392
-     - 2.717
+     - 2.192
+     - 2.393
+     - 2.679
      - kOhm
    * - Largest wanted input, 0.6 V at every integrator
      - +0 dB
-     - 0.6
-     - 0.6342
-     - 0.6342
+     - 0.631
+     - 0.6314
+     - 0.6427
      - V pk-pk
    * - Largest wanted input, 0.6 V at every integrator
      - +6 dB
-     - 0.3015
-     - 0.3181
-     - 0.3181
+     - 0.3173
+     - 0.3173
+     - 0.3209
      - V pk-pk
    * - Largest wanted input, 0.6 V at every integrator
      - +12 dB
-     - 0.1517
-     - 0.1594
-     - 0.1594
+     - 0.1593
+     - 0.1593
+     - 0.16
      - V pk-pk
    * - Largest wanted input, 0.6 V at every integrator
      - +18 dB
-     - 0.07612
-     - 0.07982
-     - 0.07982
+     - 0.07991
+     - 0.08007
+     - 0.08107
      - V pk-pk
    * - Largest image input, 0.6 V at every integrator
      - +0 dB
-     - 4.686
-     - 4.694
-     - 4.908
+     - 4.675
+     - 4.697
+     - 4.888
      - V pk-pk
    * - Largest image input, 0.6 V at every integrator
      - +6 dB
-     - 2.345
-     - 2.347
-     - 2.445
+     - 2.34
+     - 2.349
+     - 2.432
      - V pk-pk
    * - Largest image input, 0.6 V at every integrator
      - +12 dB
-     - 1.171
-     - 1.171
-     - 1.212
+     - 1.17
+     - 1.172
+     - 1.205
      - V pk-pk
    * - Largest image input, 0.6 V at every integrator
      - +18 dB
-     - 0.5822
-     - 0.5822
-     - 0.5976
+     - 0.5821
+     - 0.5821
+     - 0.5933
      - V pk-pk
    * - Input-referred noise at 6.4 MHz
      - +0 dB
-     - 104.1
-     - 113.8
-     - 134.8
+     - 106.6
+     - 115.9
+     - 136.5
      - nV/rtHz
    * - Input-referred noise at 6.4 MHz
      - +6 dB
-     - 53.35
-     - 58.67
-     - 69.56
+     - 54.51
+     - 59.72
+     - 70.44
      - nV/rtHz
    * - Input-referred noise at 6.4 MHz
      - +12 dB
-     - 28.01
-     - 31.12
-     - 37
+     - 28.52
+     - 31.63
+     - 37.4
      - nV/rtHz
    * - Input-referred noise at 6.4 MHz
      - +18 dB
-     - 15.51
-     - 17.5
-     - 20.93
+     - 15.71
+     - 17.71
+     - 21.07
      - nV/rtHz
    * - IM3, worst of mid-band and upper band edge
      - +0 dB
-     - -66.22
-     - -65.42
-     - -61.05
+     - -65.47
+     - -64.05
+     - -61.59
      - dBc
    * - IM3, worst of mid-band and upper band edge
      - +6 dB
-     - -66.16
-     - -65.33
-     - -61.26
+     - -65.46
+     - -64
+     - -62.38
      - dBc
    * - IM3, worst of mid-band and upper band edge
      - +12 dB
-     - -65.89
-     - -65.12
-     - -61.18
+     - -65.28
+     - -63.87
+     - -62.66
      - dBc
    * - IM3, worst of mid-band and upper band edge
      - +18 dB
-     - -65.43
-     - -64.69
-     - -60.85
+     - -64.82
+     - -63.59
+     - -62.28
      - dBc

@@ -1,4 +1,4 @@
-.. Written by benches/layout_records.py gradient (make layout-records) at f21329f; do not edit.
+.. Written by benches/layout_records.py gradient (make layout-records) at 5dbe373; do not edit.
 
 .. list-table:: Filter at tt with a threshold gradient across the drawn op-amp
    :header-rows: 1
@@ -10,20 +10,20 @@
      - irr_db
      - gain_db
    * - none
-     - 6.378
-     - 0.4384
-     - 94.5
-     - 60.7
-     - -1.482
+     - 6.416
+     - 0.4496
+     - 84.34
+     - 60.79
+     - -1.06
    * - 1 mV across x
-     - 6.378
-     - 0.4384
-     - 81.13
-     - 60.7
-     - -1.482
+     - 6.416
+     - 0.4496
+     - 77.13
+     - 60.79
+     - -1.06
    * - 1 mV across y
-     - 6.378
-     - 0.4364
-     - 94.57
-     - 60.7
-     - -1.479
+     - 6.416
+     - 0.4503
+     - 84.33
+     - 60.8
+     - -1.057

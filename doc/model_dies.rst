@@ -22,65 +22,65 @@ Each die draws the mismatch of ``doc/model_mismatch.rst``, and at tt also the gl
      - 0
      - 0
    * - Kept code
-     - 3 to 22
-     - 3 to 3
-     - 21 to 21
+     - 2 to 21
+     - 2 to 2
+     - 20 to 20
    * - Trim residual (dB), mean
-     - -0.00
-     - 0.11
-     - 0.06
+     - 0.04
+     - -0.79
+     - -0.60
    * - Trim residual (dB), sigma
-     - 0.86
-     - 0.16
-     - 0.16
+     - 0.89
+     - 0.14
+     - 0.14
    * - Trim residual (dB), worst
-     - -1.62
-     - 0.60
-     - 0.54
+     - 1.88
+     - -1.21
+     - -1.06
    * - Centre frequency (MHz), mean
-     - 6.4017
-     - 6.3946
-     - 6.3977
+     - 6.4009
+     - 6.4269
+     - 6.4346
    * - Centre frequency (MHz), sigma
-     - 0.0452
-     - 0.0095
+     - 0.0460
+     - 0.0094
      - 0.0095
    * - Centre frequency (MHz), worst
-     - 6.4917
-     - 6.3643
-     - 6.3674
+     - 6.3010
+     - 6.4569
+     - 6.4652
    * - Centre error (%), worst
-     - 1.43
-     - -0.56
-     - -0.51
+     - -1.55
+     - 0.89
+     - 1.02
    * - Dies with the centre outside 6.208 to 6.592 MHz
      - 0
      - 0
      - 0
    * - Passband ripple (dB), mean
-     - 0.474
-     - 0.568
-     - 0.490
+     - 0.491
+     - 0.656
+     - 0.511
    * - Passband ripple (dB), sigma
-     - 0.044
-     - 0.055
+     - 0.051
+     - 0.043
      - 0.031
    * - Passband ripple (dB), worst
-     - 0.671
-     - 0.765
-     - 0.601
+     - 0.803
+     - 0.807
+     - 0.621
    * - Dies with ripple above 1.5 dB
      - 0
      - 0
      - 0
    * - Image rejection (dB), mean
-     - 53.6
-     - 53.6
-     - 53.6
+     - 53.9
+     - 53.7
+     - 53.9
    * - Image rejection (dB), worst
-     - 44.2
-     - 44.2
-     - 44.2
+     - 44.0
+     - 44.0
+     - 44.0
    * - Dies with image rejection below 30 dB
      - 0
      - 0

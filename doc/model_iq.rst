@@ -1,6 +1,6 @@
 .. Written by benches/model_records.py (make model-records); do not edit.
 
-.. list-table:: Image rejection (dB) of the nominal die at tt and code 11 against the mixer's gain and phase imbalance, from the error model (make model-records)
+.. list-table:: Image rejection (dB) of the nominal die at tt and code 10 against the mixer's gain and phase imbalance, from the error model (make model-records)
    :header-rows: 1
 
    * - Gain imbalance (%)
@@ -10,13 +10,13 @@
      - 2 deg
      - 5 deg
    * - 0
-     - 61.2
+     - 61.1
      - 45.9
      - 40.5
      - 34.8
      - 27.1
    * - 0.5
-     - 49.5
+     - 49.4
      - 44.7
      - 40.2
      - 34.7
@@ -28,13 +28,13 @@
      - 34.5
      - 27.0
    * - 2
-     - 39.4
+     - 39.3
      - 38.7
      - 37.1
      - 33.6
      - 26.8
    * - 5
-     - 32.0
+     - 31.9
      - 31.8
      - 31.5
      - 30.2

@@ -44,52 +44,52 @@
      - 0.467
      - 0.330
    * - Rc of I1
-     - w=5.73 l=1.68
+     - w=5.73 l=1.51
      - 400 instances, 5 seeds
-     - 1.002
-     - 0.708
+     - 1.056
+     - 0.747
    * - Rc of I2
-     - w=5.73 l=1.25
+     - w=5.73 l=1.08
      - 400 instances, 5 seeds
-     - 1.193
-     - 0.843
+     - 1.271
+     - 0.899
    * - Rc of I3
-     - w=5.73 l=2.28
+     - w=5.73 l=1.99
      - 400 instances, 5 seeds
-     - 0.870
-     - 0.615
+     - 0.934
+     - 0.660
    * - Capacitor bank of I1
      - cnom=4.71p, code 10
      - 100 instances, 5 seeds
-     - 0.0105
-     - 0.0074
+     - 0.0091
+     - 0.0064
    * - Capacitor bank of I2
      - cnom=5.67p, code 10
      - 100 instances, 5 seeds
-     - 0.0085
-     - 0.0060
+     - 0.0091
+     - 0.0064
    * - Capacitor bank of I3
      - cnom=4.97p, code 10
      - 100 instances, 5 seeds
-     - 0.0103
+     - 0.0104
      - 0.0073
    * - Op-amp wt of I1 in place
      - code 10
      - 8 of 8 seeds
-     - 3.94
-     - 3.94
+     - 2.74
+     - 2.74
    * - Op-amp wt of I2 in place
      - code 10
      - 8 of 8 seeds
-     - 5.11
-     - 5.11
+     - 2.99
+     - 2.99
    * - Op-amp wt of I3 in place
      - code 10
      - 8 of 8 seeds
-     - 3.77
-     - 3.77
+     - 2.30
+     - 2.30
 
-The wt of the three stages are correlated over the seeds (coefficients 0.45 to 0.53), mostly through the shared bias, but every die draws the wt of each node on its own, which overstates the spread between the nodes.
+The wt of the three stages are correlated over the seeds (coefficients 0.10 to 0.43), mostly through the shared bias, but every die draws the wt of each node on its own, which overstates the spread between the nodes.
 
 .. list-table:: Global spread of the passives at tt, each kit corner taken as 3 sigma, from the error model (make model-records)
    :header-rows: 1
@@ -105,9 +105,9 @@ The wt of the three stages are correlated over the seeds (coefficients 0.45 to 0
      - 4.61
      - 4.91
    * - Capacitors (bank of I1, code 10)
-     - 1.1245
-     - 0.8825
-     - 4.15
-     - 3.92
+     - 1.1326
+     - 0.8775
+     - 4.42
+     - 4.08
 
 At tt every die draws one factor for all its resistors and, independently, another for all its capacitors from these split normal distributions. Its wt is scaled by 1/(R C) on the assumption that the constant-gm bias makes gm follow 1/R.

@@ -13,58 +13,58 @@
      - Retrimmed centre error (%)
      - Retrimmed ripple (dB)
    * - -40
+     - 10
+     - 6.5842
+     - +2.88
+     - 0.706
      - 11
-     - 6.5599
-     - +2.50
-     - 0.620
-     - 12
-     - 6.4054
-     - +0.08
-     - 0.457
+     - 6.4348
+     - +0.54
+     - 0.444
    * - 0
+     - 10
+     - 6.4837
+     - +1.31
+     - 0.472
      - 11
-     - 6.4602
-     - +0.94
-     - 0.457
-     - 11
-     - 6.4602
-     - +0.94
-     - 0.457
+     - 6.3366
+     - -0.99
+     - 0.448
    * - 27
-     - 11
-     - 6.3813
-     - -0.29
-     - 0.455
-     - 11
-     - 6.3813
-     - -0.29
-     - 0.455
+     - 10
+     - 6.4044
+     - +0.07
+     - 0.471
+     - 10
+     - 6.4044
+     - +0.07
+     - 0.471
    * - 50
-     - 11
-     - 6.3075
-     - -1.45
-     - 0.565
      - 10
-     - 6.4630
-     - +0.98
-     - 0.460
+     - 6.3300
+     - -1.09
+     - 0.483
+     - 10
+     - 6.3300
+     - -1.09
+     - 0.483
    * - 85
-     - 11
-     - 6.1836
-     - -3.38
-     - 1.538
      - 10
-     - 6.3362
-     - -1.00
-     - 0.467
-   * - 125
-     - 11
-     - 6.0275
-     - -5.82
-     - 4.159
+     - 6.2054
+     - -3.04
+     - 1.285
      - 9
-     - 6.3325
-     - -1.05
-     - 0.486
+     - 6.3654
+     - -0.54
+     - 0.474
+   * - 125
+     - 10
+     - 6.0481
+     - -5.50
+     - 3.725
+     - 8
+     - 6.3706
+     - -0.46
+     - 0.542
 
-With the code held, a line fitted over -40 to 125 C gives a centre drift of -0.0506% per degree, so the centre error of the held code reaches 1% after a change of 20 C.
+With the code held, a line fitted over -40 to 125 C gives a centre drift of -0.0510% per degree, so the centre error of the held code reaches 1% after a change of 20 C.

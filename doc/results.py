@@ -74,6 +74,8 @@ def netlist():
     drawn = [cell["name"] for cell in cells if cell.get("layout")]
     if not drawn:
         return "schematic"
+    if len(drawn) == len(cells):
+        return "every leaf block extracted, integrators and top level schematic"
     return "extracted " + " and ".join(drawn) + ", other blocks schematic"
 
 

@@ -1,4 +1,4 @@
-.. Written by benches/retrim.py (make retrim) at 2da86d4; do not edit.
+.. Written by benches/retrim.py (make retrim) at 5dbe373; do not edit.
 
 .. list-table:: Code held across temperature, from make retrim
    :header-rows: 1
@@ -12,169 +12,169 @@
      - ripple_db
    * - low
      - -40
-     - 26
+     - 25
      - -40
      - 0
-     - 6.4017
-     - 0.528
+     - 6.4462
+     - 0.633
    * - low
      - -40
-     - 26
+     - 25
      - -40
      - 18
-     - 6.3838
-     - 0.424
+     - 6.4244
+     - 0.574
    * - low
      - -40
-     - 26
+     - 25
      - 0
      - 0
-     - 6.3053
-     - 0.531
+     - 6.3486
+     - 0.660
    * - low
      - -40
-     - 26
+     - 25
      - 0
      - 18
-     - 6.2878
-     - 0.480
+     - 6.3274
+     - 0.587
    * - low
      - -40
-     - 26
+     - 25
      - 27
      - 0
-     - 6.2287
-     - 0.951
+     - 6.2713
+     - 0.655
    * - low
      - -40
-     - 26
+     - 25
      - 27
      - 18
-     - 6.2119
-     - 1.091
+     - 6.2506
+     - 0.581
    * - low
      - -40
-     - 26
+     - 25
      - 60
      - 0
-     - 6.1238
-     - 2.277
+     - 6.1653
+     - 1.464
    * - low
      - -40
-     - 26
+     - 25
      - 60
      - 18
-     - 6.1077
-     - 2.573
+     - 6.1455
+     - 1.857
    * - low
      - -40
-     - 26
+     - 25
      - 90
      - 0
-     - 6.0185
-     - 4.274
+     - 6.0591
+     - 3.392
    * - low
      - -40
-     - 26
+     - 25
      - 90
      - 18
-     - 6.0029
-     - 4.663
+     - 6.0397
+     - 3.931
    * - low
      - -40
-     - 26
+     - 25
      - 125
      - 0
-     - 5.8850
-     - 7.303
+     - 5.9243
+     - 6.505
    * - low
      - -40
-     - 26
+     - 25
      - 125
      - 18
-     - 5.8701
-     - 7.701
+     - 5.9058
+     - 7.075
    * - high
      - 125
      - 0
      - -40
      - 0
-     - 6.9878
-     - 4.052
+     - 6.8341
+     - 2.599
    * - high
      - 125
      - 0
      - -40
      - 18
-     - 7.0158
-     - 4.363
+     - 6.8541
+     - 2.805
    * - high
      - 125
      - 0
      - 0
      - 0
-     - 6.8809
-     - 2.962
+     - 6.7293
+     - 1.753
    * - high
      - 125
      - 0
      - 0
      - 18
-     - 6.9080
-     - 3.257
-   * - high
-     - 125
-     - 0
-     - 27
-     - 0
-     - 6.7966
-     - 2.206
+     - 6.7485
+     - 1.936
    * - high
      - 125
      - 0
      - 27
+     - 0
+     - 6.6467
+     - 1.231
+   * - high
+     - 125
+     - 0
+     - 27
      - 18
-     - 6.8234
-     - 2.477
+     - 6.6657
+     - 1.389
    * - high
      - 125
      - 0
      - 60
      - 0
-     - 6.6810
-     - 1.374
+     - 6.5334
+     - 0.735
    * - high
      - 125
      - 0
      - 60
      - 18
-     - 6.7074
-     - 1.598
+     - 6.5521
+     - 0.851
    * - high
      - 125
      - 0
      - 90
      - 0
-     - 6.5646
-     - 0.816
+     - 6.4194
+     - 0.638
    * - high
      - 125
      - 0
      - 90
      - 18
-     - 6.5906
-     - 0.981
+     - 6.4379
+     - 0.537
    * - high
      - 125
      - 0
      - 125
      - 0
-     - 6.4166
-     - 0.557
+     - 6.2745
+     - 1.069
    * - high
      - 125
      - 0
      - 125
      - 18
-     - 6.4422
-     - 0.567
+     - 6.2923
+     - 0.945

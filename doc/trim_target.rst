@@ -1,4 +1,4 @@
-.. Written by benches/trim_target.py (make trim-target) at e0925bd; do not edit.
+.. Written by benches/trim_target.py (make trim-target) at a65b40c; do not edit.
 
 .. list-table:: Tone ratio of the model filter at a 6.4 MHz centre, from make trim-target
    :header-rows: 1
@@ -9,13 +9,13 @@
      - prototype_db
    * - tt
      - 11
-     - 12.991
+     - 13.015
      - 13.807
    * - slow_cold
      - 3
-     - 12.882
+     - 12.688
      - 13.807
    * - fast_hot
      - 21
-     - 13.028
+     - 13.012
      - 13.807

@@ -31,7 +31,7 @@
 * plate's own capacitance Cp (0.2 pF of bottom plate and 0.1 pF an open
 * branch in the drawn banks) makes Rc count (C + Cp)/C times. The model bench
 * prints zero_match, Rc over its matched value, from the extracted op-amp and
-* banks in place, and Rc is matched at code 10 and tt. I3 needs the most,
+* banks in place, and Rc is matched at code 11 and tt. I3 needs the most,
 * because its output also drives Riso and the pin load.
 
 Xi1i s1ip s1in o1ip o1in p1ip p1in vcm ibt1 ibf1 vdda vssa integrator lrc=1.74 ; Rc 172 Ohm, 4.4% of C1 in the slices

@@ -14,7 +14,7 @@ STEPS             = (8, 4, 2, 1)
 # the range or a code that does not reach the capacitors, so the trim fails.
 RESIDUAL_LIMIT_DB = 2.5
 
-# The built filter reads 12.88 to 13.03 dB at a 6.4 MHz centre over the three
+# The built filter reads 12.69 to 13.02 dB at a 6.4 MHz centre over the three
 # corners (make trim-target), against 13.8 dB for the ideal prototype. The
 # op-amps' finite gain takes about 0.5 dB off the passband tone, and Riso and
 # the summing nodes most of the rest, so aiming at the prototype's ratio would

@@ -22,83 +22,83 @@ The blocks are listed in the following table, one hand-written SPICE subcircuit 
 |---|---|---|
 | opamp | spice/opamp.spice, layout/opamp.tcl | two-stage fully differential Miller op-amp, degenerated CMFB on the first-stage loads, start-up kick |
 | bias_tuned | spice/bias_tuned.spice, layout/bias_tuned.tcl | constant-gm bias with Rs(N) = Rs0 c(N) and start-up, six first-stage currents |
-| bias_fixed | spice/bias_fixed.spice | constant-gm bias with a fixed resistor and start-up, six second-stage currents |
-| capbank | spice/capbank.spice | C(N) = C0 (0.75 + 0.025 N), code switches on the virtual-ground side, open branches shorted to the plate |
-| input_bank | spice/input_bank.spice | input resistor of one side as eight segments, one always connected and one, two and four more switched in by the gain enables, each with its own switch at the summing node |
-| gain_slice | spice/gain_slice.spice | three switched slices of C1 (0.63, 1.26 and 2.52%) beside each I1 and Q1 bank, opened with the gain step |
-| trim_driver | spice/trim_driver.spice | one code bit from the vccd logic into true and complement levels on vdda |
-| vcm_gen | spice/vcm_gen.spice | vdda/2 divider, MIM-decoupled |
-| test_switch | spice/test_switch.spice | 20 kOhm test resistors and switches at the I1I summing node |
+| bias_fixed | spice/bias_fixed.spice, layout/bias_fixed.tcl | constant-gm bias with a fixed resistor and start-up, six second-stage currents |
+| capbank | spice/capbank.spice, layout/capbank.tcl (capbank_i1.tcl to capbank_i3.tcl, one cell a stage) | C(N) = C0 (0.75 + 0.025 N), code switches on the virtual-ground side, open branches shorted to the plate by transmission gates |
+| input_bank | spice/input_bank.spice, layout/input_bank.tcl | input resistor of one side as eight segments, one always connected and one, two and four more switched in by the gain enables, each with its own switch at the summing node |
+| gain_slice | spice/gain_slice.spice, layout/gain_slice.tcl | three switched slices of C1 (0.63, 1.26 and 2.52%) beside each I1 and Q1 bank, opened with the gain step |
+| trim_driver | spice/trim_driver.spice, layout/trim_driver.tcl | one code bit from the vccd logic into true and complement levels on vdda |
+| vcm_gen | spice/vcm_gen.spice, layout/vcm_gen.tcl | vdda/2 divider, MIM-decoupled |
+| test_switch | spice/test_switch.spice, layout/test_switch.tcl | 20 kOhm test resistors and switches at the I1I summing node |
 | integrator | spice/integrator.spice | op-amp, two Rc, common-mode sense and wire loads, with the plates as ports for the banks |
 | kirqtrimfilter | spice/kirqtrimfilter.spice | six integrators with their twelve capacitor banks, input banks and slices, ladder, cross and Riso resistors, biases, drivers |
 | trim_ctrl | rtl/trim_ctrl.sv | code register reset to 10 and written only while cal_en is high, cal_req synchroniser to cal_en, gain register written at any time and decoded into three thermometer enables, rst_n released through a two-flop synchroniser |
 
-Every leaf block is drawn by a Magic Tcl script from the kit's device generators: the op-amp, bias_tuned, bias_fixed, vcm_gen, trim_driver, input_bank, test_switch, the three capacitor banks (capbank_i1 to capbank_i3, one cell a stage) and gain_slice. Each has a sign-off configuration of its own (DRC, LVS and one row on the block alone), and every filter bench simulates their extracted netlists (capacitance only, parallel fingers merged by `layout/merge.tcl`). The integrators and the top level's resistors stay schematic, with estimated wire loads. The drawn capacitors and Rs0 are 3% under their design values, so that code 0 still reaches the RC-high corners at 125 C, and the typical corner trims to code 10.
+Every leaf block is drawn by a Magic Tcl script from the kit's device generators: the op-amp, bias_tuned, bias_fixed, vcm_gen, trim_driver, input_bank, test_switch, the three capacitor banks (capbank_i1 to capbank_i3, one cell a stage) and gain_slice. Each has a sign-off configuration of its own (DRC, LVS and one row on the block alone), and every filter bench simulates their extracted netlists (capacitance only, parallel fingers merged by `layout/merge.tcl`). The integrators and the top level's resistors stay schematic, with estimated wire loads. The drawn capacitors and Rs0 are 3% under their design values, so that code 0 still reaches the RC-high corners at 125 C, and the typical corner trims to code 11.
 
 ## 2. Results
 
-Every filter row below is taken after the start-up trim, on transistors, with the extracted op-amp and bias_tuned and the other blocks schematic (signoff prints such a row as met "on the schematic", because some of its cells are schematic). The model row compares the model with those transistors, the logic rows come from the RTL in Icarus, and the flow rows from the routed trim_ctrl. The tone bench trims through trim_ctrl, co-simulated in Icarus. The table was written by `doc/results.py` from the sign-off run named under it. A row is met only where signoff says so, and only SIGNOFF PASS signs the design off.
+Every filter row below is taken after the start-up trim, on transistors, with every leaf block extracted and the integrators and top level schematic. The model row compares the model with those transistors, the logic rows come from the RTL in Icarus, and the flow rows from the routed trim_ctrl. The tone bench trims through trim_ctrl, co-simulated in Icarus. The table was written by `doc/results.py` from the sign-off run named under it. A row is met only where signoff says so, and only SIGNOFF PASS signs the design off.
 
 <!-- results -->
-Rows of `signoff run signoff/kirqtrimfilter.toml` at commit 8309766, 2026-12-22, verdict SIGNOFF PASS:
+Rows of `signoff run signoff/kirqtrimfilter.toml` at commit 5dbe373, 2026-12-23, verdict SIGNOFF PASS:
 
 | Row | Limit | Worst | Unit | Corner | Netlist | Status |
 |---|---|---|---|---|---|---|
-| Centre frequency after trim | at least 6.208, at most 6.592 | 6.3139 | MHz | slow_cold | extracted opamp and bias_tuned and bias_fixed and input_bank and trim_driver and vcm_gen and test_switch, other blocks schematic | met on the schematic |
-| Passband ripple, 5.4 to 7.4 MHz, after trim | at most 1.5 | 0.70207 | dB | slow_cold | extracted opamp and bias_tuned and bias_fixed and input_bank and trim_driver and vcm_gen and test_switch, other blocks schematic | met on the schematic |
-| Image rejection over the passband, after trim | at least 30 | 60.5 | dB | slow_cold | extracted opamp and bias_tuned and bias_fixed and input_bank and trim_driver and vcm_gen and test_switch, other blocks schematic | met on the schematic |
-| Image rejection over the passband, mismatch samples | at least 30 | 46.579 | dB | tt sample 17 | extracted opamp and bias_tuned and bias_fixed and input_bank and trim_driver and vcm_gen and test_switch, other blocks schematic | met on the schematic |
-| Differential supply rejection over the passband, after trim | at least 35 | 82.933 | dB | fast_hot | extracted opamp and bias_tuned and bias_fixed and input_bank and trim_driver and vcm_gen and test_switch, other blocks schematic | met on the schematic |
-| Differential supply rejection over the passband, mismatch samples | at least 35 | 37.712 | dB | tt sample 9 | extracted opamp and bias_tuned and bias_fixed and input_bank and trim_driver and vcm_gen and test_switch, other blocks schematic | met on the schematic |
-| Supply current after trim | at most 12 | 10.486 | mA | tt | extracted opamp and bias_tuned and bias_fixed and input_bank and trim_driver and vcm_gen and test_switch, other blocks schematic | met on the schematic |
-| Input-referred noise density at 6.4 MHz, from .noise | at most 30 | 134.78 | nV/rtHz | fast_hot | extracted opamp and bias_tuned and bias_fixed and input_bank and trim_driver and vcm_gen and test_switch, other blocks schematic | missed on the schematic (stretch) |
-| Wanted against image tone after start-up trim, typical corner | at least 30 | 65.363 | dB | tt | extracted opamp and bias_tuned and bias_fixed and input_bank and trim_driver and vcm_gen and test_switch, other blocks schematic | met on the schematic |
-| Wanted against image tone after start-up trim | at least 30 | 65.097 | dB | fast_hot | extracted opamp and bias_tuned and bias_fixed and input_bank and trim_driver and vcm_gen and test_switch, other blocks schematic | met on the schematic |
-| Differential loop phase margin of each op-amp in its integrator, codes 0 and 31 | at least 55 | 66.051 | deg | fast_hot | extracted opamp and bias_tuned and bias_fixed and input_bank and trim_driver and vcm_gen and test_switch, other blocks schematic | met on the schematic |
-| Common-mode loop phase margin of each op-amp in its integrator, codes 0 and 31 | at least 45 | 62.352 | deg | fast_hot | extracted opamp and bias_tuned and bias_fixed and input_bank and trim_driver and vcm_gen and test_switch, other blocks schematic | met on the schematic |
-| Start-up time of each constant-gm bias, codes 0 and 31 | at most 10 | 9.072 | us | slow_cold | extracted opamp and bias_tuned and bias_fixed and input_bank and trim_driver and vcm_gen and test_switch, other blocks schematic | met on the schematic |
-| Model against transistor passband gain, 5.4 to 7.4 MHz | at most 0.5 | 0.38345 | dB | slow_cold | model against the transistors | met on the schematic |
+| Centre frequency after trim | at least 6.208, at most 6.592 | 6.4441 | MHz | fast_hot | every leaf block extracted, integrators and top level schematic | met |
+| Passband ripple, 5.4 to 7.4 MHz, after trim | at most 1.5 | 0.59191 | dB | slow_cold | every leaf block extracted, integrators and top level schematic | met |
+| Image rejection over the passband, after trim | at least 30 | 59.986 | dB | slow_cold | every leaf block extracted, integrators and top level schematic | met |
+| Image rejection over the passband, mismatch samples | at least 30 | 46.447 | dB | tt sample 15 | every leaf block extracted, integrators and top level schematic | met |
+| Differential supply rejection over the passband, after trim | at least 35 | 82.347 | dB | fast_hot | every leaf block extracted, integrators and top level schematic | met |
+| Differential supply rejection over the passband, mismatch samples | at least 35 | 40.285 | dB | tt sample 3 | every leaf block extracted, integrators and top level schematic | met |
+| Supply current after trim | at most 12 | 10.54 | mA | tt | every leaf block extracted, integrators and top level schematic | met |
+| Input-referred noise density at 6.4 MHz, from .noise | at most 30 | 136.55 | nV/rtHz | fast_hot | every leaf block extracted, integrators and top level schematic | missed (stretch) |
+| Wanted against image tone after start-up trim, typical corner | at least 30 | 65.495 | dB | tt | every leaf block extracted, integrators and top level schematic | met |
+| Wanted against image tone after start-up trim | at least 30 | 65.239 | dB | fast_hot | every leaf block extracted, integrators and top level schematic | met |
+| Differential loop phase margin of each op-amp in its integrator, codes 0 and 31 | at least 55 | 58.68 | deg | fast_hot | every leaf block extracted, integrators and top level schematic | met |
+| Common-mode loop phase margin of each op-amp in its integrator, codes 0 and 31 | at least 45 | 63.213 | deg | fast_hot | every leaf block extracted, integrators and top level schematic | met |
+| Start-up time of each constant-gm bias, codes 0 and 31 | at most 10 | 0.91881 | us | fast_hot | every leaf block extracted, integrators and top level schematic | met |
+| Model against transistor passband gain, 5.4 to 7.4 MHz | at most 0.5 | 0.35237 | dB | slow_cold | model against the transistors | met |
 | Self-checking bench of the trim logic against its model | at most 0 | 0 |  | tt | RTL in Icarus | met |
 | Unknown outputs after reset, in Icarus | at most 0 | 0 |  | tt | RTL in Icarus | met |
 | Worst setup slack of the trim logic, slow and fast | at least 0 | 7.5386 | ns | tt | routed trim_ctrl, OpenROAD | met |
 | Worst hold slack of the trim logic, slow and fast | at least 0 | 0.1327 | ns | tt | routed trim_ctrl, OpenROAD | met |
 | Routing, DRC and antenna violations and unrouted nets of the trim logic | at most 0 | 0 |  | tt | routed trim_ctrl, OpenROAD | met |
-| Differential loop gain margin of each op-amp in its integrator, to 5 GHz, codes 0 and 31 | at least 10 | 12.501 | dB | fast_hot | extracted opamp and bias_tuned and bias_fixed and input_bank and trim_driver and vcm_gen and test_switch, other blocks schematic | met on the schematic |
-| Common-mode loop gain margin of each op-amp in its integrator, to 5 GHz, codes 0 and 31 | at least 10 | 13.658 | dB | fast_hot | extracted opamp and bias_tuned and bias_fixed and input_bank and trim_driver and vcm_gen and test_switch, other blocks schematic | met on the schematic |
-| Recovery from an in-band burst at 0 dB and an image burst at +18 dB | at most 5 | 1.6891 | us | tt | extracted opamp and bias_tuned and bias_fixed and input_bank and trim_driver and vcm_gen and test_switch, other blocks schematic | met on the schematic |
-| Worst error of the three gain steps against 6.02 dB, at 6.4 MHz | at most 0.3 | 0.11525 | dB | fast_hot | extracted opamp and bias_tuned and bias_fixed and input_bank and trim_driver and vcm_gen and test_switch, other blocks schematic | met on the schematic |
-| Worst centre frequency error over the four gain steps | at most 3 | 1.3456 | % | slow_cold | extracted opamp and bias_tuned and bias_fixed and input_bank and trim_driver and vcm_gen and test_switch, other blocks schematic | met on the schematic |
-| Worst passband ripple over the four gain steps | at most 1.5 | 0.70207 | dB | slow_cold | extracted opamp and bias_tuned and bias_fixed and input_bank and trim_driver and vcm_gen and test_switch, other blocks schematic | met on the schematic |
-| Worst image rejection over the four gain steps | at least 30 | 60.376 | dB | slow_cold | extracted opamp and bias_tuned and bias_fixed and input_bank and trim_driver and vcm_gen and test_switch, other blocks schematic | met on the schematic |
-| Input-referred noise at 6.4 MHz at the +18 dB step, from .noise | at most 30 | 20.933 | nV/rtHz | fast_hot | extracted opamp and bias_tuned and bias_fixed and input_bank and trim_driver and vcm_gen and test_switch, other blocks schematic | met on the schematic |
-| IM3 against one tone, two tones at 0.6 V peak-to-peak differential output, mid-band and upper band edge, every gain step | at most -60 | -60.852 | dBc | slow_cold | extracted opamp and bias_tuned and bias_fixed and input_bank and trim_driver and vcm_gen and test_switch, other blocks schematic | met on the schematic |
+| Differential loop gain margin of each op-amp in its integrator, to 5 GHz, codes 0 and 31 | at least 10 | 14.825 | dB | slow_cold | every leaf block extracted, integrators and top level schematic | met |
+| Common-mode loop gain margin of each op-amp in its integrator, to 5 GHz, codes 0 and 31 | at least 10 | 15.488 | dB | fast_hot | every leaf block extracted, integrators and top level schematic | met |
+| Recovery from an in-band burst at 0 dB and an image burst at +18 dB | at most 5 | 1.7066 | us | fast_hot | every leaf block extracted, integrators and top level schematic | met |
+| Worst error of the three gain steps against 6.02 dB, at 6.4 MHz | at most 0.3 | 0.11379 | dB | fast_hot | every leaf block extracted, integrators and top level schematic | met |
+| Worst centre frequency error over the four gain steps | at most 3 | 0.87276 | % | slow_cold | every leaf block extracted, integrators and top level schematic | met |
+| Worst passband ripple over the four gain steps | at most 1.5 | 0.59191 | dB | slow_cold | every leaf block extracted, integrators and top level schematic | met |
+| Worst image rejection over the four gain steps | at least 30 | 59.986 | dB | slow_cold | every leaf block extracted, integrators and top level schematic | met |
+| Input-referred noise at 6.4 MHz at the +18 dB step, from .noise | at most 30 | 21.074 | nV/rtHz | fast_hot | every leaf block extracted, integrators and top level schematic | met |
+| IM3 against one tone, two tones at 0.6 V peak-to-peak differential output, mid-band and upper band edge, every gain step | at most -60 | -61.592 | dBc | slow_cold | every leaf block extracted, integrators and top level schematic | met |
 
 Time of each bench in the same run, summed over its runs (one thread each):
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| fault cross_sign_i2 | 1 | 2.3 |
-| fault gain_enables_swapped | 3 | 4.9 |
-| fault kick_detector_on_vssa | 3 | 1.9 |
-| fault miller_cap_half | 3 | 7.0 |
+| fault cross_sign_i2 | 1 | 3.0 |
+| fault gain_enables_swapped | 3 | 11.6 |
+| fault kick_detector_on_vssa | 3 | 3.3 |
+| fault miller_cap_half | 3 | 17.6 |
 | fault trim_ctrl_single_stage | 1 | 0.0 |
-| flow | 1 | 1.0 |
-| gain | 3 | 3.2 |
-| idle | 1 | 0.4 |
-| linearity | 3 | 9.3 |
+| flow | 1 | 1.1 |
+| gain | 3 | 6.6 |
+| idle | 1 | 0.5 |
+| linearity | 3 | 12.1 |
 | logic | 1 | 0.0 |
-| loop | 3 | 4.5 |
-| model | 3 | 1.9 |
-| overload | 3 | 5.0 |
-| startup | 3 | 1.2 |
-| tone | 3 | 7.2 |
-| trim | 23 | 11.4 |
-| all | 58 | 61.1 |
+| loop | 3 | 11.5 |
+| model | 3 | 3.0 |
+| overload | 3 | 6.8 |
+| startup | 3 | 2.0 |
+| tone | 3 | 10.0 |
+| trim | 23 | 19.0 |
+| all | 58 | 107.9 |
 <!-- end results -->
 
-The run above is the clean-clone run of `.ci/run` at commit 8309766, which took 14 minutes of wall time on 8 cores, all twelve configurations included. Alone at tt the gain bench takes about 0.8 CPU minutes, the linearity bench about 2.8 and the image burst added to the overload bench about 0.7. `signoff/pending` holds the two rows of the drawn banks and slices that the filter does not yet simulate extracted.
+The run above is `signoff run signoff/kirqtrimfilter.toml` at commit 5dbe373 on 8 cores, which took 22 minutes of wall time while other benches shared the machine, so its bench minutes are high. Alone at tt a trim bench run takes 0.8 CPU minutes with its twelve extracted capacitor banks (`time signoff sim signoff/kirqtrimfilter.toml trim --corner tt --samples 0`), the gain bench about 0.8, the linearity bench about 2.8 and the image burst added to the overload bench about 0.7.
 
-Extraction moves the figures at tt as listed below, from `signoff sim signoff/kirqtrimfilter.toml BENCH --corner tt --samples 0`, once with `--schematic` and once without, the extracted figures from the run above and the schematic ones from a run of the same commit.
+Extraction moves the figures at tt as listed below, from `signoff sim signoff/kirqtrimfilter.toml BENCH --corner tt --samples 0`, once with `--schematic` and once without, the extracted figures from the clean-clone run at 2da86d4 and the schematic ones from a run of the same commit.
 
 | Figure | Schematic | Extracted | Change |
 |---|---|---|---|
@@ -145,17 +145,43 @@ The leaf blocks drawn since (bias_fixed, vcm_gen, trim_driver, input_bank and te
 
 The supply rejection falls by 9 dB and stays 50 dB above the specification's 35 dB. Its cause was not isolated by a run. The one asymmetry that the new layouts list is in the test switches, whose enable lines rise on one side of each array and can couple unequally into the two I1 summing nodes. The start-up settles 0.11 us later with the drawn bias_fixed at tt. The whole run shows larger moves at slow_cold than this table does at tt: one start-up case there settles in 9.1 us against the 10 us row (0.2 us before), the centre after trim sits at 6.314 MHz (code 3) and the ripple at 0.70 dB. Those rows are still met, but the cause was not separated between the drawn leaves and the capbank schematic that the drawn banks changed (unit MIMs and larger shorts), and it is kept as design failure 10.6.
 
-The op-amp is drawn mirrored about one axis, wiring included, with every matched pair interleaved, its dummies inside its own ring and its output and supply paths under 2 Ohm of metal, so extraction now costs the supply rejection about 124 dB of the schematic's 219 dB instead of 174 dB. Over the 20 mismatch samples the supply rejection is 37.7 dB, set by random device mismatch, against 41.5 dB before the leaf blocks were drawn. The extracted op-amp gives 3 dB more IM3 than its schematic, but the second stages were sized on the extracted one. `make layout-records` gives the drawn op-amp a threshold gradient of 1 mV across its width or height (`doc/layout_gradient.rst`), and puts the port resistance of its resistive extraction in series with its capacitance-only netlist (`doc/layout_rc.rst`), because the resistive netlist itself is too large for the filter benches.
+The drawn capacitor banks and gain slices move the figures at tt as listed below. The first column is from the clean-clone run at 24c7fc9, with the schematic capbank (drawn units and shorts) and gain_slice, and the second from the run above. The second column includes the repairs that the extracted banks needed: the plate capacitance in the model, Rc matched again, the op-amp's Rz at 1.19 kOhm instead of 740 Ohm, and transmission-gate shorts in the open branches (`doc/failures.rst`, 10.5, 10.7 and 10.8).
+
+| Figure | Schematic banks | Drawn banks | Change |
+|---|---|---|---|
+| trim.code | 11 | 10 | -1 |
+| trim.fc_mhz | 6.3939 | 6.4164 | +0.35% |
+| trim.ripple_db | 0.470 | 0.450 | -0.021 dB |
+| trim.tilt_db | 0.087 | 0.179 | +0.091 dB |
+| trim.psrr_db | 85.4 | 84.3 | -1.08 dB |
+| trim.gain_db | -1.147 | -1.060 | +0.087 dB |
+| trim.noise_nv | 113.8 | 115.9 | +2.10 nV/rtHz |
+| idle.idd_ma | 10.49 | 10.54 | +0.51% |
+| tone.image_rejection_db | 65.4 | 65.5 | +0.13 dB |
+| overload.recovery_us | 1.69 | 1.69 | +0.01 us |
+| gain.step_error_db | 0.042 | 0.046 | +0.004 dB |
+| gain.noise_top_nv | 17.5 | 17.7 | +0.21 nV/rtHz |
+| linearity.im3_dbc | -64.7 | -63.6 | +1.10 dB |
+| model.gain_error_db | 0.11 | 0.17 | +0.06 dB |
+| loop.pm_deg, least | 66.5 | 62.2 | -4.22 deg |
+| loop.gm_db, least | 12.9 | 15.9 | +3.04 dB |
+| loop.cm_pm_deg, least | 65.3 | 66.2 | +0.89 deg |
+| loop.cm_gm_db, least | 16.0 | 19.0 | +2.96 dB |
+| startup.settle_us, most | 0.39 | 0.38 | -0.01 us |
+
+The drawn banks read about 2% above their design values at code 10, so they are drawn one code smaller, and the typical corner trims to code 11 as before (`doc/failures.rst`, 10.9). The least phase margin falls by 4 to 6 deg at code 0, where every open branch puts its inner node's wiring on the plate.
+
+The op-amp is drawn mirrored about one axis, wiring included, with every matched pair interleaved, its dummies inside its own ring and its output and supply paths under 2 Ohm of metal, so extraction now costs the supply rejection about 124 dB of the schematic's 219 dB instead of 174 dB. Over the 20 mismatch samples the supply rejection is 40.3 dB, set by random device mismatch, against 41.5 dB before the leaf blocks were drawn and 37.7 dB before the banks were. The extracted op-amp gives 3 dB more IM3 than its schematic, but the second stages were sized on the extracted one. `make layout-records` gives the drawn op-amp a threshold gradient of 1 mV across its width or height (`doc/layout_gradient.rst`), and puts the port resistance of its resistive extraction in series with its capacitance-only netlist (`doc/layout_rc.rst`), because the resistive netlist itself is too large for the filter benches.
 
 Each Rc is sized to clear the whole s^2 term of its integrator: the bank's C/wt, the summing node's own capacitance against wt (0.6 to 0.8 pF, mostly the op-amp's Miller input, about 0.3 pF of bank wiring, and at I1 0.27 to 0.57 pF more from the input banks and slices) and the op-amp's second pole. The plate's own capacitance to ground between Rc and the bank (0.2 pF of bottom plate and about 0.1 pF for each open branch in the drawn banks) makes Rc count (C + Cp)/C times, and the model takes it from its bank bench (`doc/failures.rst`, 10.5). With Rc = 1/(C wt) alone the passband rose by about 0.7 dB from 5.4 to 7.4 MHz, most of its ripple (`doc/failures.rst`, 1.15). The trim bench prints that tilt, and the model bench prints each Rc against the value that clears the term (`zero_match`). Without that peaking the op-amps' finite gain (about 41 dB in place) lowers the passband gain to about -1.2 dB, and the trim aims at the ratio of the built filter centred at 6.4 MHz, 13.0 dB, rather than the prototype's 13.8 dB (`make trim-target`).
 
 The common-mode loop was reshaped at the pole of its load mirror: the CMFB diode carries as much current as each load, the degeneration is halved to keep the loop gain, and the sense capacitors are 210 fF. Every crossing of the ranges in `make crossings` (`doc/crossings.rst`) now trims within 1.1% of 6.4 MHz and keeps at least 53 deg and 11.0 dB in common mode, 65 deg and 12.9 dB in differential mode, and 55 mV of tail margin, and its gain steps stay within 0.15 dB of 6.02 dB.
 
-The stretch row for input noise is out of reach at 0 dB gain and stays printed as unmet, at 104 to 135 nV/rtHz over the corners. At tt the op-amps give about 48% of the noise power and the cross resistors about 38%, while the 20 kOhm input resistors give only 18 nV/rtHz (`doc/model_noise.rst`). The op-amps' share was not lowered, because their first-stage loads have no headroom left at ff and 125 C. The noise after the input resistor is divided by the gain, so the specification's 30 nV/rtHz is met at the +18 dB step, at 15.5 to 20.9 nV/rtHz over the corners (the project's row `gain_noise_top`). At +12 dB it stands at 28.0 to 37.0 nV/rtHz, 31.1 at tt, and is not met there. Scaling I2 for swing raised it from 28.9 nV/rtHz at tt (`doc/failures.rst`, 9.3).
+The stretch row for input noise is out of reach at 0 dB gain and stays printed as unmet, at 107 to 137 nV/rtHz over the corners. At tt the op-amps give about 50% of the noise power and the cross resistors about 36%, while the 20 kOhm input resistors give only 18 nV/rtHz (`doc/model_noise.rst`). The op-amps' share was not lowered, because their first-stage loads have no headroom left at ff and 125 C. The noise after the input resistor is divided by the gain, so the specification's 30 nV/rtHz is met at the +18 dB step, at 15.7 to 21.1 nV/rtHz over the corners (the project's row `gain_noise_top`). At +12 dB it stands at 28.5 to 37.4 nV/rtHz, 31.6 at tt, and is not met there. Scaling I2 for swing raised it from 28.9 nV/rtHz at tt (`doc/failures.rst`, 9.3).
 
 The gain steps are set by the input banks alone, each segment with its own switch at the summing node. The gain bench trims at 0 dB and then takes every step without a new trim, as an automatic gain control would. Each step reads within 0.12 dB of 6.02 dB at every corner, because the added segments are drawn stronger by group against the loss that the op-amps' finite gain puts on the I1 summing node and the drop across the mixer's 100 Ohm (`doc/failures.rst`, 9.1). A slice of each I1 and Q1 bank opens with the step and takes out the extra Gp/wt, so the centre moves by at most 0.2% over the steps at any corner. The datasheet tabulates every step in section 4.5.
 
-I2 swings 1.66 times the output at the band edges in the prototype, so it is scaled down by 1.66 (C2 up, Rx2, Rc2 and the resistors that I2 drives down). That alone left IM3 at the upper band edge at -59.7 dBc at tt and -54 dBc at ss and -40 C, where the input switches' resistance moved with the signal. The switches are now four times wider and the op-amps' second stages run 700 uA instead of 450 uA, which raised the supply current at tt from 7.5 to 10.5 mA. The linearity bench gives -60.9 dBc at worst (slow_cold, +18 dB, upper band edge) against the project's -60 dBc, down from -61.7 dBc before the leaf blocks were drawn (`doc/failures.rst`, 9.2).
+I2 swings 1.66 times the output at the band edges in the prototype, so it is scaled down by 1.66 (C2 up, Rx2, Rc2 and the resistors that I2 drives down). That alone left IM3 at the upper band edge at -59.7 dBc at tt and -54 dBc at ss and -40 C, where the input switches' resistance moved with the signal. The switches are now four times wider and the op-amps' second stages run 700 uA instead of 450 uA, which raised the supply current at tt from 7.5 to 10.5 mA. The linearity bench gives -61.6 dBc at worst (slow_cold, 0 dB, upper band edge) against the project's -60 dBc, with the open-branch shorts of the drawn banks sized for it (`doc/failures.rst`, 9.2 and 10.8).
 
 The model bench trims the error model (`model/kirq/model.py`) with the same search and compares it with the transistor filter's AC at the model's code. Every parameter of the model comes from block testbenches at the corner (`benches/model_blocks.spice`), none from a constant tuned to the filter. The trim logic has a self-checking Icarus bench and a reset test, and it goes through the stock OpenROAD flow (sky130hd) by `flow/run.sh`. The datasheet is `doc/datasheet.rst`.
 
