@@ -212,19 +212,25 @@ def millivolts(value):
     return f"{round(value, 2) + 0.0:.2f}"
 
 
+def head():
+    return subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
+                          check=True, capture_output=True, text=True).stdout.strip()
+
+
 def record(path, revision, results):
     swings = {label: results[("swing", label)] for label in LABELS}
     nodes = {label: swings[label]["nodes"] for label in LABELS}
     title = "Open capacitor-bank branches under full swing"
     lines = ["=" * len(title), title, "=" * len(title), "",
-             f".. Written by benches/swing.py {revision} (make swing); do not edit.", ""]
+             f".. Written by benches/swing.py {revision} (make swing) at {head()}; do not edit.", ""]
 
     # design
     lines += heading(1, "Design")
     lines += paragraph(
         "An open branch of the capacitor bank (code bit low) is shorted from its inner node "
-        "to the plate by a minimum NMOS on the complement line, so the branch holds no "
-        "charge and its inner node follows the plate. The floating bank of revision "
+        "to the plate by a transmission gate, an NMOS and a PMOS on the code lines, "
+        "so the branch holds no charge and its inner node follows the plate over "
+        "the whole swing. The floating bank of revision "
         f"{revision} left its inner nodes to junction leakage, which pulls them toward vssa "
         "at fast_hot.")
 
@@ -269,7 +275,7 @@ def record(path, revision, results):
         for label in LABELS:
             node = worst_node(nodes[label], names)
             figures = nodes[label][node]
-            row += [node.split(".", 2)[2], millivolts(figures["drift_mv"]),
+            row += [node.rsplit(".", 1)[1], millivolts(figures["drift_mv"]),
                     f"{figures['low_v']:.3f} to {figures['high_v']:.3f}"]
         rows.append(row)
     lines += table("Worst inner node of each integrator over the swing run", rows)
