@@ -1,6 +1,6 @@
 .. Written by doc/results.py (make results) from the sign-off run; do not edit.
 
-.. list-table:: Characteristics from ``signoff run signoff/kirqtrimfilter.toml`` at commit 5dbe373, 2026-12-23
+.. list-table:: Characteristics from ``signoff run signoff/kirqtrimfilter.toml`` at commit 278ffd1, 2026-12-23
    :header-rows: 1
 
    * - Parameter
@@ -13,113 +13,113 @@
      - Source
    * - Centre frequency after trim
      - tt, slow_cold, fast_hot
+     - 6.351
      - 6.416
      - 6.416
-     - 6.444
      - 6.208 to 6.592
      - MHz
      - every leaf block extracted, integrators and top level schematic
    * - Passband ripple, 5.4 to 7.4 MHz, after trim
      - tt, slow_cold, fast_hot
-     - 0.4496
-     - 0.4496
-     - 0.5919
+     - 0.4469
+     - 0.4469
+     - 0.6461
      - at most 1.5
      - dB
      - every leaf block extracted, integrators and top level schematic
    * - Image rejection over the passband, after trim
      - tt, slow_cold, fast_hot
-     - 59.99
+     - 60.38
      - 60.79
-     - 60.83
+     - 60.82
      - at least 30
      - dB
      - every leaf block extracted, integrators and top level schematic
    * - Image rejection over the passband, mismatch samples
      - tt, 20 mismatch samples
-     - 46.45
-     - 54.36
-     - 60.44
+     - 46.36
+     - 54.33
+     - 60.29
      - at least 30
      - dB
      - every leaf block extracted, integrators and top level schematic
    * - Differential supply rejection over the passband, after trim
      - tt, slow_cold, fast_hot
-     - 82.35
-     - 84.34
-     - 84.34
+     - 81.86
+     - 83.85
+     - 83.85
      - at least 35
      - dB
      - every leaf block extracted, integrators and top level schematic
    * - Differential supply rejection over the passband, mismatch samples
      - tt, 20 mismatch samples
-     - 40.28
-     - 44.11
-     - 51.27
+     - 39.99
+     - 43.6
+     - 52.16
      - at least 35
      - dB
      - every leaf block extracted, integrators and top level schematic
    * - Supply current after trim
      - tt
-     - 10.54
-     - 10.54
-     - 10.54
+     - 10.49
+     - 10.49
+     - 10.49
      - at most 12
      - mA
      - every leaf block extracted, integrators and top level schematic
    * - Input-referred noise density at 6.4 MHz, from .noise
      - tt, slow_cold, fast_hot
-     - 106.6
-     - 115.9
-     - 136.5
+     - 108.1
+     - 117.2
+     - 139.1
      - at most 30 (stretch)
      - nV/rtHz
      - every leaf block extracted, integrators and top level schematic
    * - Wanted against image tone after start-up trim, typical corner
      - tt
-     - 65.49
-     - 65.49
-     - 65.49
+     - 65.51
+     - 65.51
+     - 65.51
      - at least 30
      - dB
      - every leaf block extracted, integrators and top level schematic
    * - Wanted against image tone after start-up trim
      - tt, slow_cold, fast_hot
-     - 65.24
-     - 65.49
-     - 65.49
+     - 65.27
+     - 65.51
+     - 65.51
      - at least 30
      - dB
      - every leaf block extracted, integrators and top level schematic
    * - Differential loop phase margin of each op-amp in its integrator, codes 0 and 31
      - tt, slow_cold, fast_hot
-     - 58.68
-     - 62.24
+     - 58.66
+     - 60.71
      - 68.66
      - at least 55
      - deg
      - every leaf block extracted, integrators and top level schematic
    * - Common-mode loop phase margin of each op-amp in its integrator, codes 0 and 31
      - tt, slow_cold, fast_hot
-     - 63.21
-     - 66.18
-     - 66.18
+     - 63.26
+     - 66.23
+     - 66.23
      - at least 45
      - deg
      - every leaf block extracted, integrators and top level schematic
    * - Start-up time of each constant-gm bias, codes 0 and 31
      - tt, slow_cold, fast_hot
-     - 0.2915
-     - 0.3829
-     - 0.9188
+     - 0.292
+     - 0.3818
+     - 0.9186
      - at most 10
      - us
      - every leaf block extracted, integrators and top level schematic
    * - Model against transistor passband gain, 5.4 to 7.4 MHz
      - one run
-     - 0.1633
-     - 0.1715
-     - 0.3524
+     - 0.1562
+     - 0.1718
+     - 0.3302
      - at most 0.5
      - dB
      - model against the transistors
@@ -165,55 +165,55 @@
      - routed trim_ctrl, OpenROAD
    * - Differential loop gain margin of each op-amp in its integrator, to 5 GHz, codes 0 and 31
      - tt, slow_cold, fast_hot
-     - 14.82
-     - 15.89
-     - 15.89
+     - 14.81
+     - 14.85
+     - 14.96
      - at least 10
      - dB
      - every leaf block extracted, integrators and top level schematic
    * - Common-mode loop gain margin of each op-amp in its integrator, to 5 GHz, codes 0 and 31
      - tt, slow_cold, fast_hot
-     - 15.49
-     - 18.95
-     - 20.27
+     - 15.5
+     - 18.99
+     - 20.34
      - at least 10
      - dB
      - every leaf block extracted, integrators and top level schematic
    * - Recovery from an in-band burst at 0 dB and an image burst at +18 dB
      - tt, slow_cold, fast_hot
-     - 1.689
-     - 1.695
-     - 1.707
+     - 1.675
+     - 1.694
+     - 1.694
      - at most 5
      - us
      - every leaf block extracted, integrators and top level schematic
    * - Worst error of the three gain steps against 6.02 dB, at 6.4 MHz
      - tt, slow_cold, fast_hot
-     - 0.0458
-     - 0.0458
-     - 0.1138
+     - 0.04561
+     - 0.04561
+     - 0.1284
      - at most 0.3
      - dB
      - every leaf block extracted, integrators and top level schematic
    * - Worst centre frequency error over the four gain steps
      - tt, slow_cold, fast_hot
-     - 0.2557
-     - 0.2557
-     - 0.8728
+     - 0.1517
+     - 0.2434
+     - 1.042
      - at most 3
      - %
      - every leaf block extracted, integrators and top level schematic
    * - Worst passband ripple over the four gain steps
      - tt, slow_cold, fast_hot
-     - 0.4496
-     - 0.4496
-     - 0.5919
+     - 0.4469
+     - 0.4469
+     - 0.6461
      - at most 1.5
      - dB
      - every leaf block extracted, integrators and top level schematic
    * - Worst image rejection over the four gain steps
      - tt, slow_cold, fast_hot
-     - 59.99
+     - 60.25
      - 60.64
      - 60.64
      - at least 30
@@ -221,22 +221,22 @@
      - every leaf block extracted, integrators and top level schematic
    * - Input-referred noise at 6.4 MHz at the +18 dB step, from .noise
      - tt, slow_cold, fast_hot
-     - 15.71
-     - 17.71
-     - 21.07
+     - 15.91
+     - 17.88
+     - 21.43
      - at most 30
      - nV/rtHz
      - every leaf block extracted, integrators and top level schematic
    * - IM3 against one tone, two tones at 0.6 V peak-to-peak differential output, mid-band and upper band edge, every gain step
      - tt, slow_cold, fast_hot
-     - -64.82
-     - -63.59
-     - -61.59
+     - -64.31
+     - -63.53
+     - -61.36
      - at most -60
      - dBc
      - every leaf block extracted, integrators and top level schematic
 
-.. list-table:: Other figures of ``signoff run signoff/kirqtrimfilter.toml`` at commit 5dbe373, 2026-12-23
+.. list-table:: Other figures of ``signoff run signoff/kirqtrimfilter.toml`` at commit 278ffd1, 2026-12-23
    :header-rows: 1
 
    * - Figure
@@ -246,92 +246,92 @@
      - Unit
      - Source
    * - Trim code kept
-     - 10
-     - 2
-     - 20
+     - 11
+     - 3
+     - 22
      - -
      - every leaf block extracted, integrators and top level schematic
    * - Passband gain at 6.4 MHz, after trim
-     - -1.06
-     - -1.851
-     - -1.007
+     - -1.073
+     - -1.918
+     - -1.035
      - dB
      - every leaf block extracted, integrators and top level schematic
    * - Passband tilt, gain at 7.4 MHz less gain at 5.4 MHz
-     - 0.1786
-     - -0.1278
-     - 0.3605
+     - 0.1642
+     - -0.2939
+     - 0.1832
      - dB
      - every leaf block extracted, integrators and top level schematic
    * - Gain of the +6.0 MHz tone after the co-simulated trim
-     - -1.351
-     - -2.033
-     - -1.4
+     - -1.342
+     - -2.023
+     - -1.424
      - dB
      - every leaf block extracted, integrators and top level schematic
    * - out_i during the in-band overload burst, peak-to-peak differential
-     - 3.081
-     - 2.574
-     - 3.183
+     - 3.083
+     - 2.596
+     - 3.24
      - V
      - every leaf block extracted, integrators and top level schematic
    * - I1 during the image burst at +18 dB, peak-to-peak differential
-     - 3.39
-     - 3.079
-     - 3.624
+     - 3.388
+     - 3.075
+     - 3.614
      - V
      - every leaf block extracted, integrators and top level schematic
    * - wt of the I1 op-amp in place, at the kept code
-     - 241.2
-     - 235.9
-     - 248
+     - 237.4
+     - 230.8
+     - 245.4
      - MHz
      - model bench, from block benches
    * - wt of the I2 op-amp in place, at the kept code
-     - 233.9
-     - 230
-     - 239.4
+     - 230.3
+     - 225
+     - 237
      - MHz
      - model bench, from block benches
    * - wt of the I3 op-amp in place, at the kept code
-     - 207.3
-     - 203.4
-     - 211.4
+     - 204.5
+     - 199.4
+     - 209.5
      - MHz
      - model bench, from block benches
    * - Excess phase of the I1 op-amp at 6.4 MHz
-     - 3.075
-     - 2.488
-     - 3.412
+     - 2.941
+     - 2.39
+     - 3.27
      - deg
      - model bench, from block benches
    * - Excess phase of the I3 op-amp at 6.4 MHz
-     - 7.225
-     - 6.531
-     - 7.337
+     - 7.17
+     - 6.515
+     - 7.272
      - deg
      - model bench, from block benches
    * - Rc of I1 over the Rc that clears its s^2 term
-     - 0.9984
-     - 1.113
-     - 0.9438
+     - 1.004
+     - 1.131
+     - 0.9548
      - -
      - model bench, from block benches
    * - Rc of I3 over the Rc that clears its s^2 term
-     - 0.9989
-     - 1.106
-     - 0.9449
+     - 1.003
+     - 1.12
+     - 0.9547
      - -
      - model bench, from block benches
    * - Passband ripple of the trimmed model
-     - 0.4709
-     - 0.6516
-     - 0.5093
+     - 0.4918
+     - 0.7164
+     - 0.4829
      - dB
      - model bench, from block benches
    * - Input-referred noise at 6.4 MHz, model
-     - 116.9
-     - 104.9
-     - 137.5
+     - 118.1
+     - 106.6
+     - 139
      - nV/rtHz
      - model bench, from block benches

@@ -1,4 +1,4 @@
-.. Written by benches/compensation.py (make compensation) at e691a42; do not edit.
+.. Written by benches/compensation.py (make compensation) at 278ffd1; do not edit.
 
 .. list-table:: Trim with each part of the compensation removed, from make compensation
    :header-rows: 1
@@ -14,72 +14,72 @@
    * - as_built
      - tt
      - 11
-     - 6.375
-     - -0.3875
-     - 0.4582
-     - 60.7
+     - 6.416
+     - 0.2434
+     - 0.4469
+     - 60.79
      - -
    * - as_built
      - slow_cold
      - 3
-     - 6.4
-     - -0.005313
-     - 0.4645
-     - 60.53
+     - 6.39
+     - -0.1517
+     - 0.6461
+     - 60.38
      - -
    * - as_built
      - fast_hot
-     - 21
-     - 6.38
-     - -0.3117
-     - 0.4638
-     - 60.65
+     - 22
+     - 6.351
+     - -0.7728
+     - 0.5281
+     - 60.82
      - -
    * - rc_shorted
      - tt
      - 10
-     - 7.781
-     - 21.57
-     - 2.032
-     - 63.43
+     - 7.827
+     - 22.3
+     - 1.815
+     - 63.28
      - -
    * - rc_shorted
      - slow_cold
-     - 3
-     - 7.626
-     - 19.15
-     - 4.068
-     - 63.25
      - -
+     - -
+     - -
+     - -
+     - -
+     - trim code 3 ends +2.50 dB from the 13.00 dB target; beyond 2.5 dB
    * - rc_shorted
      - fast_hot
-     - 20
-     - 7.737
-     - 20.89
-     - 2.382
-     - 63.46
+     - 21
+     - 7.693
+     - 20.21
+     - 3.539
+     - 63.27
      - -
    * - fixed_bias
      - tt
      - 11
-     - 6.376
-     - -0.3683
-     - 0.4688
-     - 60.64
+     - 6.417
+     - 0.2591
+     - 0.4566
+     - 60.75
      - -
    * - fixed_bias
      - slow_cold
      - 3
-     - 6.386
-     - -0.2147
-     - 0.552
-     - 61.02
+     - 6.382
+     - -0.2775
+     - 0.5314
+     - 60.74
      - -
    * - fixed_bias
      - fast_hot
-     - 21
-     - 6.386
-     - -0.2206
-     - 0.7452
-     - 60.04
+     - 22
+     - 6.355
+     - -0.7106
+     - 0.7878
+     - 60.2
      - -

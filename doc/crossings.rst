@@ -1,4 +1,4 @@
-.. Written by benches/crossings.py (make crossings) at 5dbe373; do not edit.
+.. Written by benches/crossings.py (make crossings) at 278ffd1; do not edit.
 
 .. list-table:: Worst figures at each crossing, from make crossings
    :header-rows: 1
@@ -24,191 +24,191 @@
      - centre_within_2pct
    * - ss:high:125:1.62
      - 0
-     - 6.326
-     - -1.157
-     - 0.7979
-     - 60.23
-     - -1.875
-     - 0.04619
-     - 1.157
-     - 0.7979
-     - 60.06
-     - 21.95
-     - 65.87
-     - 61.3
-     - 14.86
-     - 17.14
+     - 6.466
+     - 1.035
+     - 0.7413
+     - 59.88
+     - -2.065
+     - 0.03723
+     - 1.338
+     - 0.7413
+     - 59.55
+     - 22.06
+     - 66.04
+     - 61.38
+     - 14.81
+     - 17.18
      - 66.62
      - 0.8245
      - yes
    * - ff:high:125:1.62
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
-     - trim failed: trim bench failed at ff:high:125:1.62: error: trim code 0 ends +3.29 dB from the 13.00 dB target; beyond 2.5 dB
+     - 0
+     - 6.339
+     - -0.9547
+     - 0.9266
+     - 59.69
+     - -2.152
+     - 0.07183
+     - 0.9547
+     - 0.9266
+     - 59.3
+     - 22.17
+     - 65.37
+     - 66.25
+     - 15.3
+     - 17.64
+     - 107.8
+     - 0.7625
+     - yes
    * - ff:low:125:1.62
-     - 20
-     - 6.433
-     - 0.523
-     - 0.5933
-     - 60.8
-     - -0.9367
-     - 0.1409
-     - 0.523
-     - 0.5933
-     - 60.55
-     - 21.41
-     - 60.23
-     - 55.09
+     - 21
+     - 6.457
+     - 0.8939
+     - 0.5663
+     - 60.79
+     - -0.9637
+     - 0.1388
+     - 0.8939
+     - 0.5663
+     - 60.52
+     - 21.6
+     - 60.24
+     - 55.19
      - 15.35
-     - 13.23
+     - 13.24
      - 73.07
      - 0.7616
      - yes
    * - ss:low:-40:1.62
-     - 26
-     - 6.366
-     - -0.5264
-     - 0.5644
-     - 60.92
-     - -1.105
-     - 0.08756
-     - 0.8773
-     - 0.5644
-     - 60.86
-     - 15.59
-     - 61.71
-     - 57.74
-     - 14.13
-     - 16.75
+     - 27
+     - 6.416
+     - 0.2536
+     - 0.5377
+     - 60.91
+     - -1.144
+     - 0.07631
+     - 0.2536
+     - 0.5377
+     - 60.83
+     - 15.7
+     - 61.67
+     - 57.83
+     - 14.11
+     - 16.78
      - 55.37
      - 0.8351
      - yes
    * - ff:high:125:1.98
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
-     - trim failed: trim bench failed at ff:high:125:1.98: error: trim code 0 ends +3.16 dB from the 13.00 dB target; beyond 2.5 dB
+     - 0
+     - 6.34
+     - -0.9327
+     - 1
+     - 59.66
+     - -2.2
+     - 0.06928
+     - 0.9326
+     - 1
+     - 59.26
+     - 21.94
+     - 64.51
+     - 70.88
+     - 14.91
+     - 19.04
+     - 252.4
+     - 0.66
+     - yes
    * - tt:high:125:1.8
      - 0
-     - 6.274
-     - -1.962
-     - 1.069
-     - 60.22
-     - -1.825
-     - 0.04039
-     - 1.962
-     - 1.069
-     - 59.98
-     - 21.73
-     - 63.15
-     - 67.85
-     - 14.89
-     - 18.56
+     - 6.413
+     - 0.21
+     - 0.8115
+     - 59.95
+     - -1.989
+     - 0.04331
+     - 0.5143
+     - 0.8115
+     - 59.65
+     - 21.82
+     - 62.99
+     - 67.9
+     - 14.9
+     - 18.6
      - 154.5
      - 0.7013
      - yes
    * - tt:nom:27:1.98:1.62
-     - 10
-     - 6.42
-     - 0.3102
-     - 0.4371
-     - 60.8
-     - -1.094
-     - 0.04206
-     - 0.3102
-     - 0.4371
+     - 11
+     - 6.419
+     - 0.3002
+     - 0.4578
+     - 60.79
+     - -1.106
+     - 0.04237
+     - 0.3001
+     - 0.4578
      - 60.64
-     - 17.59
-     - 60.24
-     - 66.83
+     - 17.76
+     - 60.1
+     - 66.88
      - 15.74
-     - 18.94
+     - 18.98
      - 229.9
      - 0.5457
      - yes
    * - tt:nom:27:1.62:1.98
-     - 10
-     - 6.411
-     - 0.167
-     - 0.4603
+     - 11
+     - 6.41
+     - 0.1506
+     - 0.439
      - 60.76
-     - -1.089
-     - 0.05151
-     - 0.167
-     - 0.4603
+     - -1.103
+     - 0.05263
+     - 0.1506
+     - 0.439
      - 60.61
-     - 17.91
-     - 61.94
-     - 61.06
-     - 14.97
-     - 17.46
+     - 18.08
+     - 61.82
+     - 61.13
+     - 14.96
+     - 17.51
      - 85.98
      - 0.6868
      - yes
    * - ss:high:-40:1.98:1.62
-     - 2
-     - 6.451
-     - 0.8017
-     - 0.6075
-     - 60.44
-     - -1.466
-     - 0.03196
-     - 1.047
-     - 0.6075
-     - 60.18
-     - 15.18
-     - 65.18
-     - 70.14
+     - 3
+     - 6.404
+     - 0.06328
+     - 0.6301
+     - 60.53
+     - -1.502
+     - 0.03137
+     - 0.2873
+     - 0.6301
+     - 60.37
+     - 15.34
+     - 65
+     - 70.17
      - 15.61
-     - 21.69
+     - 21.76
      - 222.5
      - 0.5746
      - yes
    * - ff:low:125:1.62:1.98
-     - 20
-     - 6.433
-     - 0.523
-     - 0.5933
-     - 60.8
-     - -0.9367
-     - 0.1409
-     - 0.523
-     - 0.5933
-     - 60.55
-     - 21.41
-     - 60.23
-     - 55.09
+     - 21
+     - 6.457
+     - 0.8939
+     - 0.5663
+     - 60.79
+     - -0.9637
+     - 0.1388
+     - 0.8939
+     - 0.5663
+     - 60.52
+     - 21.6
+     - 60.24
+     - 55.19
      - 15.35
-     - 13.23
+     - 13.24
      - 73.07
      - 0.7616
      - yes

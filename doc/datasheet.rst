@@ -145,10 +145,12 @@ outputs in section 2.
      - 1.98 V
      - 125 C
 
-The mismatch rows use 20 fixed-seed samples of the kit's mismatch at tt. The
-op-amp and bias_tuned are simulated as extracted from their layouts
-(capacitance only, parallel fingers merged), and the other blocks as
-schematics with estimated wire loads and junction areas.
+The mismatch rows use 20 fixed-seed samples of the kit's mismatch at tt. Every
+leaf block (the op-amp, both biases, the capacitor banks, the gain slices,
+the input banks, vcm_gen, trim_driver and the test switches) is simulated as
+extracted from its layout (capacitance only, parallel fingers merged). The
+integrators and the top level, with their resistors, are schematics with
+estimated wire loads and junction areas.
 
 4. Operation
 ============
@@ -207,7 +209,7 @@ low.
 The ratio rises by about 3 dB a code step near the crossing. Above the
 crossing it peaks six to eight codes higher and then falls slowly, and at
 ss, res and cap high, 125 C and 1.62 V it falls through the target again 26
-codes above the crossing (figure 8). A probe below the target moves the search
+codes above the crossing (figure 12). A probe below the target moves the search
 up and one above it moves it down, so on the falling side every step leads
 away from that second crossing. The ratio laws recorded at four corners by
 ``make trim-laws`` are shifted in the search's tests so that the right code
@@ -280,10 +282,10 @@ must therefore trim again after the die temperature has changed by more than
 25 C since the last trim. The gain may change at any time between trims.
 
 The C1 slices are sized at code 10, so the +18 dB step moves the centre by
--0.3% at code 26 and +0.4% at code 0 in the record below. The worst stack of
+-0.4% at code 27 and +0.3% at code 0 in the record below. The worst stack of
 residual, 25 C of drift and step is then the trim at 125 C (code 0) held to
-100 C at +18 dB, 6.548 MHz or +2.3%, and the trim at -40 C (code 26) held to
--15 C at +18 dB, 6.324 MHz or -1.2%, both interpolated from the record and
+100 C at +18 dB, 6.539 MHz or +2.2%, and the trim at -40 C (code 27) held to
+-15 C at +18 dB, 6.297 MHz or -1.6%, both interpolated from the record and
 within the 3% centre limit.
 
 .. include:: retrim.rst
@@ -359,7 +361,7 @@ overloads the filter there, while at +18 dB about 0.6 V peak-to-peak of image
 fills I1. The overload bench therefore bursts at the image at +18 dB as well
 as in band at 0 dB.
 
-The wanted response at every step is drawn in figure 13.
+The wanted response at every step is drawn in figure 17.
 
 5. Electrical characteristics
 =============================
@@ -386,7 +388,7 @@ gain of each integrator's op-amp, fitted as A(s) = a0 / ((1 + s a0/wt)(1 +
 s/p2)), each bank's capacitance and switch resistance, the plate's own
 capacitance to ground between Rc and the bank, each resistor geometry, the
 summing node's own admittance, and the op-amp's input noise from ``.noise``. The model bench compares it with the transistor filter at the
-model's own trim code, and the two agree within 0.36 dB over the passband at
+model's own trim code, and the two agree within 0.33 dB over the passband at
 every corner (section 5.1). The records below come from the model alone,
 through ``make model-records``, and are too long for sign-off.
 
@@ -437,14 +439,17 @@ following table, against the filter as built.
 
 .. include:: compensation.rst
 
-With Rc shorted the trim still finds a code within 2.5 dB of its target, but
-the integrators' excess phase lifts the high poles. The response then peaks
-near 7.7 MHz, and the ripple over 5.4 to 7.4 MHz rises from 0.46 dB to 2.0
-to 4.1 dB. Its centre frequency in the table is the mean of two -3 dB points
-found from that peak, not a shifted passband. With the tuned bias held at
-code 10 the centre is still set by the capacitors, but wt no longer follows
-1/RC. The ripple then spreads from 0.47 to 0.75 dB over the corners, against
-0.46 dB at every corner as built, and is worst at fast_hot (code 21).
+With Rc shorted the integrators' excess phase lifts the high poles. At
+slow_cold the trim fails, because its code ends 2.50 dB from the target, just
+beyond what the search accepts. At tt and fast_hot it finds a code, but the
+response peaks above the band, and the ripple over 5.4 to 7.4 MHz rises
+from 0.45 and 0.53 dB to 1.8 and 3.5 dB. Its centre frequency in the table,
+7.7 to 7.8 MHz, is the mean of two -3 dB points found from that peak, not a
+shifted passband. With
+the tuned bias held at code 10 the centre is still set by the capacitors, but
+wt no longer follows 1/RC. The ripple then spreads from 0.46 to 0.79 dB over
+the corners, against 0.45 to 0.65 dB as built, and is worst at fast_hot
+(code 22).
 
 5.4 Noise
 ---------
@@ -452,7 +457,7 @@ code 10 the centre is still set by the capacitors, but wt no longer follows
 At 6.4 MHz every summing node reaches the output as the input does, so each
 resistor's noise current counts in full. ngspice has no periodic noise
 analysis, so the figures are estimates from ``.noise`` with the code and the
-test switches static. The trim bench measures 107 to 137 nV/rtHz referred to
+test switches static. The trim bench measures 108 to 139 nV/rtHz referred to
 the input over the corners at 0 dB, and the model gives the same at the same
 codes (section 5.1). The op-amps and the cross resistors set it, at about 50%
 and 36% of the noise power at tt, while the 20 kOhm input resistors give only
@@ -468,17 +473,18 @@ model's budget by source is in section 5.2.
 
 ``make crossings`` runs the trim bench, the gain bench, the loop bench, the
 op-amp's tail testbench and trim_driver's testbench once at each crossing of the ranges
-outside the sign-off corners, with the drawn op-amp and bias. A crossing gives
+outside the sign-off corners, with every leaf block extracted. A crossing gives
 the MOS corner, the passive corner for res and cap together, the temperature,
 vdda and, where it differs, vccd.
 
 .. include:: crossings.rst
 
 Every crossing trims within 1.1% of 6.4 MHz, and every one keeps at least
-53 deg and 11.0 dB in common mode, 65 deg and 12.9 dB in differential mode,
-and 55 mV of tail margin. The gain steps stay within 0.15 dB of 6.02 dB, the
-centre within 1.5% at every step, and the noise at +18 dB within
-21.5 nV/rtHz.
+55 deg and 13.2 dB in common mode, 60 deg and 14.1 dB in differential mode,
+and 55 mV of tail margin. The gain steps stay within 0.14 dB of 6.02 dB, the
+centre within 1.4% at every step, and the noise at +18 dB within
+22.2 nV/rtHz. The crossings at res and cap high and 125 C trim to code 0,
+the end of the range (design failure 10.9).
 
 6. Design values
 ================
@@ -639,9 +645,7 @@ and about 0.1 pF for each open branch on the plate, which the model takes
 from its bank bench (design failure 10.5), and 0.26 to 0.28 pF of wiring on
 vg. The first limit tried for the code law was 0.5%, which the drawn banks
 miss (0.75 to 0.78% at worst over the corners). The 1% limit keeps the law
-monotonic and costs less than half a code of range. Their layouts are drawn by ``doc/layout_png.py``
-into ``doc/figures`` (``capbank_i1_layout.png`` to ``capbank_i3_layout.png``
-and ``gain_slice_layout.png``).
+monotonic and costs less than half a code of range.
 
 .. figure:: figures/bias_fixed_layout.png
 
@@ -663,6 +667,25 @@ and ``gain_slice_layout.png``).
 
    Figure 7. Layout of the test switches, from ``doc/layout_png.py``.
 
+.. figure:: figures/capbank_i1_layout.png
+
+   Figure 8. Layout of the I1 capacitor bank (capbank_i1), from
+   ``doc/layout_png.py``.
+
+.. figure:: figures/capbank_i2_layout.png
+
+   Figure 9. Layout of the I2 capacitor bank (capbank_i2), from
+   ``doc/layout_png.py``.
+
+.. figure:: figures/capbank_i3_layout.png
+
+   Figure 10. Layout of the I3 capacitor bank (capbank_i3), from
+   ``doc/layout_png.py``.
+
+.. figure:: figures/gain_slice_layout.png
+
+   Figure 11. Layout of the gain slices, from ``doc/layout_png.py``.
+
 8. Typical curves
 =================
 
@@ -672,43 +695,42 @@ records of ``make model-records``.
 
 .. figure:: figures/trim_ratio.png
 
-   Figure 8. Ratio of the two trim tones against code at tt, on the
+   Figure 12. Ratio of the two trim tones against code at tt, on the
    transistors and on the model.
 
 .. figure:: figures/response.png
 
-   Figure 9. Wanted and image response on out_i after trim at the three
+   Figure 13. Wanted and image response on out_i after trim at the three
    corners.
 
 .. figure:: figures/loop.png
 
-   Figure 10. Differential and common-mode loop gain of the drawn I1 and I3
+   Figure 14. Differential and common-mode loop gain of the drawn I1 and I3
    op-amps in place at tt and code 0, to 5 GHz.
 
 .. figure:: figures/model.png
 
-   Figure 11. Model against transistors at tt and the kept code.
+   Figure 15. Model against transistors at tt and the kept code.
 
 .. figure:: figures/residual.png
 
-   Figure 12. Trim residual over the model dies at each corner.
+   Figure 16. Trim residual over the model dies at each corner.
 
 .. figure:: figures/steps.png
 
-   Figure 13. Wanted response on out_i at every gain step at tt, at the code
+   Figure 17. Wanted response on out_i at every gain step at tt, at the code
    trimmed at 0 dB.
 
 9. Verification status
 ======================
 
-Every row of section 5.1 is simulated on transistors with the extracted
-op-amp and tuned bias and the schematic of every other block, and the tone
-bench trims through trim_ctrl co-simulated in Icarus. The following are not
+Every row of section 5.1 is simulated on transistors with every leaf block
+extracted and the integrators and top level schematic, and the tone bench
+trims through trim_ctrl co-simulated in Icarus. The following are not
 verified.
 
-- The filter benches simulate the schematics of the capacitor banks and the
-  gain slices, although both are drawn, and the integrators' and the top
-  level's resistors are not drawn. The wiring between blocks is an estimate.
+- The integrators' and the top level's resistors are not drawn, and the
+  wiring between blocks is an estimate.
 - trim_driver takes 4.8 ns at tt and 7.7 ns at ss and -40 C from a falling
   input to its outputs, extracted, because its latch releases through weak
   pull-ups. A code or gain write therefore takes effect some nanoseconds

@@ -253,7 +253,7 @@ The findings of both readings are listed in the following table.
      - None needed. At tt the ratio is still 3.8 dB above the target 20
        codes above the crossing, and the first probe at code 16 is never more
        than 16 codes above it.
-     - ``make plots`` (trim ratio against code, datasheet figure 3); the
+     - ``make plots`` (trim ratio against code, datasheet figure 12); the
        model dies of ``make model-records``, each trimmed by the search
    * - M5
      - A full false path from cal_req leaves the synchroniser's first stage

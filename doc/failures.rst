@@ -607,9 +607,11 @@ mismatch samples the supply rejection fell from 41.5 to 37.7 dB. Which change
 moves each figure was not separated by a run.
 
 With the drawn banks in the filter and the repairs of 10.5, 10.7 and 10.8,
-the whole run gives 0.29 us for the slowest start-up case at slow_cold, a
-centre of 6.440 MHz there (code 2), 0.59 dB of ripple and -61.6 dBc of IM3,
-and 40.3 dB of supply rejection over the 20 samples at tt. The 9.1 us case
+the whole run at 5dbe373 gave 0.29 us for the slowest start-up case at
+slow_cold, a centre of 6.440 MHz there (code 2), 0.59 dB of ripple and
+-61.6 dBc of IM3, and 40.3 dB of supply rejection over the 20 samples at tt.
+With the banks one code smaller (10.9), the clean-clone run at 278ffd1 gives
+0.29 us, 6.390 MHz (code 3), 0.65 dB, -61.4 dBc and 40.0 dB. The 9.1 us case
 did not come back. Which of those changes removed it was not separated
 either.
 
@@ -647,8 +649,9 @@ gates the drawn banks read -64.7 dBc at tt but -53.5 dBc at slow_cold (code
 0.5 um) gave -58.2 and -61.7 dBc there for 4 and 8 um, while 16 um cost
 6 deg of phase margin at fast_hot in channel charge on the plate. An NMOS of
 L 0.15 um with a PMOS of L 0.35 um, both 8 um, read -56.2 dBc. The halves are
-8 um at L 0.5 um, and the whole run gives -61.6 dBc at slow_cold, -63.6 at tt
-and -64.8 at fast_hot.
+8 um at L 0.5 um, and the whole run at 5dbe373 gave -61.6 dBc at slow_cold,
+-63.6 at tt and -64.8 at fast_hot (-61.4, -63.5 and -64.3 in the clean-clone
+run at 278ffd1, with the banks of 10.9).
 
 10.9 Trim out of range at RC-high and 125 C
 -------------------------------------------
@@ -661,5 +664,6 @@ above their cnom at code 10 with their wiring, and the typical corner had
 moved from code 11 to code 10, so the 3% of range that the design keeps
 below its values was gone. Each bank's cnom is now one code (2.5%) smaller
 (4.59, 5.53 and 4.85 pF), the typical corner trims to code 11 again, and Rc
-was matched again at code 11. The two failing crossings then trim to code 0
-at 6.339 and 6.340 MHz.
+was matched again at code 11. In ``make crossings`` at 278ffd1 the two
+failing crossings trim to code 0 at 6.339 and 6.340 MHz, and tt with res and
+cap high at 125 C to code 0 at 6.413 MHz.

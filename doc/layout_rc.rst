@@ -1,4 +1,4 @@
-.. Written by benches/layout_records.py rc (make layout-records) at 5dbe373; do not edit.
+.. Written by benches/layout_records.py rc (make layout-records) at 278ffd1; do not edit.
 
 .. list-table:: Filter at tt with the drawn op-amp without and with its port resistance
    :header-rows: 1
@@ -15,21 +15,21 @@
      - cm_gm_db
    * - capacitance only with fingers merged
      - 6.416
-     - 0.4496
-     - 84.34
+     - 0.4469
+     - 83.85
      - 60.79
-     - -1.06
-     - 60.85
-     - 15.89
-     - 66.18
-     - 18.95
+     - -1.073
+     - 60.71
+     - 14.85
+     - 66.23
+     - 18.99
    * - with the port resistance of the resistive extraction
-     - 6.417
-     - 0.4523
-     - 84.58
+     - 6.416
+     - 0.4453
+     - 84.01
      - 60.8
-     - -1.05
-     - 61.65
+     - -1.063
+     - 61.64
      - 14.91
-     - 65.95
-     - 18.15
+     - 65.99
+     - 19.05

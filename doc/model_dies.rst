@@ -22,64 +22,64 @@ Each die draws the mismatch of ``doc/model_mismatch.rst``, and at tt also the gl
      - 0
      - 0
    * - Kept code
-     - 2 to 21
-     - 2 to 2
-     - 20 to 20
+     - 3 to 22
+     - 3 to 3
+     - 21 to 22
    * - Trim residual (dB), mean
-     - 0.04
-     - -0.79
-     - -0.60
+     - 0.07
+     - 0.07
+     - -0.19
    * - Trim residual (dB), sigma
-     - 0.89
+     - 0.84
      - 0.14
-     - 0.14
+     - 0.99
    * - Trim residual (dB), worst
-     - 1.88
-     - -1.21
-     - -1.06
+     - 1.68
+     - 0.50
+     - 1.14
    * - Centre frequency (MHz), mean
-     - 6.4009
-     - 6.4269
-     - 6.4346
+     - 6.3892
+     - 6.3783
+     - 6.4119
    * - Centre frequency (MHz), sigma
-     - 0.0460
+     - 0.0445
      - 0.0094
-     - 0.0095
+     - 0.0511
    * - Centre frequency (MHz), worst
-     - 6.3010
-     - 6.4569
-     - 6.4652
+     - 6.2982
+     - 6.3492
+     - 6.4711
    * - Centre error (%), worst
-     - -1.55
-     - 0.89
-     - 1.02
+     - -1.59
+     - -0.79
+     - 1.11
    * - Dies with the centre outside 6.208 to 6.592 MHz
      - 0
      - 0
      - 0
    * - Passband ripple (dB), mean
-     - 0.491
-     - 0.656
-     - 0.511
+     - 0.552
+     - 0.719
+     - 0.489
    * - Passband ripple (dB), sigma
-     - 0.051
-     - 0.043
-     - 0.031
+     - 0.097
+     - 0.046
+     - 0.028
    * - Passband ripple (dB), worst
-     - 0.803
-     - 0.807
-     - 0.621
+     - 0.959
+     - 0.868
+     - 0.592
    * - Dies with ripple above 1.5 dB
      - 0
      - 0
      - 0
    * - Image rejection (dB), mean
-     - 53.9
+     - 53.8
      - 53.7
-     - 53.9
+     - 53.8
    * - Image rejection (dB), worst
      - 44.0
-     - 44.0
+     - 44.1
      - 44.0
    * - Dies with image rejection below 30 dB
      - 0

@@ -1,6 +1,6 @@
 .. Written by benches/model_records.py (make model-records); do not edit.
 
-.. list-table:: Image rejection (dB) of the nominal die at tt and code 10 against the mixer's gain and phase imbalance, from the error model (make model-records)
+.. list-table:: Image rejection (dB) of the nominal die at tt and code 11 against the mixer's gain and phase imbalance, from the error model (make model-records)
    :header-rows: 1
 
    * - Gain imbalance (%)

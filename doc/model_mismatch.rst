@@ -44,35 +44,35 @@
      - 0.467
      - 0.330
    * - Rc of I1
-     - w=5.73 l=1.51
+     - w=5.73 l=1.74
      - 400 instances, 5 seeds
-     - 1.056
-     - 0.747
+     - 0.984
+     - 0.696
    * - Rc of I2
-     - w=5.73 l=1.08
+     - w=5.73 l=1.25
      - 400 instances, 5 seeds
-     - 1.271
-     - 0.899
+     - 1.193
+     - 0.843
    * - Rc of I3
-     - w=5.73 l=1.99
+     - w=5.73 l=2.25
      - 400 instances, 5 seeds
-     - 0.934
-     - 0.660
+     - 0.876
+     - 0.619
    * - Capacitor bank of I1
-     - cnom=4.71p, code 10
+     - cnom=4.59p, code 10
      - 100 instances, 5 seeds
-     - 0.0091
-     - 0.0064
+     - 0.0092
+     - 0.0065
    * - Capacitor bank of I2
-     - cnom=5.67p, code 10
+     - cnom=5.53p, code 10
      - 100 instances, 5 seeds
-     - 0.0091
-     - 0.0064
+     - 0.0092
+     - 0.0065
    * - Capacitor bank of I3
-     - cnom=4.97p, code 10
+     - cnom=4.85p, code 10
      - 100 instances, 5 seeds
-     - 0.0104
-     - 0.0073
+     - 0.0105
+     - 0.0074
    * - Op-amp wt of I1 in place
      - code 10
      - 8 of 8 seeds
@@ -105,9 +105,9 @@ The wt of the three stages are correlated over the seeds (coefficients 0.10 to 0
      - 4.61
      - 4.91
    * - Capacitors (bank of I1, code 10)
-     - 1.1326
-     - 0.8775
-     - 4.42
-     - 4.08
+     - 1.1328
+     - 0.8773
+     - 4.43
+     - 4.09
 
 At tt every die draws one factor for all its resistors and, independently, another for all its capacitors from these split normal distributions. Its wt is scaled by 1/(R C) on the assumption that the constant-gm bias makes gm follow 1/R.

@@ -13,58 +13,58 @@
      - Retrimmed centre error (%)
      - Retrimmed ripple (dB)
    * - -40
-     - 10
-     - 6.5842
-     - +2.88
-     - 0.706
      - 11
-     - 6.4348
-     - +0.54
-     - 0.444
+     - 6.5835
+     - +2.87
+     - 0.704
+     - 12
+     - 6.4269
+     - +0.42
+     - 0.524
    * - 0
-     - 10
-     - 6.4837
-     - +1.31
-     - 0.472
      - 11
-     - 6.3366
-     - -0.99
-     - 0.448
+     - 6.4831
+     - +1.30
+     - 0.493
+     - 12
+     - 6.3289
+     - -1.11
+     - 0.644
    * - 27
-     - 10
-     - 6.4044
-     - +0.07
-     - 0.471
-     - 10
-     - 6.4044
-     - +0.07
-     - 0.471
+     - 11
+     - 6.4038
+     - +0.06
+     - 0.492
+     - 11
+     - 6.4038
+     - +0.06
+     - 0.492
    * - 50
-     - 10
-     - 6.3300
-     - -1.09
-     - 0.483
-     - 10
-     - 6.3300
-     - -1.09
-     - 0.483
+     - 11
+     - 6.3295
+     - -1.10
+     - 0.491
+     - 11
+     - 6.3295
+     - -1.10
+     - 0.491
    * - 85
+     - 11
+     - 6.2048
+     - -3.05
+     - 1.291
      - 10
-     - 6.2054
-     - -3.04
-     - 1.285
-     - 9
-     - 6.3654
-     - -0.54
-     - 0.474
+     - 6.3477
+     - -0.82
+     - 0.608
    * - 125
-     - 10
-     - 6.0481
-     - -5.50
-     - 3.725
-     - 8
-     - 6.3706
-     - -0.46
-     - 0.542
+     - 11
+     - 6.0475
+     - -5.51
+     - 3.736
+     - 9
+     - 6.3461
+     - -0.84
+     - 0.618
 
 With the code held, a line fitted over -40 to 125 C gives a centre drift of -0.0510% per degree, so the centre error of the held code reaches 1% after a change of 20 C.

@@ -1,4 +1,4 @@
-.. Written by benches/retrim.py (make retrim) at 5dbe373; do not edit.
+.. Written by benches/retrim.py (make retrim) at 278ffd1; do not edit.
 
 .. list-table:: Code held across temperature, from make retrim
    :header-rows: 1
@@ -12,169 +12,169 @@
      - ripple_db
    * - low
      - -40
-     - 25
+     - 27
      - -40
      - 0
-     - 6.4462
-     - 0.633
+     - 6.3801
+     - 0.605
    * - low
      - -40
-     - 25
+     - 27
      - -40
      - 18
-     - 6.4244
-     - 0.574
+     - 6.3569
+     - 0.539
    * - low
      - -40
-     - 25
-     - 0
-     - 0
-     - 6.3486
-     - 0.660
-   * - low
-     - -40
-     - 25
-     - 0
-     - 18
-     - 6.3274
-     - 0.587
-   * - low
-     - -40
-     - 25
      - 27
      - 0
-     - 6.2713
-     - 0.655
+     - 0
+     - 6.2836
+     - 0.612
    * - low
      - -40
-     - 25
+     - 27
+     - 0
+     - 18
+     - 6.2611
+     - 0.543
+   * - low
+     - -40
+     - 27
+     - 27
+     - 0
+     - 6.2071
+     - 0.908
+   * - low
+     - -40
+     - 27
      - 27
      - 18
-     - 6.2506
-     - 0.581
+     - 6.1853
+     - 1.235
    * - low
      - -40
-     - 25
+     - 27
      - 60
      - 0
-     - 6.1653
-     - 1.464
+     - 6.1023
+     - 2.498
    * - low
      - -40
-     - 25
+     - 27
      - 60
      - 18
-     - 6.1455
-     - 1.857
+     - 6.0812
+     - 3.021
    * - low
      - -40
-     - 25
-     - 90
-     - 0
-     - 6.0591
-     - 3.392
-   * - low
-     - -40
-     - 25
-     - 90
-     - 18
-     - 6.0397
-     - 3.931
-   * - low
-     - -40
-     - 25
-     - 125
-     - 0
-     - 5.9243
-     - 6.505
-   * - low
-     - -40
-     - 25
-     - 125
-     - 18
-     - 5.9058
-     - 7.075
-   * - high
-     - 125
-     - 0
-     - -40
-     - 0
-     - 6.8341
-     - 2.599
-   * - high
-     - 125
-     - 0
-     - -40
-     - 18
-     - 6.8541
-     - 2.805
-   * - high
-     - 125
-     - 0
-     - 0
-     - 0
-     - 6.7293
-     - 1.753
-   * - high
-     - 125
-     - 0
-     - 0
-     - 18
-     - 6.7485
-     - 1.936
-   * - high
-     - 125
-     - 0
      - 27
+     - 90
      - 0
-     - 6.6467
-     - 1.231
+     - 5.9971
+     - 4.743
+   * - low
+     - -40
+     - 27
+     - 90
+     - 18
+     - 5.9766
+     - 5.347
+   * - low
+     - -40
+     - 27
+     - 125
+     - 0
+     - 5.8637
+     - 7.952
+   * - low
+     - -40
+     - 27
+     - 125
+     - 18
+     - 5.8440
+     - 8.526
+   * - high
+     - 125
+     - 0
+     - -40
+     - 0
+     - 6.9855
+     - 4.135
+   * - high
+     - 125
+     - 0
+     - -40
+     - 18
+     - 7.0071
+     - 4.355
+   * - high
+     - 125
+     - 0
+     - 0
+     - 0
+     - 6.8785
+     - 3.084
+   * - high
+     - 125
+     - 0
+     - 0
+     - 18
+     - 6.8992
+     - 3.296
    * - high
      - 125
      - 0
      - 27
+     - 0
+     - 6.7940
+     - 2.344
+   * - high
+     - 125
+     - 0
+     - 27
      - 18
-     - 6.6657
-     - 1.389
+     - 6.8145
+     - 2.546
    * - high
      - 125
      - 0
      - 60
      - 0
-     - 6.5334
-     - 0.735
+     - 6.6782
+     - 1.506
    * - high
      - 125
      - 0
      - 60
      - 18
-     - 6.5521
-     - 0.851
+     - 6.6985
+     - 1.681
    * - high
      - 125
      - 0
      - 90
      - 0
-     - 6.4194
-     - 0.638
+     - 6.5617
+     - 0.907
    * - high
      - 125
      - 0
      - 90
      - 18
-     - 6.4379
-     - 0.537
+     - 6.5817
+     - 1.043
    * - high
      - 125
      - 0
      - 125
      - 0
-     - 6.2745
-     - 1.069
+     - 6.4134
+     - 0.811
    * - high
      - 125
      - 0
      - 125
      - 18
-     - 6.2923
-     - 0.945
+     - 6.4329
+     - 0.694

@@ -2,16 +2,16 @@
 Open capacitor-bank branches under full swing
 =============================================
 
-.. Written by benches/swing.py 3e3f2b0 (make swing); do not edit.
+.. Written by benches/swing.py 3e3f2b0 (make swing) at d13ada1; do not edit.
 
 1. Design
 =========
 
 An open branch of the capacitor bank (code bit low) is shorted from its inner
-node to the plate by a minimum NMOS on the complement line, so the branch
-holds no charge and its inner node follows the plate. The floating bank of
-revision 3e3f2b0 left its inner nodes to junction leakage, which pulls them
-toward vssa at fast_hot.
+node to the plate by a transmission gate, an NMOS and a PMOS on the code
+lines, so the branch holds no charge and its inner node follows the plate over
+the whole swing. The floating bank of revision 3e3f2b0 left its inner nodes to
+junction leakage, which pulls them toward vssa at fast_hot.
 
 2. Drive and output levels
 ==========================
@@ -38,53 +38,53 @@ in the following table, and the side levels are those of the shorted bank.
      - Lowest side (V)
      - Highest side (V)
    * - o1i
-     - 0.986
-     - 0.984
-     - 0.981
-     - 0.042
-     - 0.005
-     - 0.706
-     - 1.196
+     - 0.874
+     - 1.031
+     - 0.882
+     - -0.076
+     - 0.008
+     - 0.730
+     - 1.171
    * - o2i
-     - 0.606
+     - 0.684
      - 0.605
-     - 0.607
-     - -0.015
-     - 0.002
-     - 0.798
-     - 1.102
+     - 0.679
+     - 0.061
+     - 0.004
+     - 0.779
+     - 1.119
    * - o3i
-     - 0.945
-     - 0.942
-     - 0.943
-     - 0.015
-     - 0.011
+     - 0.934
+     - 0.970
+     - 0.936
+     - -0.019
+     - 0.012
      - 0.715
-     - 1.186
+     - 1.183
    * - o1q
-     - 0.986
-     - 0.984
-     - 0.981
-     - 0.043
-     - 0.005
-     - 0.706
-     - 1.196
+     - 0.874
+     - 1.031
+     - 0.882
+     - -0.076
+     - 0.007
+     - 0.730
+     - 1.171
    * - o2q
-     - 0.606
+     - 0.684
      - 0.605
-     - 0.607
-     - -0.015
-     - 0.002
-     - 0.798
-     - 1.102
+     - 0.679
+     - 0.061
+     - 0.004
+     - 0.779
+     - 1.119
    * - o3q
-     - 0.945
-     - 0.942
-     - 0.943
-     - 0.015
+     - 0.934
+     - 0.970
+     - 0.936
+     - -0.019
      - 0.011
      - 0.715
-     - 1.186
+     - 1.183
 
 3. Inner nodes
 ==============
@@ -107,55 +107,55 @@ in the following table with its lowest and highest level.
      - Range (V)
    * - i1i
      - mid4
-     - 56.83
-     - 0.062 to 0.582
-     - mid3
+     - 60.70
+     - 0.056 to 0.602
+     - mid4
      - 0.00
-     - 0.707 to 1.192
+     - 0.730 to 1.171
    * - i2i
      - mid4
-     - 22.30
+     - 22.26
      - 0.129 to 0.435
-     - mid4
-     - 0.00
-     - 0.801 to 1.097
-   * - i3i
-     - mid4
-     - 50.47
-     - 0.071 to 0.565
      - mid0
      - 0.00
-     - 0.715 to 1.186
-   * - i1q
+     - 0.779 to 1.119
+   * - i3i
      - mid4
-     - 70.55
-     - 0.044 to 0.579
+     - 53.09
+     - 0.067 to 0.577
      - mid4
      - 0.00
-     - 0.708 to 1.188
+     - 0.715 to 1.183
+   * - i1q
+     - mid4
+     - 72.92
+     - 0.040 to 0.600
+     - mid0
+     - 0.00
+     - 0.730 to 1.171
    * - i2q
      - mid4
-     - 20.23
+     - 20.20
      - 0.133 to 0.437
      - mid4
      - 0.00
-     - 0.801 to 1.097
+     - 0.779 to 1.119
    * - i3q
      - mid4
-     - 50.82
-     - 0.071 to 0.565
+     - 53.42
+     - 0.067 to 0.576
      - mid0
      - 0.00
-     - 0.714 to 1.186
+     - 0.715 to 1.183
    * - all
      - mid4
-     - 70.55
-     - 0.044 to 0.579
-     - mid0
+     - 72.92
+     - 0.040 to 0.600
+     - mid4
      - 0.00
-     - 0.715 to 1.186
+     - 0.715 to 1.183
 
-48 of the 60 inner nodes of the floating bank drift by 20 mV or more, against
+47 of the 60 inner nodes of the floating bank drift by 20 mV or more, against
 0 of the shorted bank.
 
 4. Ripple at codes 0 and 11
@@ -176,24 +176,24 @@ with code 11 held is given in the following table.
      - Ripple (dB)
    * - ff:high:125:1.98, trimmed
      - floating
-     - 0
-     - 6.3570
-     - 0.579
+     - 1
+     - 6.3031
+     - 0.731
    * - ff:high:125:1.98, trimmed
      - shorted
-     - 0
-     - 6.3456
-     - 0.601
+     - 2
+     - 6.3923
+     - 0.564
    * - tt:nom:27:1.8, held
      - floating
      - 11
-     - 6.3874
-     - 0.432
+     - 6.5447
+     - 0.664
    * - tt:nom:27:1.8, held
      - shorted
      - 11
-     - 6.3872
-     - 0.433
+     - 6.8725
+     - 2.789
 
 5. Run time
 ===========
@@ -207,11 +207,11 @@ The CPU time of each run, on one thread, is given in the following table.
      - Floating (s)
      - Shorted (s)
    * - swing
-     - 72
-     - 79
+     - 71
+     - 82
    * - crossing
-     - 19
-     - 19
+     - 18
+     - 15
    * - held
      - 9
-     - 10
+     - 11

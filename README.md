@@ -40,63 +40,63 @@ Every leaf block is drawn by a Magic Tcl script from the kit's device generators
 Every filter row below is taken after the start-up trim, on transistors, with every leaf block extracted and the integrators and top level schematic. The model row compares the model with those transistors, the logic rows come from the RTL in Icarus, and the flow rows from the routed trim_ctrl. The tone bench trims through trim_ctrl, co-simulated in Icarus. The table was written by `doc/results.py` from the sign-off run named under it. A row is met only where signoff says so, and only SIGNOFF PASS signs the design off.
 
 <!-- results -->
-Rows of `signoff run signoff/kirqtrimfilter.toml` at commit 5dbe373, 2026-12-23, verdict SIGNOFF PASS:
+Rows of `signoff run signoff/kirqtrimfilter.toml` at commit 278ffd1, 2026-12-23, verdict SIGNOFF PASS:
 
 | Row | Limit | Worst | Unit | Corner | Netlist | Status |
 |---|---|---|---|---|---|---|
-| Centre frequency after trim | at least 6.208, at most 6.592 | 6.4441 | MHz | fast_hot | every leaf block extracted, integrators and top level schematic | met |
-| Passband ripple, 5.4 to 7.4 MHz, after trim | at most 1.5 | 0.59191 | dB | slow_cold | every leaf block extracted, integrators and top level schematic | met |
-| Image rejection over the passband, after trim | at least 30 | 59.986 | dB | slow_cold | every leaf block extracted, integrators and top level schematic | met |
-| Image rejection over the passband, mismatch samples | at least 30 | 46.447 | dB | tt sample 15 | every leaf block extracted, integrators and top level schematic | met |
-| Differential supply rejection over the passband, after trim | at least 35 | 82.347 | dB | fast_hot | every leaf block extracted, integrators and top level schematic | met |
-| Differential supply rejection over the passband, mismatch samples | at least 35 | 40.285 | dB | tt sample 3 | every leaf block extracted, integrators and top level schematic | met |
-| Supply current after trim | at most 12 | 10.54 | mA | tt | every leaf block extracted, integrators and top level schematic | met |
-| Input-referred noise density at 6.4 MHz, from .noise | at most 30 | 136.55 | nV/rtHz | fast_hot | every leaf block extracted, integrators and top level schematic | missed (stretch) |
-| Wanted against image tone after start-up trim, typical corner | at least 30 | 65.495 | dB | tt | every leaf block extracted, integrators and top level schematic | met |
-| Wanted against image tone after start-up trim | at least 30 | 65.239 | dB | fast_hot | every leaf block extracted, integrators and top level schematic | met |
-| Differential loop phase margin of each op-amp in its integrator, codes 0 and 31 | at least 55 | 58.68 | deg | fast_hot | every leaf block extracted, integrators and top level schematic | met |
-| Common-mode loop phase margin of each op-amp in its integrator, codes 0 and 31 | at least 45 | 63.213 | deg | fast_hot | every leaf block extracted, integrators and top level schematic | met |
-| Start-up time of each constant-gm bias, codes 0 and 31 | at most 10 | 0.91881 | us | fast_hot | every leaf block extracted, integrators and top level schematic | met |
-| Model against transistor passband gain, 5.4 to 7.4 MHz | at most 0.5 | 0.35237 | dB | slow_cold | model against the transistors | met |
+| Centre frequency after trim | at least 6.208, at most 6.592 | 6.3505 | MHz | fast_hot | every leaf block extracted, integrators and top level schematic | met |
+| Passband ripple, 5.4 to 7.4 MHz, after trim | at most 1.5 | 0.64614 | dB | slow_cold | every leaf block extracted, integrators and top level schematic | met |
+| Image rejection over the passband, after trim | at least 30 | 60.379 | dB | slow_cold | every leaf block extracted, integrators and top level schematic | met |
+| Image rejection over the passband, mismatch samples | at least 30 | 46.362 | dB | tt sample 15 | every leaf block extracted, integrators and top level schematic | met |
+| Differential supply rejection over the passband, after trim | at least 35 | 81.862 | dB | fast_hot | every leaf block extracted, integrators and top level schematic | met |
+| Differential supply rejection over the passband, mismatch samples | at least 35 | 39.993 | dB | tt sample 3 | every leaf block extracted, integrators and top level schematic | met |
+| Supply current after trim | at most 12 | 10.486 | mA | tt | every leaf block extracted, integrators and top level schematic | met |
+| Input-referred noise density at 6.4 MHz, from .noise | at most 30 | 139.08 | nV/rtHz | fast_hot | every leaf block extracted, integrators and top level schematic | missed (stretch) |
+| Wanted against image tone after start-up trim, typical corner | at least 30 | 65.511 | dB | tt | every leaf block extracted, integrators and top level schematic | met |
+| Wanted against image tone after start-up trim | at least 30 | 65.268 | dB | fast_hot | every leaf block extracted, integrators and top level schematic | met |
+| Differential loop phase margin of each op-amp in its integrator, codes 0 and 31 | at least 55 | 58.664 | deg | fast_hot | every leaf block extracted, integrators and top level schematic | met |
+| Common-mode loop phase margin of each op-amp in its integrator, codes 0 and 31 | at least 45 | 63.259 | deg | fast_hot | every leaf block extracted, integrators and top level schematic | met |
+| Start-up time of each constant-gm bias, codes 0 and 31 | at most 10 | 0.91863 | us | fast_hot | every leaf block extracted, integrators and top level schematic | met |
+| Model against transistor passband gain, 5.4 to 7.4 MHz | at most 0.5 | 0.33021 | dB | slow_cold | model against the transistors | met |
 | Self-checking bench of the trim logic against its model | at most 0 | 0 |  | tt | RTL in Icarus | met |
 | Unknown outputs after reset, in Icarus | at most 0 | 0 |  | tt | RTL in Icarus | met |
 | Worst setup slack of the trim logic, slow and fast | at least 0 | 7.5386 | ns | tt | routed trim_ctrl, OpenROAD | met |
 | Worst hold slack of the trim logic, slow and fast | at least 0 | 0.1327 | ns | tt | routed trim_ctrl, OpenROAD | met |
 | Routing, DRC and antenna violations and unrouted nets of the trim logic | at most 0 | 0 |  | tt | routed trim_ctrl, OpenROAD | met |
-| Differential loop gain margin of each op-amp in its integrator, to 5 GHz, codes 0 and 31 | at least 10 | 14.825 | dB | slow_cold | every leaf block extracted, integrators and top level schematic | met |
-| Common-mode loop gain margin of each op-amp in its integrator, to 5 GHz, codes 0 and 31 | at least 10 | 15.488 | dB | fast_hot | every leaf block extracted, integrators and top level schematic | met |
-| Recovery from an in-band burst at 0 dB and an image burst at +18 dB | at most 5 | 1.7066 | us | fast_hot | every leaf block extracted, integrators and top level schematic | met |
-| Worst error of the three gain steps against 6.02 dB, at 6.4 MHz | at most 0.3 | 0.11379 | dB | fast_hot | every leaf block extracted, integrators and top level schematic | met |
-| Worst centre frequency error over the four gain steps | at most 3 | 0.87276 | % | slow_cold | every leaf block extracted, integrators and top level schematic | met |
-| Worst passband ripple over the four gain steps | at most 1.5 | 0.59191 | dB | slow_cold | every leaf block extracted, integrators and top level schematic | met |
-| Worst image rejection over the four gain steps | at least 30 | 59.986 | dB | slow_cold | every leaf block extracted, integrators and top level schematic | met |
-| Input-referred noise at 6.4 MHz at the +18 dB step, from .noise | at most 30 | 21.074 | nV/rtHz | fast_hot | every leaf block extracted, integrators and top level schematic | met |
-| IM3 against one tone, two tones at 0.6 V peak-to-peak differential output, mid-band and upper band edge, every gain step | at most -60 | -61.592 | dBc | slow_cold | every leaf block extracted, integrators and top level schematic | met |
+| Differential loop gain margin of each op-amp in its integrator, to 5 GHz, codes 0 and 31 | at least 10 | 14.813 | dB | slow_cold | every leaf block extracted, integrators and top level schematic | met |
+| Common-mode loop gain margin of each op-amp in its integrator, to 5 GHz, codes 0 and 31 | at least 10 | 15.505 | dB | fast_hot | every leaf block extracted, integrators and top level schematic | met |
+| Recovery from an in-band burst at 0 dB and an image burst at +18 dB | at most 5 | 1.6944 | us | tt | every leaf block extracted, integrators and top level schematic | met |
+| Worst error of the three gain steps against 6.02 dB, at 6.4 MHz | at most 0.3 | 0.1284 | dB | fast_hot | every leaf block extracted, integrators and top level schematic | met |
+| Worst centre frequency error over the four gain steps | at most 3 | 1.0419 | % | fast_hot | every leaf block extracted, integrators and top level schematic | met |
+| Worst passband ripple over the four gain steps | at most 1.5 | 0.64614 | dB | slow_cold | every leaf block extracted, integrators and top level schematic | met |
+| Worst image rejection over the four gain steps | at least 30 | 60.249 | dB | slow_cold | every leaf block extracted, integrators and top level schematic | met |
+| Input-referred noise at 6.4 MHz at the +18 dB step, from .noise | at most 30 | 21.43 | nV/rtHz | fast_hot | every leaf block extracted, integrators and top level schematic | met |
+| IM3 against one tone, two tones at 0.6 V peak-to-peak differential output, mid-band and upper band edge, every gain step | at most -60 | -61.36 | dBc | slow_cold | every leaf block extracted, integrators and top level schematic | met |
 
 Time of each bench in the same run, summed over its runs (one thread each):
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| fault cross_sign_i2 | 1 | 3.0 |
-| fault gain_enables_swapped | 3 | 11.6 |
-| fault kick_detector_on_vssa | 3 | 3.3 |
-| fault miller_cap_half | 3 | 17.6 |
+| fault cross_sign_i2 | 1 | 2.5 |
+| fault gain_enables_swapped | 3 | 7.0 |
+| fault kick_detector_on_vssa | 3 | 1.9 |
+| fault miller_cap_half | 3 | 12.3 |
 | fault trim_ctrl_single_stage | 1 | 0.0 |
-| flow | 1 | 1.1 |
-| gain | 3 | 6.6 |
+| flow | 1 | 0.9 |
+| gain | 3 | 4.2 |
 | idle | 1 | 0.5 |
-| linearity | 3 | 12.1 |
+| linearity | 3 | 9.8 |
 | logic | 1 | 0.0 |
-| loop | 3 | 11.5 |
-| model | 3 | 3.0 |
-| overload | 3 | 6.8 |
-| startup | 3 | 2.0 |
-| tone | 3 | 10.0 |
-| trim | 23 | 19.0 |
-| all | 58 | 107.9 |
+| loop | 3 | 6.6 |
+| model | 3 | 1.9 |
+| overload | 3 | 5.3 |
+| startup | 3 | 1.3 |
+| tone | 3 | 7.5 |
+| trim | 23 | 14.9 |
+| all | 58 | 76.7 |
 <!-- end results -->
 
-The run above is `signoff run signoff/kirqtrimfilter.toml` at commit 5dbe373 on 8 cores, which took 22 minutes of wall time while other benches shared the machine, so its bench minutes are high. Alone at tt a trim bench run takes 0.8 CPU minutes with its twelve extracted capacitor banks (`time signoff sim signoff/kirqtrimfilter.toml trim --corner tt --samples 0`), the gain bench about 0.8, the linearity bench about 2.8 and the image burst added to the overload bench about 0.7.
+The run above is the clean-clone run of `.ci/run` at commit 278ffd1, which took 18 minutes of wall time on 8 cores, pytest and all twelve configurations included. Its 23 trim bench runs, each with twelve extracted capacitor banks, took 14.9 CPU minutes, 0.65 a run. Alone at tt the gain bench takes about 0.8 CPU minutes, the linearity bench about 2.8 and the image burst added to the overload bench about 0.7 (measured before the banks were drawn).
 
 Extraction moves the figures at tt as listed below, from `signoff sim signoff/kirqtrimfilter.toml BENCH --corner tt --samples 0`, once with `--schematic` and once without, the extracted figures from the clean-clone run at 2da86d4 and the schematic ones from a run of the same commit.
 
@@ -145,43 +145,43 @@ The leaf blocks drawn since (bias_fixed, vcm_gen, trim_driver, input_bank and te
 
 The supply rejection falls by 9 dB and stays 50 dB above the specification's 35 dB. Its cause was not isolated by a run. The one asymmetry that the new layouts list is in the test switches, whose enable lines rise on one side of each array and can couple unequally into the two I1 summing nodes. The start-up settles 0.11 us later with the drawn bias_fixed at tt. The whole run shows larger moves at slow_cold than this table does at tt: one start-up case there settles in 9.1 us against the 10 us row (0.2 us before), the centre after trim sits at 6.314 MHz (code 3) and the ripple at 0.70 dB. Those rows are still met, but the cause was not separated between the drawn leaves and the capbank schematic that the drawn banks changed (unit MIMs and larger shorts), and it is kept as design failure 10.6.
 
-The drawn capacitor banks and gain slices move the figures at tt as listed below. The first column is from the clean-clone run at 24c7fc9, with the schematic capbank (drawn units and shorts) and gain_slice, and the second from the run above. The second column includes the repairs that the extracted banks needed: the plate capacitance in the model, Rc matched again, the op-amp's Rz at 1.19 kOhm instead of 740 Ohm, and transmission-gate shorts in the open branches (`doc/failures.rst`, 10.5, 10.7 and 10.8).
+The drawn capacitor banks and gain slices move the figures at tt as listed below. The first column is from the clean-clone run at 24c7fc9, with the schematic capbank (drawn units and shorts) and gain_slice, and the second from the run above. The second column includes the repairs that the extracted banks needed: the plate capacitance in the model, Rc matched again, the op-amp's Rz at 1.19 kOhm instead of 740 Ohm, transmission-gate shorts in the open branches, and each bank drawn one code smaller (`doc/failures.rst`, 10.5, 10.7, 10.8 and 10.9).
 
 | Figure | Schematic banks | Drawn banks | Change |
 |---|---|---|---|
-| trim.code | 11 | 10 | -1 |
-| trim.fc_mhz | 6.3939 | 6.4164 | +0.35% |
-| trim.ripple_db | 0.470 | 0.450 | -0.021 dB |
-| trim.tilt_db | 0.087 | 0.179 | +0.091 dB |
-| trim.psrr_db | 85.4 | 84.3 | -1.08 dB |
-| trim.gain_db | -1.147 | -1.060 | +0.087 dB |
-| trim.noise_nv | 113.8 | 115.9 | +2.10 nV/rtHz |
-| idle.idd_ma | 10.49 | 10.54 | +0.51% |
-| tone.image_rejection_db | 65.4 | 65.5 | +0.13 dB |
-| overload.recovery_us | 1.69 | 1.69 | +0.01 us |
+| trim.code | 11 | 11 | 0 |
+| trim.fc_mhz | 6.3939 | 6.4156 | +0.34% |
+| trim.ripple_db | 0.470 | 0.447 | -0.023 dB |
+| trim.tilt_db | 0.087 | 0.164 | +0.077 dB |
+| trim.psrr_db | 85.4 | 83.9 | -1.55 dB |
+| trim.gain_db | -1.147 | -1.073 | +0.074 dB |
+| trim.noise_nv | 113.8 | 117.2 | +3.36 nV/rtHz |
+| idle.idd_ma | 10.49 | 10.49 | -0.04% |
+| tone.image_rejection_db | 65.4 | 65.5 | +0.11 dB |
+| overload.recovery_us | 1.69 | 1.69 | +0.004 us |
 | gain.step_error_db | 0.042 | 0.046 | +0.004 dB |
-| gain.noise_top_nv | 17.5 | 17.7 | +0.21 nV/rtHz |
-| linearity.im3_dbc | -64.7 | -63.6 | +1.10 dB |
-| model.gain_error_db | 0.11 | 0.17 | +0.06 dB |
-| loop.pm_deg, least | 66.5 | 62.2 | -4.22 deg |
-| loop.gm_db, least | 12.9 | 15.9 | +3.04 dB |
-| loop.cm_pm_deg, least | 65.3 | 66.2 | +0.89 deg |
-| loop.cm_gm_db, least | 16.0 | 19.0 | +2.96 dB |
-| startup.settle_us, most | 0.39 | 0.38 | -0.01 us |
+| gain.noise_top_nv | 17.5 | 17.9 | +0.38 nV/rtHz |
+| linearity.im3_dbc | -64.7 | -63.5 | +1.17 dB |
+| model.gain_error_db | 0.11 | 0.17 | +0.062 dB |
+| loop.pm_deg, least | 66.5 | 60.7 | -5.79 deg |
+| loop.gm_db, least | 12.9 | 14.8 | +1.95 dB |
+| loop.cm_pm_deg, least | 65.3 | 66.2 | +0.93 deg |
+| loop.cm_gm_db, least | 16.0 | 19.0 | +2.99 dB |
+| startup.settle_us, most | 0.39 | 0.38 | -0.008 us |
 
 The drawn banks read about 2% above their design values at code 10, so they are drawn one code smaller, and the typical corner trims to code 11 as before (`doc/failures.rst`, 10.9). The least phase margin falls by 4 to 6 deg at code 0, where every open branch puts its inner node's wiring on the plate.
 
-The op-amp is drawn mirrored about one axis, wiring included, with every matched pair interleaved, its dummies inside its own ring and its output and supply paths under 2 Ohm of metal, so extraction now costs the supply rejection about 124 dB of the schematic's 219 dB instead of 174 dB. Over the 20 mismatch samples the supply rejection is 40.3 dB, set by random device mismatch, against 41.5 dB before the leaf blocks were drawn and 37.7 dB before the banks were. The extracted op-amp gives 3 dB more IM3 than its schematic, but the second stages were sized on the extracted one. `make layout-records` gives the drawn op-amp a threshold gradient of 1 mV across its width or height (`doc/layout_gradient.rst`), and puts the port resistance of its resistive extraction in series with its capacitance-only netlist (`doc/layout_rc.rst`), because the resistive netlist itself is too large for the filter benches.
+The op-amp is drawn mirrored about one axis, wiring included, with every matched pair interleaved, its dummies inside its own ring and its output and supply paths under 2 Ohm of metal, so extraction now costs the supply rejection about 124 dB of the schematic's 219 dB instead of 174 dB. Over the 20 mismatch samples the supply rejection is 40.0 dB, set by random device mismatch, against 41.5 dB before the leaf blocks were drawn and 37.7 dB before the banks were. The extracted op-amp gives 3 dB more IM3 than its schematic, but the second stages were sized on the extracted one. `make layout-records` gives the drawn op-amp a threshold gradient of 1 mV across its width or height (`doc/layout_gradient.rst`), and puts the port resistance of its resistive extraction in series with its capacitance-only netlist (`doc/layout_rc.rst`), because the resistive netlist itself is too large for the filter benches.
 
 Each Rc is sized to clear the whole s^2 term of its integrator: the bank's C/wt, the summing node's own capacitance against wt (0.6 to 0.8 pF, mostly the op-amp's Miller input, about 0.3 pF of bank wiring, and at I1 0.27 to 0.57 pF more from the input banks and slices) and the op-amp's second pole. The plate's own capacitance to ground between Rc and the bank (0.2 pF of bottom plate and about 0.1 pF for each open branch in the drawn banks) makes Rc count (C + Cp)/C times, and the model takes it from its bank bench (`doc/failures.rst`, 10.5). With Rc = 1/(C wt) alone the passband rose by about 0.7 dB from 5.4 to 7.4 MHz, most of its ripple (`doc/failures.rst`, 1.15). The trim bench prints that tilt, and the model bench prints each Rc against the value that clears the term (`zero_match`). Without that peaking the op-amps' finite gain (about 41 dB in place) lowers the passband gain to about -1.2 dB, and the trim aims at the ratio of the built filter centred at 6.4 MHz, 13.0 dB, rather than the prototype's 13.8 dB (`make trim-target`).
 
-The common-mode loop was reshaped at the pole of its load mirror: the CMFB diode carries as much current as each load, the degeneration is halved to keep the loop gain, and the sense capacitors are 210 fF. Every crossing of the ranges in `make crossings` (`doc/crossings.rst`) now trims within 1.1% of 6.4 MHz and keeps at least 53 deg and 11.0 dB in common mode, 65 deg and 12.9 dB in differential mode, and 55 mV of tail margin, and its gain steps stay within 0.15 dB of 6.02 dB.
+The common-mode loop was reshaped at the pole of its load mirror: the CMFB diode carries as much current as each load, the degeneration is halved to keep the loop gain, and the sense capacitors are 210 fF. Every crossing of the ranges in `make crossings` (`doc/crossings.rst`) trims within 1.1% of 6.4 MHz with every leaf block extracted, and keeps at least 55 deg and 13.2 dB in common mode, 60 deg and 14.1 dB in differential mode, and 55 mV of tail margin, and its gain steps stay within 0.14 dB of 6.02 dB.
 
-The stretch row for input noise is out of reach at 0 dB gain and stays printed as unmet, at 107 to 137 nV/rtHz over the corners. At tt the op-amps give about 50% of the noise power and the cross resistors about 36%, while the 20 kOhm input resistors give only 18 nV/rtHz (`doc/model_noise.rst`). The op-amps' share was not lowered, because their first-stage loads have no headroom left at ff and 125 C. The noise after the input resistor is divided by the gain, so the specification's 30 nV/rtHz is met at the +18 dB step, at 15.7 to 21.1 nV/rtHz over the corners (the project's row `gain_noise_top`). At +12 dB it stands at 28.5 to 37.4 nV/rtHz, 31.6 at tt, and is not met there. Scaling I2 for swing raised it from 28.9 nV/rtHz at tt (`doc/failures.rst`, 9.3).
+The stretch row for input noise is out of reach at 0 dB gain and stays printed as unmet, at 108 to 139 nV/rtHz over the corners. At tt the op-amps give about 50% of the noise power and the cross resistors about 36%, while the 20 kOhm input resistors give only 18 nV/rtHz (`doc/model_noise.rst`). The op-amps' share was not lowered, because their first-stage loads have no headroom left at ff and 125 C. The noise after the input resistor is divided by the gain, so the specification's 30 nV/rtHz is met at the +18 dB step, at 15.9 to 21.4 nV/rtHz over the corners (the project's row `gain_noise_top`). At +12 dB it stands at 28.9 to 38.1 nV/rtHz, 32.0 at tt, and is not met there. Scaling I2 for swing raised it from 28.9 nV/rtHz at tt (`doc/failures.rst`, 9.3).
 
-The gain steps are set by the input banks alone, each segment with its own switch at the summing node. The gain bench trims at 0 dB and then takes every step without a new trim, as an automatic gain control would. Each step reads within 0.12 dB of 6.02 dB at every corner, because the added segments are drawn stronger by group against the loss that the op-amps' finite gain puts on the I1 summing node and the drop across the mixer's 100 Ohm (`doc/failures.rst`, 9.1). A slice of each I1 and Q1 bank opens with the step and takes out the extra Gp/wt, so the centre moves by at most 0.2% over the steps at any corner. The datasheet tabulates every step in section 4.5.
+The gain steps are set by the input banks alone, each segment with its own switch at the summing node. The gain bench trims at 0 dB and then takes every step without a new trim, as an automatic gain control would. Each step reads within 0.13 dB of 6.02 dB at every corner, because the added segments are drawn stronger by group against the loss that the op-amps' finite gain puts on the I1 summing node and the drop across the mixer's 100 Ohm (`doc/failures.rst`, 9.1). A slice of each I1 and Q1 bank opens with the step and takes out the extra Gp/wt, so the centre moves by at most 0.3% over the steps at any corner. The datasheet tabulates every step in section 4.5.
 
-I2 swings 1.66 times the output at the band edges in the prototype, so it is scaled down by 1.66 (C2 up, Rx2, Rc2 and the resistors that I2 drives down). That alone left IM3 at the upper band edge at -59.7 dBc at tt and -54 dBc at ss and -40 C, where the input switches' resistance moved with the signal. The switches are now four times wider and the op-amps' second stages run 700 uA instead of 450 uA, which raised the supply current at tt from 7.5 to 10.5 mA. The linearity bench gives -61.6 dBc at worst (slow_cold, 0 dB, upper band edge) against the project's -60 dBc, with the open-branch shorts of the drawn banks sized for it (`doc/failures.rst`, 9.2 and 10.8).
+I2 swings 1.66 times the output at the band edges in the prototype, so it is scaled down by 1.66 (C2 up, Rx2, Rc2 and the resistors that I2 drives down). That alone left IM3 at the upper band edge at -59.7 dBc at tt and -54 dBc at ss and -40 C, where the input switches' resistance moved with the signal. The switches are now four times wider and the op-amps' second stages run 700 uA instead of 450 uA, which raised the supply current at tt from 7.5 to 10.5 mA. The linearity bench gives -61.4 dBc at worst (slow_cold, 0 dB, upper band edge) against the project's -60 dBc, with the open-branch shorts of the drawn banks sized for it (`doc/failures.rst`, 9.2 and 10.8).
 
 The model bench trims the error model (`model/kirq/model.py`) with the same search and compares it with the transistor filter's AC at the model's code. Every parameter of the model comes from block testbenches at the corner (`benches/model_blocks.spice`), none from a constant tuned to the filter. The trim logic has a self-checking Icarus bench and a reset test, and it goes through the stock OpenROAD flow (sky130hd) by `flow/run.sh`. The datasheet is `doc/datasheet.rst`.
 
