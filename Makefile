@@ -27,7 +27,10 @@ $(VENV)/installed: requirements.txt
 trim: setup
 	signoff sim $(CONFIG) trim --corner tt --samples 0
 
+# the open items are printed first, so that the last line stays signoff's
 test: setup
+	@echo "== Open items of the specification (signoff/pending)"
+	@sed '/^#/d' signoff/pending
 	$(MAKE) pytest signoff
 
 pytest:

@@ -202,7 +202,7 @@ The planted faults are listed in the following table. Each is a patch in `tests/
 
 ## 3. Use
 
-Two commands do all set-up on a fresh machine. The first installs the Python packages, trims the filter at the typical corner and prints the code and the filter figures. The second installs the same packages, builds trim_ctrl and the layouts, and passes the tests: pytest, then `signoff run` on every configuration in `signoff/`.
+Two commands do all set-up on a fresh machine. The first installs the Python packages, trims the filter at the typical corner and prints the code and the filter figures. The second installs the same packages, builds trim_ctrl and the layouts, prints the open items of `signoff/pending`, and passes the tests: pytest, then `signoff run` on every configuration in `signoff/`.
 
 ```
 make trim
