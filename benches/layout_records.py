@@ -9,7 +9,8 @@ from concurrent.futures import ProcessPoolExecutor
 
 import numpy as np
 
-from corners import CELLS, ROOT, header
+from corners import ROOT, header
+from corners import netlist as signoff_netlist
 from crossings import command, loop
 
 FOLDER   = ROOT / "build" / "layout_records"
@@ -26,16 +27,14 @@ LOOP  = ("pm_deg", "gm_db", "cm_pm_deg", "cm_gm_db")
 # ----------------------------------------------------------------------------
 # Cell netlists
 # ----------------------------------------------------------------------------
+# the sign-off cell netlist, with the drawn op-amp's netlist swapped for opamp
 def cells(folder, opamp):
-    folder.mkdir(parents=True, exist_ok=True)
-    parts = []
-    for cell in CELLS:
-        if cell == "opamp":
-            parts.append(opamp)
-            continue
-        parts.append((ROOT / "build" / "layout" / f"{cell}.spice").read_text())
-    path = folder / "cells.spice"
-    path.write_text("".join(parts))
+    path = signoff_netlist(folder)
+    drawn = (ROOT / "build" / "layout" / "opamp.spice").read_text()
+    text = path.read_text()
+    if drawn not in text:
+        raise SystemExit("layout_records.py: the cell netlist has no drawn op-amp to replace")
+    path.write_text(text.replace(drawn, opamp))
     return path
 
 

@@ -7,7 +7,7 @@ source [file join [file dirname [info script]] mim.tcl]
 
 set nlvt sky130_fd_pr__nfet_01v8_lvt
 set plvt sky130_fd_pr__pfet_01v8_lvt
-set wshort 8.0
+set wshort 8.0    ;# wshort of spice/capbank.spice, held equal by LVS
 
 # ----------------------------------------------------------------------------
 # Sizes of spice/capbank.spice at each stage's cnom
