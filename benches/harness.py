@@ -246,9 +246,9 @@ def response_figures(bench):
     bench.set_drive(image=1.0)
     _, image_i, image_q = bench.sweep()
 
-    # differential output per volt of vdda
+    # differential output per volt of vdda, on both channels
     bench.set_drive(supply=1.0)
-    _, supply_i, _ = bench.sweep()
+    _, supply_i, supply_q = bench.sweep()
     bench.set_drive()
 
     wanted_db = db(wanted_i)
@@ -258,7 +258,8 @@ def response_figures(bench):
         "tilt_db": measure.tilt_db(frequency, wanted_db),
         "irr_db": measure.image_rejection_db(frequency, wanted_db, db(image_i),
                                              db(wanted_q), db(image_q)),
-        "psrr_db": measure.supply_rejection_db(frequency, wanted_db, db(supply_i)),
+        "psrr_db": min(measure.supply_rejection_db(frequency, wanted_db, db(supply_i)),
+                       measure.supply_rejection_db(frequency, db(wanted_q), db(supply_q))),
         "gain_db": float(np.interp(measure.CENTRE, frequency, wanted_db)),
         "frequency": frequency,
         "wanted_db": wanted_db,

@@ -10,7 +10,7 @@ M1 to M7 were found while building the model, the logic bench and the flow.
 A review of the signed-off design added S1 to S12, and a review of the plan
 for the repairs and the gain steps G1 to G7. G5 belongs to the 16 MHz mode,
 which is not built. B1 to B4 were found when the drawn capacitor banks went
-into the filter benches.
+into the filter benches. P1 was found by a mismatch run at slow_cold.
 Each finding below is kept with its failing case, its severity, the fix taken
 and the bench, row or test that covers it.
 
@@ -298,7 +298,9 @@ The findings of both readings are listed in the following table.
        turns supply ripple into a differential signal that no mismatch sample
        shows.
      - major
-     - Every matched pair is interdigitated, the reference diodes on the axis.
+     - Every matched pair is interdigitated, the reference diodes on the axis,
+       except the op-amp's degenerated loads and CMFB diodes, which stand
+       mirrored side by side.
      - ``make layout-records`` (threshold gradient across the extracted
        op-amp, ``doc/layout_gradient.rst``)
    * - S4
@@ -456,6 +458,13 @@ The findings of both readings are listed in the following table.
      - major
      - Each bank's cnom is one code smaller (design failure 10.9).
      - ``make crossings`` (every crossing trims); trim bench at tt (code 11)
+   * - P1
+     - At slow_cold 2 of 60 mismatch dies give 30.8 and 34.9 dB of supply
+       rejection, because load mismatch turns the Miller current differential.
+     - major
+     - Degenerated loads and CMFB diodes, CMFB rebalanced (design failure
+       1.18).
+     - ``supply_rejection_slow_cold``
 
 2. Found sound
 ==============

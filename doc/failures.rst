@@ -212,6 +212,43 @@ The tail headroom at ss, res and cap low, -40 C and 1.62 V was 49.4 mV, and
 moved from 4 um to 5 um fingers at the same ratio, which lowers the tail's
 saturation voltage and gives 55.7 mV there.
 
+1.18 Supply rejection under mismatch at slow_cold
+-------------------------------------------------
+
+With 60 mismatch samples at slow_cold, and the supply rejection taken on
+out_q as well as out_i, two dies gave 30.8 and 34.9 dB against the 35 dB
+row, both worst at 7.4 MHz (``signoff sim signoff/kirqtrimfilter.toml trim
+--corner slow_cold --samples 60`` at 1a5bf5c). The 20 samples at tt gave
+40.0 dB and those at fast_hot 41.4 dB. Above the dominant pole the second
+stage holds xn and xp on vdda, and once the CMFB holds the outputs, the
+Miller current of a supply ripple flows through the first-stage loads. On the
+worst die, removing the mismatch of every op-amp device gave 51.6 dB, of the
+loads alone 50.4 dB, and of the input pair alone no change.
+
+Three changes were tried, on the schematic op-amp with the other blocks
+extracted, 40 samples at slow_cold and code 3:
+
+- A 0.6 pF capacitor from cmfb to vssa cancelled the common-mode part. The
+  output common mode from vdda fell from -12.5 to -26.6 dB at 7.4 MHz, and
+  the worst die stayed at 30.9 dB. It was not kept.
+- 2.8 kOhm in the source of each load and CMFB diode took a 2 mV load offset
+  from 40.1 to 57.6 dB. The worst of the 40 samples was 33.4 dB against
+  34.6 dB without it, because the outputs rose from 33 to 64 mV above vcm and
+  a 2 mV input offset then gave 43.3 dB instead of 52.2 dB. The same resistor
+  also put the loads in triode at ff, 125 C and code 0.
+- 0.86 kOhm in each load's source, 11% more in each CMFB diode's, a 24 um
+  CMFB pair and 7.2 kOhm of pair degeneration hold the outputs 22 to 72 mV
+  under vdda/2 at every corner and code. A 2 mV load offset gives 63.5 dB
+  and a 2 mV input offset 74.4 dB, and the 40 samples give 43.4 dB at worst.
+
+The third is kept. With the drawn op-amp the trim bench gives 41.4 dB over
+the 60 samples at slow_cold, 44.4 dB over 20 at tt and 45.9 dB over 20 at
+fast_hot. The degenerated loads and CMFB diodes each have a source net of
+their own, so they are drawn as mirrored arrays side by side instead of
+interleaved, and the op-amp grows from 15924 to 19734 um2. The common-mode
+phase margin falls from 63.3 to 56.1 deg and its gain margin from 15.5 to
+13.3 dB (``loop`` at the three corners).
+
 2. Bias
 =======
 

@@ -8,6 +8,7 @@ set nfet  sky130_fd_pr__nfet_01v8
 set nlvt  sky130_fd_pr__nfet_01v8_lvt
 set plvt  sky130_fd_pr__pfet_01v8_lvt
 set rpoly sky130_fd_pr__res_high_po_1p41
+set rwide sky130_fd_pr__res_high_po_5p73
 set mim   sky130_fd_pr__cap_mim_m3_1
 
 # ----------------------------------------------------------------------------
@@ -29,8 +30,8 @@ set size {
     XM8    {5     1     28}
     XMcta  {5     0.5   8}
     XMctb  {5     0.5   8}
-    XMc1   {4     0.5   2}
-    XMc2   {4     0.5   2}
+    XMc1   {4     0.5   6}
+    XMc2   {4     0.5   6}
     XMcr   {5     0.5   20}
     XMcm   {5     0.5   20}
     XMsd   {1     0.5   1}
@@ -38,7 +39,9 @@ set size {
     XMkn   {1     0.15  1}
     XMkp   {1     0.15  1}
     Rz     {1.41  4}
-    Rdeg   {1.41  9}
+    Rdeg   {1.41  14}
+    Rs     {5.73  14}
+    Rsc    {5.73  15.6}
     Cc     {16.8  16.8}
 }
 
@@ -147,21 +150,22 @@ set y [draw::fingers detector XMsd $nfet 0 $y [w XMsd] [l XMsd] [every XMsd] {XM
 # ----------------------------------------------------------------------------
 
 set y [draw::channel cmfb [expr {$y + 0.3}] {vssa {ctr cts} cref cmfb}]
-draw::fingers cmfb XMc1 $nlvt -4 $y [w XMc1] [l XMc1] [flanked XMc1] {XMc1 {cref vcm ctr}} {} {vcm}
-set y [draw::fingers cmfb XMc2 $nlvt 4 $y [w XMc2] [l XMc2] [flanked XMc2] {XMc2 {cmfb ncm cts}} {} {ncm} \
+draw::fingers cmfb XMc1 $nlvt {right -0.6} $y [w XMc1] [l XMc1] [flanked XMc1] {XMc1 {cref vcm ctr}} {} {vcm}
+set y [draw::fingers cmfb XMc2 $nlvt {left 0.6} $y [w XMc2] [l XMc2] [flanked XMc2] {XMc2 {cmfb ncm cts}} {} {ncm} \
     flip 1 level 1]
 
 # ----------------------------------------------------------------------------
 # Degeneration and nulling resistors
 # ----------------------------------------------------------------------------
 
-proc resistors {channel y left right} {
+proc resistors {channel y left right {gen ""}} {
+    if {$gen eq ""} { set gen $::rpoly }
     set top $y
     foreach {side entries} [list -1 $left 1 $right] {
         set x [expr {$side * 0.3}]
         foreach {name size nets} $entries {
             set at [expr {$side < 0 ? [list right $x] : [list left $x]}]
-            set top [expr {max($top, [draw::res $channel $name $::rpoly $at $y [res $size] $nets $side])}]
+            set top [expr {max($top, [draw::res $channel $name $gen $at $y [res $size] $nets $side])}]
             set x [expr {$side < 0 ? $draw::dev($name,x0) - 0.6 : $draw::dev($name,x1) + 0.6}]
         }
     }
@@ -202,18 +206,31 @@ set well [expr {$y + 1.0}]
 set y [draw::fingers drivers drivers $plvt 0 [expr {$well + 1.0}] [w XM5] [l XM5] [interleave XM5 XM6] \
     {XM5 {outp xn vdda} XM6 {outn xp vdda}} {vdda outp outn vdda} {vdda xn xp vdda} heavy {vdda outp outn}]
 
-# vdda 1.5 um, 16.8 um and 14.3 um, 11 and 10 sq, 0.55 Ohm
-set y [draw::fingers loads loads $plvt 0 [expr {$y + 0.5}] [w XM3] [l XM3] [interleave XM3 XM4] \
-    {XM3 {xn cmfb vdda} XM4 {xp cmfb vdda}} {vdda xn xp vdda} {cmfb} heavy {vdda}]
+# The degenerated loads and CMFB diodes each have a source of their own, so
+# they stand in mirrored arrays side by side rather than interleaved.
+set top [draw::fingers loads XM3 $plvt {right -0.6} [expr {$y + 0.5}] [w XM3] [l XM3] [flanked XM3] \
+    {XM3 {xn cmfb sn}} {sn xn} {cmfb} heavy {sn}]
+set y [expr {max($top, [draw::fingers loads XM4 $plvt {left 0.6} [expr {$y + 0.5}] [w XM4] [l XM4] [flanked XM4] \
+    {XM4 {xp cmfb sp}} {sp xp} {cmfb} heavy {sp} flip 1])}]
 
-# vdda 1.5 um, 16.2 um and 14.9 um, 11 and 10 sq, 0.56 Ohm
-set y [draw::fingers cmfbloads cmfbloads $plvt 0 [expr {$y + 0.5}] [w XMcr] [l XMcr] [interleave XMcr XMcm] \
-    {XMcr {cref cref vdda} XMcm {cmfb cmfb vdda}} {vdda cref cmfb vdda} {vdda cref cmfb vdda} heavy {vdda}]
+set top [draw::fingers cmfbloads XMcr $plvt {right -0.6} [expr {$y + 0.5}] [w XMcr] [l XMcr] [flanked XMcr] \
+    {XMcr {cref cref sr}} {sr cref} {cref} heavy {sr}]
+set y [expr {max($top, [draw::fingers cmfbloads XMcm $plvt {left 0.6} [expr {$y + 0.5}] [w XMcm] [l XMcm] [flanked XMcm] \
+    {XMcm {cmfb cmfb sm}} {sm cmfb} {cmfb} heavy {sm} flip 1 level 1])}]
 
 set y [draw::channel pullup [expr {$y + 0.3}] {vdda kick}]
 set y [draw::fingers pullup XMsp $plvt 0 $y [w XMsp] [l XMsp] [every XMsp] {XMsp {kick cref vdda}} {} {cref} first d]
 
 draw::rect nwell [expr {-$draw::extent - 0.5}] $well [expr {$draw::extent + 0.5}] [expr {$y + 0.3}]
+
+# ----------------------------------------------------------------------------
+# Source degeneration of the loads and CMFB diodes
+# ----------------------------------------------------------------------------
+
+set y [draw::channel loadres [expr {$y + 1.5}] {vssa vdda {sn sp} {sr sm}}]
+set y [resistors loadres $y \
+    {XRsn Rs {vdda sn} XRsr Rsc {vdda sr} RD5 Rsc {vssa vssa}} \
+    {XRsp Rs {vdda sp} XRsm Rsc {vdda sm} RD6 Rsc {vssa vssa}} $rwide]
 
 # ----------------------------------------------------------------------------
 # Miller capacitors
@@ -228,7 +245,7 @@ draw::cap miller XCcn $mim [list left 4] $y $cap {outn zn} 1
 # Trunks, ports and output
 # ----------------------------------------------------------------------------
 
-draw::wire {{outp outn} vssa vdda {cref cmfb} tail {xn xp} {inp inn} {zp zn} {ctr cts} kick ncm vcm ibt ibf} \
+draw::wire {{outp outn} vssa vdda {cref cmfb} tail {xn xp} {inp inn} {zp zn} {ctr cts} {sn sp} {sr sm} kick ncm vcm ibt ibf} \
     $ports $probes
 
 cif ostyle gdsii

@@ -18,11 +18,18 @@ XMbf   ibf  ibf  vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 
 * First stage
 * ----------------------------------------------------------------------------
 
+* Above the dominant pole the second stage holds xn and xp on vdda, so the
+* loads carry the whole Miller current of a supply ripple once the CMFB holds
+* the outputs. Their mismatch turned that current differential. Degeneration
+* cuts the loads' share of the mismatch by about (1 + gm R)^2.
+
 XM0    tail ibt  vssa vssa sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=16 ad=11.6 as=13.1 pd=84.6 ps=95.2    ; 16x, 160 uA, 50 mV above saturation at ss, -40 C, 1.62 V
 XM1    xn   inp  tail vssa sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=8 ad=4.64 as=5.80 pd=34.3 ps=42.9 ; 4 um fingers at 2.50 uA/um, as the bias core
 XM2    xp   inn  tail vssa sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=8 ad=4.64 as=5.80 pd=34.3 ps=42.9 ; matched to XM1
-XM3    xn   cmfb vdda vdda sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 nf=20 ad=14.5 as=15.2 pd=106 ps=111 ; as the CMFB diode, 80 uA, saturated at ff and 125 C
-XM4    xp   cmfb vdda vdda sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 nf=20 ad=14.5 as=15.2 pd=106 ps=111 ; matched to XM3
+XM3    xn   cmfb sn   vdda sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 nf=20 ad=14.5 as=15.2 pd=106 ps=111 ; as the CMFB diode, 80 uA, saturated at ff and 125 C
+XM4    xp   cmfb sp   vdda sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 nf=20 ad=14.5 as=15.2 pd=106 ps=111 ; matched to XM3
+XRsn   vdda sn   vssa sky130_fd_pr__res_high_po w=5.73 l=14.0                                      ; 0.86 kOhm, gm R 1.1 at ss, -40 C, load 0.12 V over saturation at ff, 125 C, code 0
+XRsp   vdda sp   vssa sky130_fd_pr__res_high_po w=5.73 l=14.0
 
 * ----------------------------------------------------------------------------
 * Second stage and compensation
@@ -46,21 +53,26 @@ XCcn   outn zn   sky130_fd_pr__cap_mim_m3_1 w=16.8 l=16.8
 * loop closes through the output wire like the differential one.
 
 * The CMFB amplifier runs from the tuned current, so the load current it sets
-* scales with the tail at every code and the pair stays balanced. The diode
-* carries as much as each load, 1:1, because the pole that the load gates set
-* on it came right above the common-mode crossover at half the current.
+* scales with the tail at every code. The diode has each load's size, 1:1,
+* because the pole that the load gates set on it came right above the
+* common-mode crossover at half the current. Its degeneration is 11% larger
+* than the loads', so the pair settles a little off balance and the outputs
+* sit just under vcm, where the second stage turns the least offset into
+* supply coupling.
 
 * The pair is degenerated rather than narrowed: a narrow pair at this
 * current needs more gate drive than vcm leaves, and the outputs then settle
 * high. Rdeg carries no current at balance.
 XMcta  ctr  ibt  vssa vssa sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8 ad=5.80 as=7.25 pd=42.3 ps=52.9  ; 8x, 80 uA each side
 XMctb  cts  ibt  vssa vssa sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8 ad=5.80 as=7.25 pd=42.3 ps=52.9
-XRdega ctr  dg1  vssa sky130_fd_pr__res_high_po w=1.41 l=9.00                                      ; 4.7 kOhm in two, same CM loop gain at twice the current
-XRdegb dg1  cts  vssa sky130_fd_pr__res_high_po w=1.41 l=9.00
-XMc1   cref vcm  ctr  vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2 ; reference side, 80 uA
-XMc2   cmfb ncm  cts  vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2 ; sense side
-XMcr   cref cref vdda vdda sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 nf=20 ad=14.5 as=15.2 pd=106 ps=111 ; balances XMcm
-XMcm   cmfb cmfb vdda vdda sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 nf=20 ad=14.5 as=15.2 pd=106 ps=111 ; 80 uA, as each load, so its pole sits 1.7x higher
+XRdega ctr  dg1  vssa sky130_fd_pr__res_high_po w=1.41 l=14.0                                      ; 7.2 kOhm in two, CM gain margin with the degenerated diode
+XRdegb dg1  cts  vssa sky130_fd_pr__res_high_po w=1.41 l=14.0
+XMc1   cref vcm  ctr  vssa sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 nf=6 ad=3.48 as=4.64 pd=30.0 ps=38.0 ; reference side, 80 uA, wide to lift the tails' drains at ss, -40 C
+XMc2   cmfb ncm  cts  vssa sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 nf=6 ad=3.48 as=4.64 pd=30.0 ps=38.0 ; sense side
+XMcr   cref cref sr   vdda sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 nf=20 ad=14.5 as=15.2 pd=106 ps=111 ; balances XMcm
+XMcm   cmfb cmfb sm   vdda sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 nf=20 ad=14.5 as=15.2 pd=106 ps=111 ; 80 uA, as each load, so its pole sits 1.7x higher
+XRsr   vdda sr   vssa sky130_fd_pr__res_high_po w=5.73 l=15.6                                      ; 11% over XRsn, outputs 20 to 75 mV under vdda/2 at every corner and code
+XRsm   vdda sm   vssa sky130_fd_pr__res_high_po w=5.73 l=15.6
 
 * ----------------------------------------------------------------------------
 * Start-up

@@ -20,7 +20,7 @@ The blocks are listed in the following table, one hand-written SPICE subcircuit 
 
 | Block | File | Function |
 |---|---|---|
-| opamp | spice/opamp.spice, layout/opamp.tcl | two-stage fully differential Miller op-amp, degenerated CMFB on the first-stage loads, start-up kick |
+| opamp | spice/opamp.spice, layout/opamp.tcl | two-stage fully differential Miller op-amp, source-degenerated first-stage loads set by a degenerated CMFB, start-up kick |
 | bias_tuned | spice/bias_tuned.spice, layout/bias_tuned.tcl | constant-gm bias with Rs(N) = Rs0 c(N) and start-up, six first-stage currents |
 | bias_fixed | spice/bias_fixed.spice, layout/bias_fixed.tcl | constant-gm bias with a fixed resistor and start-up, six second-stage currents |
 | capbank | spice/capbank.spice, layout/capbank.tcl (capbank_i1.tcl to capbank_i3.tcl, one cell a stage) | C(N) = C0 (0.75 + 0.025 N), code switches on the virtual-ground side, open branches shorted to the plate by transmission gates |
@@ -171,7 +171,7 @@ The drawn capacitor banks and gain slices move the figures at tt as listed below
 
 The drawn banks read about 2% above their design values at code 10, so they are drawn one code smaller, and the typical corner trims to code 11 as before (`doc/failures.rst`, 10.9). The least phase margin falls by 4 to 6 deg at code 0, where every open branch puts its inner node's wiring on the plate.
 
-The op-amp is drawn mirrored about one axis, wiring included, with every matched pair interleaved, its dummies inside its own ring and its output and supply paths under 2 Ohm of metal, so extraction now costs the supply rejection about 124 dB of the schematic's 219 dB instead of 174 dB. Over the 20 mismatch samples the supply rejection is 40.0 dB, set by random device mismatch, against 41.5 dB before the leaf blocks were drawn and 37.7 dB before the banks were. The extracted op-amp gives 3 dB more IM3 than its schematic, but the second stages were sized on the extracted one. `make layout-records` gives the drawn op-amp a threshold gradient of 1 mV across its width or height (`doc/layout_gradient.rst`), and puts the port resistance of its resistive extraction in series with its capacitance-only netlist (`doc/layout_rc.rst`), because the resistive netlist itself is too large for the filter benches.
+The op-amp is drawn mirrored about one axis, wiring included, with every matched pair interleaved except the degenerated loads and CMFB diodes, which stand mirrored side by side, its dummies inside its own ring and its output and supply paths under 2 Ohm of metal. Under mismatch the supply rejection is set by the first-stage loads, which carry the Miller current of any supply ripple above the dominant pole, and their source degeneration keeps their mismatch from turning it differential (`doc/failures.rst`, 1.18). The extracted op-amp gives 3 dB more IM3 than its schematic, but the second stages were sized on the extracted one. `make layout-records` gives the drawn op-amp a threshold gradient of 1 mV across its width or height (`doc/layout_gradient.rst`), and puts the port resistance of its resistive extraction in series with its capacitance-only netlist (`doc/layout_rc.rst`), because the resistive netlist itself is too large for the filter benches.
 
 Each Rc is sized to clear the whole s^2 term of its integrator: the bank's C/wt, the summing node's own capacitance against wt (0.6 to 0.8 pF, mostly the op-amp's Miller input, about 0.3 pF of bank wiring, and at I1 0.27 to 0.57 pF more from the input banks and slices) and the op-amp's second pole. The plate's own capacitance to ground between Rc and the bank (0.2 pF of bottom plate and about 0.1 pF for each open branch in the drawn banks) makes Rc count (C + Cp)/C times, and the model takes it from its bank bench (`doc/failures.rst`, 10.5). With Rc = 1/(C wt) alone the passband rose by about 0.7 dB from 5.4 to 7.4 MHz, most of its ripple (`doc/failures.rst`, 1.15). The trim bench prints that tilt, and the model bench prints each Rc against the value that clears the term (`zero_match`). Without that peaking the op-amps' finite gain (about 41 dB in place) lowers the passband gain to about -1.2 dB, and the trim aims at the ratio of the built filter centred at 6.4 MHz, 13.0 dB, rather than the prototype's 13.8 dB (`make trim-target`).
 
