@@ -369,7 +369,8 @@ The findings of both readings are listed in the following table.
      - The tail is 0.6 mV short of its 50 mV headroom at ss, res and cap low,
        -40 C and 1.62 V.
      - minor
-     - The tail mirror moved to 5 um fingers at the same ratio.
+     - The tail mirror has 8 um fingers at the same ratio (design failures
+       1.17 and 1.18).
      - ``make crossings`` (``tail_margin_mv``)
    * - G1
      - At +18 dB the input adds 0.35 mS at the I1 and Q1 summing nodes, which

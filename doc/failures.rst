@@ -241,13 +241,35 @@ extracted, 40 samples at slow_cold and code 3:
   under vdda/2 at every corner and code. A 2 mV load offset gives 63.5 dB
   and a 2 mV input offset 74.4 dB, and the 40 samples give 43.4 dB at worst.
 
-The third is kept. With the drawn op-amp the trim bench gives 41.4 dB over
-the 60 samples at slow_cold, 44.4 dB over 20 at tt and 45.9 dB over 20 at
-fast_hot. The degenerated loads and CMFB diodes each have a source net of
+The third was committed at 2bd460b. With the drawn op-amp the trim bench gave
+41.4 dB over the 60 samples at slow_cold, 44.4 dB over 20 at tt and 45.9 dB
+over 20 at fast_hot (``make test`` on a clean clone at 2bd460b). ``make
+crossings`` at 2bd460b then showed what the sign-off corners did not. At ff,
+res and cap low, 125 C and 1.62 V the common-mode loop kept 42.4 deg and
+7.9 dB at code 0, under the 45 deg and 10 dB rows, and at ss, res and cap
+low, -40 C and 1.62 V the tail margin fell from 55 to 36 mV. The outputs sat
+13 to 34 mV under vcm at code 0. That drew the summing nodes, and with them
+the tail, down, and the CMFB sense tail's drain followed ncm to within 15 mV
+of saturation. On the schematic, moving only the CMFB reference 30 mV up
+took the common-mode phase margin at that crossing from 49.0 to 52.8 deg.
+The same run showed that the 24 um CMFB pair kept ngspice's source stepping
+from the filter's operating point at fast_hot, so every analysis of the loop
+bench fell back to a transient operating point and the bench ran past its
+10 minutes in the clean-clone run.
+
+The CMFB diodes now have the loads' own 0.86 kOhm, the CMFB pair is 16 um,
+and the tail mirror and the CMFB tails have 8 um fingers instead of 5 um. On
+the schematic the outputs sit 28 mV above vcm at code 0 at ff, res and cap
+low, 125 C and 1.62 V, and the tail has 67 mV of margin at ss, res and cap
+low, -40 C and 1.62 V (the op-amp's tail testbench). The common-mode loop of
+I1 to I3 at code 0 keeps 60.3 deg at the first crossing and 59.4 deg at the
+second (the loop bench cut to those op-amps and that code). Drawn and
+extracted, the op-amp covers 20234 um2, and the trim bench gives 38.5 dB over
+the 60 samples at slow_cold (``signoff sim signoff/kirqtrimfilter.toml trim
+--corner slow_cold --samples 60`` before the commit that made these
+changes). The degenerated loads and CMFB diodes each have a source net of
 their own, so they are drawn as mirrored arrays side by side instead of
-interleaved, and the op-amp grows from 15924 to 19734 um2. The common-mode
-phase margin falls from 63.3 to 56.1 deg and its gain margin from 15.5 to
-13.3 dB (``loop`` at the three corners).
+interleaved.
 
 2. Bias
 =======

@@ -17,9 +17,9 @@ set mim   sky130_fd_pr__cap_mim_m3_1
 
 # finger width, length and fingers
 set size {
-    XMbt   {5     0.5   1}
+    XMbt   {8     0.5   1}
     XMbf   {4     1     1}
-    XM0    {5     0.5   16}
+    XM0    {8     0.5   16}
     XM1    {4     0.5   8}
     XM2    {4     0.5   8}
     XM3    {5     0.5   20}
@@ -28,10 +28,10 @@ set size {
     XM6    {4     0.35  24}
     XM7    {5     1     28}
     XM8    {5     1     28}
-    XMcta  {5     0.5   8}
-    XMctb  {5     0.5   8}
-    XMc1   {4     0.5   6}
-    XMc2   {4     0.5   6}
+    XMcta  {8     0.5   8}
+    XMctb  {8     0.5   8}
+    XMc1   {4     0.5   4}
+    XMc2   {4     0.5   4}
     XMcr   {5     0.5   20}
     XMcm   {5     0.5   20}
     XMsd   {1     0.5   1}
@@ -41,7 +41,6 @@ set size {
     Rz     {1.41  4}
     Rdeg   {1.41  14}
     Rs     {5.73  14}
-    Rsc    {5.73  15.6}
     Cc     {16.8  16.8}
 }
 
@@ -229,8 +228,8 @@ draw::rect nwell [expr {-$draw::extent - 0.5}] $well [expr {$draw::extent + 0.5}
 
 set y [draw::channel loadres [expr {$y + 1.5}] {vssa vdda {sn sp} {sr sm}}]
 set y [resistors loadres $y \
-    {XRsn Rs {vdda sn} XRsr Rsc {vdda sr} RD5 Rsc {vssa vssa}} \
-    {XRsp Rs {vdda sp} XRsm Rsc {vdda sm} RD6 Rsc {vssa vssa}} $rwide]
+    {XRsn Rs {vdda sn} XRsr Rs {vdda sr} RD5 Rs {vssa vssa}} \
+    {XRsp Rs {vdda sp} XRsm Rs {vdda sm} RD6 Rs {vssa vssa}} $rwide]
 
 # ----------------------------------------------------------------------------
 # Miller capacitors
