@@ -9,8 +9,9 @@
 * wire, so the filter keeps its own netlist. Each loop gain is written out
 * and its margins are taken by benches/loop_margins.py.
 
-* Source stepping finds the operating point several times faster than gmin
-* stepping here.
+* Source stepping finds the operating point about 1.5 times faster than gmin
+* stepping at slow_cold and fast_hot. At tt it fails, and ngspice falls back
+* to its transient operating point.
 .options gminsteps=0
 
 .include $ROOT/spice/integrator.spice

@@ -1,4 +1,4 @@
-.. Written by benches/crossings.py (make crossings) at 278ffd1; do not edit.
+.. Written by benches/crossings.py (make crossings) at 0cbdc7d; do not edit.
 
 .. list-table:: Worst figures at each crossing, from make crossings
    :header-rows: 1
@@ -23,192 +23,192 @@
      - driver_delay_ns
      - centre_within_2pct
    * - ss:high:125:1.62
-     - 0
-     - 6.466
-     - 1.035
-     - 0.7413
-     - 59.88
-     - -2.065
-     - 0.03723
-     - 1.338
-     - 0.7413
-     - 59.55
-     - 22.06
-     - 66.04
-     - 61.38
-     - 14.81
-     - 17.18
-     - 66.62
+     - 1
+     - 6.277
+     - -1.917
+     - 1.03
+     - 60.55
+     - -1.753
+     - 0.1269
+     - 1.917
+     - 1.03
+     - 60.44
+     - 21.2
+     - 65.35
+     - 58.53
+     - 14.58
+     - 14.78
+     - 81.65
      - 0.8245
      - yes
    * - ff:high:125:1.62
      - 0
-     - 6.339
-     - -0.9547
-     - 0.9266
-     - 59.69
-     - -2.152
-     - 0.07183
-     - 0.9547
-     - 0.9266
-     - 59.3
-     - 22.17
-     - 65.37
-     - 66.25
-     - 15.3
-     - 17.64
-     - 107.8
+     - 6.353
+     - -0.74
+     - 0.908
+     - 59.86
+     - -2.096
+     - 0.04429
+     - 0.74
+     - 0.908
+     - 59.54
+     - 21.33
+     - 65.05
+     - 66.75
+     - 15.11
+     - 15.78
+     - 134.8
      - 0.7625
      - yes
    * - ff:low:125:1.62
-     - 21
-     - 6.457
-     - 0.8939
-     - 0.5663
-     - 60.79
-     - -0.9637
-     - 0.1388
-     - 0.8939
-     - 0.5663
-     - 60.52
-     - 21.6
-     - 60.24
-     - 55.19
-     - 15.35
-     - 13.24
-     - 73.07
+     - 22
+     - 6.366
+     - -0.5291
+     - 0.5376
+     - 61.08
+     - -0.8171
+     - 0.07108
+     - 0.8135
+     - 0.5376
+     - 61
+     - 20.86
+     - 59.51
+     - 55.24
+     - 15.15
+     - 11.88
+     - 92.45
      - 0.7616
      - yes
    * - ss:low:-40:1.62
      - 27
-     - 6.416
-     - 0.2536
-     - 0.5377
-     - 60.91
-     - -1.144
-     - 0.07631
-     - 0.2536
-     - 0.5377
-     - 60.83
-     - 15.7
-     - 61.67
-     - 57.83
-     - 14.11
-     - 16.78
-     - 55.37
+     - 6.435
+     - 0.5455
+     - 0.53
+     - 61.12
+     - -0.9967
+     - 0.02886
+     - 0.5454
+     - 0.53
+     - 61.12
+     - 15.33
+     - 61.33
+     - 52.7
+     - 14.96
+     - 13.03
+     - 66.77
      - 0.8351
      - yes
    * - ff:high:125:1.98
      - 0
-     - 6.34
-     - -0.9327
-     - 1
-     - 59.66
-     - -2.2
-     - 0.06928
-     - 0.9326
-     - 1
-     - 59.26
-     - 21.94
-     - 64.51
-     - 70.88
-     - 14.91
-     - 19.04
-     - 252.4
+     - 6.35
+     - -0.7772
+     - 1.005
+     - 59.73
+     - -2.198
+     - 0.04874
+     - 0.7772
+     - 1.005
+     - 59.38
+     - 21.19
+     - 64.23
+     - 68.55
+     - 14.71
+     - 16.29
+     - 292.7
      - 0.66
      - yes
    * - tt:high:125:1.8
      - 0
-     - 6.413
-     - 0.21
-     - 0.8115
-     - 59.95
-     - -1.989
-     - 0.04331
-     - 0.5143
-     - 0.8115
-     - 59.65
-     - 21.82
-     - 62.99
-     - 67.9
-     - 14.9
-     - 18.6
-     - 154.5
+     - 6.439
+     - 0.6097
+     - 0.8244
+     - 60.09
+     - -1.878
+     - 0.06814
+     - 0.9694
+     - 0.8244
+     - 59.83
+     - 20.84
+     - 64.09
+     - 65.64
+     - 14.57
+     - 16.36
+     - 183.4
      - 0.7013
      - yes
    * - tt:nom:27:1.98:1.62
      - 11
-     - 6.419
-     - 0.3002
-     - 0.4578
-     - 60.79
-     - -1.106
-     - 0.04237
-     - 0.3001
-     - 0.4578
-     - 60.64
-     - 17.76
-     - 60.1
-     - 66.88
-     - 15.74
-     - 18.98
-     - 229.9
+     - 6.444
+     - 0.693
+     - 0.4823
+     - 61.02
+     - -0.9997
+     - 0.03559
+     - 0.693
+     - 0.4833
+     - 60.9
+     - 17.07
+     - 59.44
+     - 63.02
+     - 15.39
+     - 15.66
+     - 256.3
      - 0.5457
      - yes
    * - tt:nom:27:1.62:1.98
      - 11
-     - 6.41
-     - 0.1506
-     - 0.439
-     - 60.76
-     - -1.103
-     - 0.05263
-     - 0.1506
-     - 0.439
-     - 60.61
-     - 18.08
-     - 61.82
-     - 61.13
-     - 14.96
-     - 17.51
-     - 85.98
+     - 6.436
+     - 0.555
+     - 0.4623
+     - 61.04
+     - -0.9605
+     - 0.02994
+     - 0.555
+     - 0.4642
+     - 60.98
+     - 17.4
+     - 61.15
+     - 57.95
+     - 14.69
+     - 14.91
+     - 102
      - 0.6868
      - yes
    * - ss:high:-40:1.98:1.62
      - 3
-     - 6.404
-     - 0.06328
-     - 0.6301
-     - 60.53
-     - -1.502
-     - 0.03137
-     - 0.2873
-     - 0.6301
-     - 60.37
-     - 15.34
-     - 65
-     - 70.17
-     - 15.61
-     - 21.76
-     - 222.5
+     - 6.428
+     - 0.4323
+     - 0.6567
+     - 60.63
+     - -1.392
+     - 0.09419
+     - 0.6974
+     - 0.6567
+     - 60.49
+     - 14.77
+     - 64.61
+     - 66.47
+     - 15.27
+     - 18.19
+     - 244.1
      - 0.5746
      - yes
    * - ff:low:125:1.62:1.98
-     - 21
-     - 6.457
-     - 0.8939
-     - 0.5663
-     - 60.79
-     - -0.9637
-     - 0.1388
-     - 0.8939
-     - 0.5663
-     - 60.52
-     - 21.6
-     - 60.24
-     - 55.19
-     - 15.35
-     - 13.24
-     - 73.07
+     - 22
+     - 6.366
+     - -0.5291
+     - 0.5376
+     - 61.08
+     - -0.8171
+     - 0.07107
+     - 0.8135
+     - 0.5376
+     - 61
+     - 20.86
+     - 59.51
+     - 55.24
+     - 15.15
+     - 11.88
+     - 92.45
      - 0.7616
      - yes

@@ -480,12 +480,14 @@ vdda and, where it differs, vccd.
 
 .. include:: crossings.rst
 
-Every crossing trims within 1.1% of 6.4 MHz, and every one keeps at least
-55 deg and 13.2 dB in common mode, 60 deg and 14.1 dB in differential mode,
-and 55 mV of tail margin. The gain steps stay within 0.14 dB of 6.02 dB, the
-centre within 1.4% at every step, and the noise at +18 dB within
-22.2 nV/rtHz. The crossings at res and cap high and 125 C trim to code 0,
-the end of the range (design failure 10.9).
+In the run at commit 0cbdc7d every crossing trims within 1.92% of 6.4 MHz,
+and every one keeps at least 52.7 deg and 11.9 dB in common mode, 59.4 deg
+and 14.6 dB in differential mode, and 67 mV of tail margin. The gain steps
+stay within 0.13 dB of 6.02 dB, the centre within 1.92% at every step, and
+the noise at +18 dB within 21.4 nV/rtHz. The widest centre error is at ss,
+res and cap high, 125 C and 1.62 V, where the search keeps code 1. The other
+crossings at res and cap high and 125 C trim to code 0, the end of the range
+(design failure 10.9).
 
 6. Design values
 ================
@@ -700,7 +702,8 @@ monotonic and costs less than half a code of range.
 
 The curves below are drawn by ``make plots`` from fresh runs of the sign-off
 benches and the model bench at the conditions of section 3, and from the die
-records of ``make model-records``.
+records of ``make model-records``. They were drawn before the op-amp repair
+of design failure 1.18 and were not drawn again after it.
 
 .. figure:: figures/trim_ratio.png
 

@@ -463,8 +463,8 @@ The findings of both readings are listed in the following table.
      - At slow_cold 2 of 60 mismatch dies give 30.8 and 34.9 dB of supply
        rejection, because load mismatch turns the Miller current differential.
      - major
-     - Degenerated loads and CMFB diodes, CMFB rebalanced (design failure
-       1.18).
+     - Loads and CMFB diodes degenerated alike, tails on 8 um fingers
+       (design failure 1.18).
      - ``supply_rejection_slow_cold``
 
 2. Found sound

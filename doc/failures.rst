@@ -267,9 +267,15 @@ second (the loop bench cut to those op-amps and that code). Drawn and
 extracted, the op-amp covers 20234 um2, and the trim bench gives 38.5 dB over
 the 60 samples at slow_cold (``signoff sim signoff/kirqtrimfilter.toml trim
 --corner slow_cold --samples 60`` before the commit that made these
-changes). The degenerated loads and CMFB diodes each have a source net of
-their own, so they are drawn as mirrored arrays side by side instead of
-interleaved.
+changes). In ``make crossings`` at 0cbdc7d every crossing keeps at least
+52.7 deg and 11.9 dB in common mode and 67 mV of tail margin. The degenerated
+loads and CMFB diodes each have a source net of their own, so they are drawn
+as mirrored arrays side by side instead of interleaved.
+
+In the clean-clone run at 0cbdc7d source stepping converged at slow_cold and
+fast_hot but still failed at tt, where all fifty operating points of the loop
+bench fell back to ngspice's transient operating point and the bench ran past
+its 10 minutes beside the other benches. Its time-out is now 30 minutes.
 
 2. Bias
 =======
