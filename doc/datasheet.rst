@@ -21,8 +21,9 @@ integrating capacitor to C0 (0.75 + 0.025 N) and the resistor of the
 constant-gm bias of the op-amps' first stages to Rs0 (0.75 + 0.025 N), so wt
 tracks 1/RC and the zero stays aligned at every code. A second constant-gm
 bias with a fixed resistor feeds the second stages, so the second pole does
-not move with the code. The code is set at start-up by a search in the
-baseband, which writes it through the trim register trim_ctrl.
+not move with the code. The code is set at start-up, and again after every
+25 C of temperature change (section 4.4), by a search in the baseband, which
+writes it through the trim register trim_ctrl.
 
 The passband gain is set in four steps of 6 dB (0, +6, +12 and +18 dB) by the
 input resistance alone, from a gain register of its own in trim_ctrl. The

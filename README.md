@@ -1,6 +1,6 @@
 # kirqtrimfilter
 
-kirqtrimfilter is a hard macro for a low-IF GNSS receiver in SKY130 at 1.8 V. It is a third-order Chebyshev-I active-RC complex band-pass filter centred at 6.4 MHz with a 2 MHz bandwidth, and it passes the 5.4 to 7.4 MHz band of the I/Q mixer while rejecting the image at -6.4 MHz. Its passband is held flat from -40 to 125 C and from 1.62 to 1.98 V by improved passive Q compensation: a series resistor Rc with each integrating capacitor cancels the op-amp's excess phase, a 5-bit code trims every capacitor from 75% to 152.5% of nominal, and the same code scales the resistor of the constant-gm bias of the op-amps' first stages, so that their unity-gain frequency tracks 1/RC.
+kirqtrimfilter is a hard macro for a low-IF GNSS receiver in SKY130 at 1.8 V. It is a third-order Chebyshev-I active-RC complex band-pass filter centred at 6.4 MHz with a 2 MHz bandwidth, and it passes the 5.4 to 7.4 MHz band of the I/Q mixer while rejecting the image at -6.4 MHz. Its passband is held flat from -40 to 125 C and from 1.62 to 1.98 V by improved passive Q compensation: a series resistor Rc with each integrating capacitor cancels the op-amp's excess phase, a 5-bit code trims every capacitor from 75% to 152.5% of nominal, and the same code scales the resistor of the constant-gm bias of the op-amps' first stages, so that their unity-gain frequency tracks 1/RC. The baseband must trim the code again after every 25 C of temperature change (datasheet, section 4.4).
 
 ## 1. Block diagram
 
