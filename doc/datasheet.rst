@@ -459,9 +459,10 @@ the corners, against 0.45 to 0.65 dB as built, and is worst at fast_hot
 At 6.4 MHz every summing node reaches the output as the input does, so each
 resistor's noise current counts in full. ngspice has no periodic noise
 analysis, so the figures are estimates from ``.noise`` with the code and the
-test switches static. The trim bench measures 108 to 139 nV/rtHz referred to
-the input over the corners at 0 dB, and the model gives the same at the same
-codes (section 5.1). The op-amps and the cross resistors set it, at about 50%
+test switches static. The trim bench measured 104 to 134 nV/rtHz referred
+to the input over the corners at 0 dB in the run at commit a559dcb. The model
+was compared at the same codes before the op-amp repair of design failure
+1.18 (section 5.1). The op-amps and the cross resistors set it, at about 50%
 and 36% of the noise power at tt, while the 20 kOhm input resistors give only
 18 nV/rtHz. The stretch row of 30 nV/rtHz is therefore out of reach at 0 dB
 and is printed as unmet. The noise after the input resistor is divided by the

@@ -267,7 +267,9 @@ second (the loop bench cut to those op-amps and that code). Drawn and
 extracted, the op-amp covers 20234 um2, and the trim bench gives 38.5 dB over
 the 60 samples at slow_cold (``signoff sim signoff/kirqtrimfilter.toml trim
 --corner slow_cold --samples 60`` before the commit that made these
-changes). In ``make crossings`` at 0cbdc7d every crossing keeps at least
+changes), and the clean-clone run at a559dcb gives 38.5 dB over those 60
+samples, 41.8 dB over the 20 at tt and 46.8 dB over the 20 at fast_hot. In
+``make crossings`` at 0cbdc7d every crossing keeps at least
 52.7 deg and 11.9 dB in common mode and 67 mV of tail margin. The degenerated
 loads and CMFB diodes each have a source net of their own, so they are drawn
 as mirrored arrays side by side instead of interleaved.

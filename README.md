@@ -40,63 +40,64 @@ Every leaf block is drawn by a Magic Tcl script from the kit's device generators
 Every filter row below is taken after the start-up trim, on transistors, with every leaf block extracted and the integrators and top level schematic. The model row compares the model with those transistors, the logic rows come from the RTL in Icarus, and the flow rows from the routed trim_ctrl. The tone bench trims through trim_ctrl, co-simulated in Icarus. The table was written by `doc/results.py` from the sign-off run named under it. A row is met only where signoff says so, and only SIGNOFF PASS signs the design off.
 
 <!-- results -->
-Rows of `signoff run signoff/kirqtrimfilter.toml` at commit 278ffd1, 2026-12-23, verdict SIGNOFF PASS:
+Rows of `signoff run signoff/kirqtrimfilter.toml` at commit a559dcb, 2026-12-23, verdict SIGNOFF PASS:
 
 | Row | Limit | Worst | Unit | Corner | Netlist | Status |
 |---|---|---|---|---|---|---|
-| Centre frequency after trim | at least 6.208, at most 6.592 | 6.3505 | MHz | fast_hot | every leaf block extracted, integrators and top level schematic | met |
-| Passband ripple, 5.4 to 7.4 MHz, after trim | at most 1.5 | 0.64614 | dB | slow_cold | every leaf block extracted, integrators and top level schematic | met |
-| Image rejection over the passband, after trim | at least 30 | 60.379 | dB | slow_cold | every leaf block extracted, integrators and top level schematic | met |
-| Image rejection over the passband, mismatch samples | at least 30 | 46.362 | dB | tt sample 15 | every leaf block extracted, integrators and top level schematic | met |
-| Differential supply rejection over the passband, after trim | at least 35 | 81.862 | dB | fast_hot | every leaf block extracted, integrators and top level schematic | met |
-| Differential supply rejection over the passband, mismatch samples | at least 35 | 39.993 | dB | tt sample 3 | every leaf block extracted, integrators and top level schematic | met |
-| Supply current after trim | at most 12 | 10.486 | mA | tt | every leaf block extracted, integrators and top level schematic | met |
-| Input-referred noise density at 6.4 MHz, from .noise | at most 30 | 139.08 | nV/rtHz | fast_hot | every leaf block extracted, integrators and top level schematic | missed (stretch) |
-| Wanted against image tone after start-up trim, typical corner | at least 30 | 65.511 | dB | tt | every leaf block extracted, integrators and top level schematic | met |
-| Wanted against image tone after start-up trim | at least 30 | 65.268 | dB | fast_hot | every leaf block extracted, integrators and top level schematic | met |
-| Differential loop phase margin of each op-amp in its integrator, codes 0 and 31 | at least 55 | 58.664 | deg | fast_hot | every leaf block extracted, integrators and top level schematic | met |
-| Common-mode loop phase margin of each op-amp in its integrator, codes 0 and 31 | at least 45 | 63.259 | deg | fast_hot | every leaf block extracted, integrators and top level schematic | met |
-| Start-up time of each constant-gm bias, codes 0 and 31 | at most 10 | 0.91863 | us | fast_hot | every leaf block extracted, integrators and top level schematic | met |
-| Model against transistor passband gain, 5.4 to 7.4 MHz | at most 0.5 | 0.33021 | dB | slow_cold | model against the transistors | met |
+| Centre frequency after trim | at least 6.208, at most 6.592 | 6.441 | MHz | tt | every leaf block extracted, integrators and top level schematic | met |
+| Passband ripple, 5.4 to 7.4 MHz, after trim | at most 1.5 | 0.64282 | dB | slow_cold | every leaf block extracted, integrators and top level schematic | met |
+| Image rejection over the passband, after trim | at least 30 | 60.676 | dB | slow_cold | every leaf block extracted, integrators and top level schematic | met |
+| Image rejection over the passband, mismatch samples | at least 30 | 41.86 | dB | slow_cold sample 8 | every leaf block extracted, integrators and top level schematic | met |
+| Differential supply rejection over the passband, after trim | at least 35 | 67.322 | dB | slow_cold | every leaf block extracted, integrators and top level schematic | met |
+| Differential supply rejection over the passband, mismatch samples | at least 35 | 40.612 | dB | slow_cold sample 3 | every leaf block extracted, integrators and top level schematic | met |
+| Supply current after trim | at most 12 | 10.518 | mA | tt | every leaf block extracted, integrators and top level schematic | met |
+| Input-referred noise density at 6.4 MHz, from .noise | at most 30 | 134.34 | nV/rtHz | fast_hot | every leaf block extracted, integrators and top level schematic | missed (stretch) |
+| Wanted against image tone after start-up trim, typical corner | at least 30 | 65.827 | dB | tt | every leaf block extracted, integrators and top level schematic | met |
+| Wanted against image tone after start-up trim | at least 30 | 65.41 | dB | fast_hot | every leaf block extracted, integrators and top level schematic | met |
+| Differential loop phase margin of each op-amp in its integrator, codes 0 and 31 | at least 55 | 58.164 | deg | fast_hot | every leaf block extracted, integrators and top level schematic | met |
+| Common-mode loop phase margin of each op-amp in its integrator, codes 0 and 31 | at least 45 | 60.913 | deg | fast_hot | every leaf block extracted, integrators and top level schematic | met |
+| Start-up time of each constant-gm bias, codes 0 and 31 | at most 10 | 4.0663 | us | slow_cold | every leaf block extracted, integrators and top level schematic | met |
+| Model against transistor passband gain, 5.4 to 7.4 MHz | at most 0.5 | 0.28852 | dB | slow_cold | model against the transistors | met |
 | Self-checking bench of the trim logic against its model | at most 0 | 0 |  | tt | RTL in Icarus | met |
 | Unknown outputs after reset, in Icarus | at most 0 | 0 |  | tt | RTL in Icarus | met |
 | Worst setup slack of the trim logic, slow and fast | at least 0 | 7.5386 | ns | tt | routed trim_ctrl, OpenROAD | met |
 | Worst hold slack of the trim logic, slow and fast | at least 0 | 0.1327 | ns | tt | routed trim_ctrl, OpenROAD | met |
 | Routing, DRC and antenna violations and unrouted nets of the trim logic | at most 0 | 0 |  | tt | routed trim_ctrl, OpenROAD | met |
-| Differential loop gain margin of each op-amp in its integrator, to 5 GHz, codes 0 and 31 | at least 10 | 14.813 | dB | slow_cold | every leaf block extracted, integrators and top level schematic | met |
-| Common-mode loop gain margin of each op-amp in its integrator, to 5 GHz, codes 0 and 31 | at least 10 | 15.505 | dB | fast_hot | every leaf block extracted, integrators and top level schematic | met |
-| Recovery from an in-band burst at 0 dB and an image burst at +18 dB | at most 5 | 1.6944 | us | tt | every leaf block extracted, integrators and top level schematic | met |
-| Worst error of the three gain steps against 6.02 dB, at 6.4 MHz | at most 0.3 | 0.1284 | dB | fast_hot | every leaf block extracted, integrators and top level schematic | met |
-| Worst centre frequency error over the four gain steps | at most 3 | 1.0419 | % | fast_hot | every leaf block extracted, integrators and top level schematic | met |
-| Worst passband ripple over the four gain steps | at most 1.5 | 0.64614 | dB | slow_cold | every leaf block extracted, integrators and top level schematic | met |
-| Worst image rejection over the four gain steps | at least 30 | 60.249 | dB | slow_cold | every leaf block extracted, integrators and top level schematic | met |
-| Input-referred noise at 6.4 MHz at the +18 dB step, from .noise | at most 30 | 21.43 | nV/rtHz | fast_hot | every leaf block extracted, integrators and top level schematic | met |
-| IM3 against one tone, two tones at 0.6 V peak-to-peak differential output, mid-band and upper band edge, every gain step | at most -60 | -61.36 | dBc | slow_cold | every leaf block extracted, integrators and top level schematic | met |
+| Differential loop gain margin of each op-amp in its integrator, to 5 GHz, codes 0 and 31 | at least 10 | 14.515 | dB | tt | every leaf block extracted, integrators and top level schematic | met |
+| Common-mode loop gain margin of each op-amp in its integrator, to 5 GHz, codes 0 and 31 | at least 10 | 13.807 | dB | fast_hot | every leaf block extracted, integrators and top level schematic | met |
+| Recovery from an in-band burst at 0 dB and an image burst at +18 dB | at most 5 | 1.7154 | us | tt | every leaf block extracted, integrators and top level schematic | met |
+| Differential supply rejection over the passband, 60 mismatch samples at slow_cold | at least 35 | 38.498 | dB | slow_cold sample 44 | every leaf block extracted, integrators and top level schematic | met |
+| Worst error of the three gain steps against 6.02 dB, at 6.4 MHz | at most 0.3 | 0.12859 | dB | slow_cold | every leaf block extracted, integrators and top level schematic | met |
+| Worst centre frequency error over the four gain steps | at most 3 | 0.64083 | % | tt | every leaf block extracted, integrators and top level schematic | met |
+| Worst passband ripple over the four gain steps | at most 1.5 | 0.64282 | dB | slow_cold | every leaf block extracted, integrators and top level schematic | met |
+| Worst image rejection over the four gain steps | at least 30 | 60.575 | dB | slow_cold | every leaf block extracted, integrators and top level schematic | met |
+| Input-referred noise at 6.4 MHz at the +18 dB step, from .noise | at most 30 | 20.542 | nV/rtHz | fast_hot | every leaf block extracted, integrators and top level schematic | met |
+| IM3 against one tone, two tones at 0.6 V peak-to-peak differential output, mid-band and upper band edge, every gain step | at most -60 | -64.692 | dBc | fast_hot | every leaf block extracted, integrators and top level schematic | met |
 
 Time of each bench in the same run, summed over its runs (one thread each):
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| fault cross_sign_i2 | 1 | 2.5 |
-| fault gain_enables_swapped | 3 | 7.0 |
-| fault kick_detector_on_vssa | 3 | 1.9 |
-| fault miller_cap_half | 3 | 12.3 |
+| fault cross_sign_i2 | 1 | 4.3 |
+| fault gain_enables_swapped | 3 | 9.8 |
+| fault kick_detector_on_vssa | 3 | 4.2 |
+| fault miller_cap_half | 3 | 43.8 |
 | fault trim_ctrl_single_stage | 1 | 0.0 |
-| flow | 1 | 0.9 |
-| gain | 3 | 4.2 |
-| idle | 1 | 0.5 |
-| linearity | 3 | 9.8 |
+| flow | 1 | 1.0 |
+| gain | 3 | 5.1 |
+| idle | 1 | 0.6 |
+| linearity | 3 | 14.6 |
 | logic | 1 | 0.0 |
-| loop | 3 | 6.6 |
-| model | 3 | 1.9 |
-| overload | 3 | 5.3 |
-| startup | 3 | 1.3 |
-| tone | 3 | 7.5 |
-| trim | 23 | 14.9 |
-| all | 58 | 76.7 |
+| loop | 3 | 17.5 |
+| model | 3 | 2.6 |
+| overload | 3 | 7.3 |
+| startup | 3 | 2.1 |
+| tone | 3 | 11.8 |
+| trim | 103 | 118.6 |
+| all | 138 | 243.1 |
 <!-- end results -->
 
-The run above is the clean-clone run of `.ci/run` at commit 278ffd1, which took 18 minutes of wall time on 8 cores, pytest and all twelve configurations included. Its 23 trim bench runs, each with twelve extracted capacitor banks, took 14.9 CPU minutes, 0.65 a run. Alone at tt the gain bench takes about 0.8 CPU minutes, the linearity bench about 2.8 and the image burst added to the overload bench about 0.7 (measured before the banks were drawn).
+The run above is the clean-clone run of `.ci/run` at commit a559dcb, which took 52 minutes of wall time on 8 cores, pytest and all twelve configurations included, while nothing else ran. Its 103 trim bench runs, each with twelve extracted capacitor banks, took 118.6 CPU minutes, 1.15 a run. Alone at tt the gain bench takes about 0.8 CPU minutes, the linearity bench about 2.8 and the image burst added to the overload bench about 0.7 (measured before the banks were drawn).
 
 Extraction moves the figures at tt as listed below, from `signoff sim signoff/kirqtrimfilter.toml BENCH --corner tt --samples 0`, once with `--schematic` and once without, the extracted figures from the clean-clone run at 2da86d4 and the schematic ones from a run of the same commit.
 
@@ -171,13 +172,13 @@ The drawn capacitor banks and gain slices move the figures at tt as listed below
 
 The drawn banks read about 2% above their design values at code 10, so they are drawn one code smaller, and the typical corner trims to code 11 as before (`doc/failures.rst`, 10.9). The least phase margin falls by 4 to 6 deg at code 0, where every open branch puts its inner node's wiring on the plate.
 
-The op-amp is drawn mirrored about one axis, wiring included, with every matched pair interleaved except the degenerated loads and CMFB diodes, which stand mirrored side by side, its dummies inside its own ring and its output and supply paths under 2 Ohm of metal. Under mismatch the supply rejection is set by the first-stage loads, which carry the Miller current of any supply ripple above the dominant pole, and their source degeneration keeps their mismatch from turning it differential (`doc/failures.rst`, 1.18). The extracted op-amp gives 3 dB more IM3 than its schematic, but the second stages were sized on the extracted one. `make layout-records` gives the drawn op-amp a threshold gradient of 1 mV across its width or height (`doc/layout_gradient.rst`), and puts the port resistance of its resistive extraction in series with its capacitance-only netlist (`doc/layout_rc.rst`), because the resistive netlist itself is too large for the filter benches.
+The op-amp is drawn mirrored about one axis, wiring included, with every matched pair interleaved except the degenerated loads and CMFB diodes, which stand mirrored side by side, its dummies inside its own ring and its output and supply paths under 2 Ohm of metal. Under mismatch the supply rejection is set by the first-stage loads, which carry the Miller current of any supply ripple above the dominant pole, and their source degeneration keeps their mismatch from turning it differential (`doc/failures.rst`, 1.18). In the clean-clone run at commit a559dcb the supply rejection is 38.5 dB at worst over the 60 mismatch samples at slow_cold, 41.8 dB over the 20 at tt and 46.8 dB over the 20 at fast_hot. The extracted op-amp gives 3 dB more IM3 than its schematic, but the second stages were sized on the extracted one. `make layout-records` gives the drawn op-amp a threshold gradient of 1 mV across its width or height (`doc/layout_gradient.rst`), and puts the port resistance of its resistive extraction in series with its capacitance-only netlist (`doc/layout_rc.rst`), because the resistive netlist itself is too large for the filter benches.
 
 Each Rc is sized to clear the whole s^2 term of its integrator: the bank's C/wt, the summing node's own capacitance against wt (0.6 to 0.8 pF, mostly the op-amp's Miller input, about 0.3 pF of bank wiring, and at I1 0.27 to 0.57 pF more from the input banks and slices) and the op-amp's second pole. The plate's own capacitance to ground between Rc and the bank (0.2 pF of bottom plate and about 0.1 pF for each open branch in the drawn banks) makes Rc count (C + Cp)/C times, and the model takes it from its bank bench (`doc/failures.rst`, 10.5). With Rc = 1/(C wt) alone the passband rose by about 0.7 dB from 5.4 to 7.4 MHz, most of its ripple (`doc/failures.rst`, 1.15). The trim bench prints that tilt, and the model bench prints each Rc against the value that clears the term (`zero_match`). Without that peaking the op-amps' finite gain (about 41 dB in place) lowers the passband gain to about -1.2 dB, and the trim aims at the ratio of the built filter centred at 6.4 MHz, 13.0 dB, rather than the prototype's 13.8 dB (`make trim-target`).
 
 The common-mode loop was reshaped at the pole of its load mirror: the CMFB diode is a replica of each load, source resistor included, its 16 um pair is degenerated by 7.2 kOhm, and the sense capacitors are 210 fF. Every crossing of the ranges in `make crossings` at commit 0cbdc7d (`doc/crossings.rst`) trims within 1.92% of 6.4 MHz with every leaf block extracted, and keeps at least 52.7 deg and 11.9 dB in common mode, 59.4 deg and 14.6 dB in differential mode, and 67 mV of tail margin, and its gain steps stay within 0.13 dB of 6.02 dB. The widest centre error is at ss, res and cap high, 125 C and 1.62 V, where the search keeps code 1.
 
-The stretch row for input noise is out of reach at 0 dB gain and stays printed as unmet, at 108 to 139 nV/rtHz over the corners. At tt the op-amps give about 50% of the noise power and the cross resistors about 36%, while the 20 kOhm input resistors give only 18 nV/rtHz (`doc/model_noise.rst`). The op-amps' share was not lowered, because their first-stage loads have no headroom left at ff and 125 C. The noise after the input resistor is divided by the gain, so the specification's 30 nV/rtHz is met at the +18 dB step, at 15.9 to 21.4 nV/rtHz over the corners (the project's row `gain_noise_top`). At +12 dB it stands at 28.9 to 38.1 nV/rtHz, 32.0 at tt, and is not met there. Scaling I2 for swing raised it from 28.9 nV/rtHz at tt (`doc/failures.rst`, 9.3).
+The stretch row for input noise is out of reach at 0 dB gain and stays printed as unmet, at 104 to 134 nV/rtHz over the corners in the run at commit a559dcb. At tt the op-amps give about 50% of the noise power and the cross resistors about 36%, while the 20 kOhm input resistors give only 18 nV/rtHz (`doc/model_noise.rst`). The op-amps' share was not lowered, because their first-stage loads have no headroom left at ff and 125 C. The noise after the input resistor is divided by the gain, so the specification's 30 nV/rtHz is met at the +18 dB step, at 15.3 to 20.5 nV/rtHz over the corners (the project's row `gain_noise_top`, same run). At +12 dB it stands at 28.9 to 38.1 nV/rtHz, 32.0 at tt, and is not met there. Scaling I2 for swing raised it from 28.9 nV/rtHz at tt (`doc/failures.rst`, 9.3).
 
 The gain steps are set by the input banks alone, each segment with its own switch at the summing node. The gain bench trims at 0 dB and then takes every step without a new trim, as an automatic gain control would. Each step reads within 0.13 dB of 6.02 dB at every corner, because the added segments are drawn stronger by group against the loss that the op-amps' finite gain puts on the I1 summing node and the drop across the mixer's 100 Ohm (`doc/failures.rst`, 9.1). A slice of each I1 and Q1 bank opens with the step and takes out the extra Gp/wt, so the centre moves by at most 0.3% over the steps at any corner. The datasheet tabulates every step in section 4.5.
 
