@@ -57,10 +57,9 @@ XCcn   outn zn   sky130_fd_pr__cap_mim_m3_1 w=16.8 l=16.8
 * source resistor included, 1:1, because the pole that the load gates set on
 * it came right above the common-mode crossover at half the current.
 
-* With the outputs held 20 to 75 mV under vcm, the CMFB tails' drains fell
-* with ncm to the edge of saturation and the common-mode loop lost up to
-* 13 deg at ff, res and cap low, 125 C, 1.62 V. So the outputs sit close to
-* vcm, and every tail has 8 um fingers.
+* The outputs sit close to vcm: held under it, the CMFB tails' drains follow
+* ncm toward saturation and the common-mode loop loses phase at ff, res and
+* cap low, 125 C, 1.62 V (design failure 1.18). Every tail has 8 um fingers.
 
 * The pair is degenerated rather than narrowed: a narrow pair at this
 * current needs more gate drive than vcm leaves, and the outputs then settle
